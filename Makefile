@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------------------
+# Makefile: netlists, typical run, tests and sign-off of the channel
+# ------------------------------------------------------------------------------
+CELLS   := integrator differentiator output_amp bias vref_buffer test_access level_shifter
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+CONFIG   = signoff/ilmara.toml
+PULSE    = build/signoff/ilmara.sim.pulse/spec/pulse/tt
+
+.PHONY: all netlists typical test signoff voltages clean
+
+all: typical
+
+# ------------------------------------------------------------------------------
+# Leaf netlists from the schematics
+# ------------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/xschem $<
+	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Channel at typical
+# ------------------------------------------------------------------------------
+typical: $(NETLISTS)
+	signoff sim $(CONFIG) pulse --corner tt
+	@mkdir -p build/plots
+	gnuplot -e "wave='$(PULSE)/pulse.txt'; png='build/plots/pulse_tt.png'" scripts/pulse.gp
+	@echo "pulse plot: build/plots/pulse_tt.png"
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test:
+	tclsh tests/all.tcl
+
+signoff: $(NETLISTS)
+	signoff run $(CONFIG)
+
+# voltage across every MOS at ff_hot against the 3.3 V rating of its length
+voltages: $(NETLISTS)
+	tclsh scripts/voltages.tcl ff_hot
+
+clean:
+	rm -rf build

@@ -1,0 +1,28 @@
+* wake: pulse 1 us and 2 us after enable from a discharged sleep
+.param code=8 amp=0.25 tstep=2.2u awake=1 ten=100n tsel=0 tfire=1 thold=1
+.include ../spice/ilmara.sp
+.include fixture.sp
+.include preamp_step.sp
+
+.control
+save v(out) v(xdut.vref)
+
+* steady state, enabled at the operating point
+tran 0.5n 2.6u
+wrdata wake_ref.txt v(out) v(xdut.vref)
+destroy all
+
+* discharged sleep: every node starts at 0 V with en low, en rises at 100 ns
+alterparam awake=0
+alterparam tstep=2.1u
+reset
+tran 0.5n 2.6u uic
+wrdata wake_2us.txt v(out) v(xdut.vref)
+destroy all
+
+alterparam tstep=1.1u
+reset
+tran 0.5n 1.6u uic
+wrdata wake_1us.txt v(out) v(xdut.vref)
+.endc
+.end

@@ -1,0 +1,267 @@
+# ------------------------------------------------------------------------------
+# shaper.tcl: pulse, linearity and loop measurements
+# ------------------------------------------------------------------------------
+package provide shaper 1.0
+
+namespace eval shaper {
+    namespace export read_wave baseline peak peaking_time tail_pct best_line_inl phase_margin
+}
+
+# ------------------------------------------------------------------------------
+# Waveform input
+# ------------------------------------------------------------------------------
+
+# A finite decimal number; Tcl's own test also takes nan and inf.
+proc shaper::is_number {word} {
+    regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $word
+}
+
+# Reads ngspice wrdata text (time value pairs, extra column pairs ignored).
+# Returns a dict with keys t and v.
+proc shaper::read_wave {path {column 1}} {
+    if {![file readable $path]} {
+        error "waveform $path: not readable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set times {}
+    set values {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] in {# * ;}} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 2 * $column} {
+            error "waveform $path line $line_number: too few columns"
+        }
+        set time [lindex $words [expr {2 * ($column - 1)}]]
+        set value [lindex $words [expr {2 * $column - 1}]]
+        if {![is_number $time] || ![is_number $value]} {
+            error "waveform $path line $line_number: not a number"
+        }
+        if {[llength $times] && $time < [lindex $times end]} {
+            error "waveform $path line $line_number: time runs backwards"
+        }
+        lappend times $time
+        lappend values $value
+    }
+    if {[llength $times] < 3} {
+        error "waveform $path: fewer than three points"
+    }
+    return [dict create t $times v $values]
+}
+
+# ------------------------------------------------------------------------------
+# Pulse figures
+# ------------------------------------------------------------------------------
+
+# Value at time by linear interpolation.
+proc shaper::value_at {wave time} {
+    set times [dict get $wave t]
+    set values [dict get $wave v]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time outside the waveform"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Mean value over a time window.
+proc shaper::baseline {wave from to} {
+    if {$to <= $from} {
+        error "baseline window $from to $to is empty"
+    }
+    set sum 0.0
+    set count 0
+    foreach time [dict get $wave t] value [dict get $wave v] {
+        if {$time >= $from && $time <= $to} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        return [value_at $wave [expr {($from + $to) / 2.0}]]
+    }
+    return [expr {$sum / $count}]
+}
+
+# Largest excursion from the baseline after a start time, signed by polarity.
+# The peak is refined by a parabola through the three samples around it.
+# Returns a list: peak time, peak value.
+proc shaper::peak {wave base {after 0} {polarity 1}} {
+    set times [dict get $wave t]
+    set values [dict get $wave v]
+    set best -1
+    set best_excursion -1e99
+    set index 0
+    foreach time $times value $values {
+        if {$time >= $after} {
+            set excursion [expr {$polarity * ($value - $base)}]
+            if {$excursion > $best_excursion} {
+                set best_excursion $excursion
+                set best $index
+            }
+        }
+        incr index
+    }
+    if {$best < 0} {
+        error "no samples after $after"
+    }
+    if {$best == 0 || $best == [llength $times] - 1} {
+        error "the peak lies at the end of the waveform"
+    }
+    set ta [lindex $times [expr {$best - 1}]]
+    set tb [lindex $times $best]
+    set tc [lindex $times [expr {$best + 1}]]
+    set va [lindex $values [expr {$best - 1}]]
+    set vb [lindex $values $best]
+    set vc [lindex $values [expr {$best + 1}]]
+
+    # parabola through three points
+    set denominator [expr {($ta - $tb) * ($ta - $tc) * ($tb - $tc)}]
+    if {$denominator == 0} {
+        return [list $tb $vb]
+    }
+    set a [expr {($tc * ($vb - $va) + $tb * ($va - $vc) + $ta * ($vc - $vb)) / $denominator}]
+    set b [expr {($tc * $tc * ($va - $vb) + $tb * $tb * ($vc - $va) + $ta * $ta * ($vb - $vc)) / $denominator}]
+    if {$a == 0} {
+        return [list $tb $vb]
+    }
+    set tp [expr {-$b / (2.0 * $a)}]
+    if {$tp < $ta || $tp > $tc} {
+        return [list $tb $vb]
+    }
+    set c [expr {$vb - $a * $tb * $tb - $b * $tb}]
+    return [list $tp [expr {$a * $tp * $tp + $b * $tp + $c}]]
+}
+
+# Peaking time from the step time to the peak.
+proc shaper::peaking_time {wave step_time base {polarity 1}} {
+    lassign [peak $wave $base $step_time $polarity] peak_time
+    return [expr {$peak_time - $step_time}]
+}
+
+# Deviation from the baseline a given delay after the peak, in % of the peak.
+# Returns the magnitude: overshoot and undershoot count alike.
+proc shaper::tail_pct {wave step_time base {delay 500e-9} {polarity 1}} {
+    lassign [peak $wave $base $step_time $polarity] peak_time peak_value
+    set amplitude [expr {$peak_value - $base}]
+    if {$amplitude == 0} {
+        error "zero pulse amplitude"
+    }
+    set late [value_at $wave [expr {$peak_time + $delay}]]
+    return [expr {abs(($late - $base) / $amplitude) * 100.0}]
+}
+
+# ------------------------------------------------------------------------------
+# Linearity
+# ------------------------------------------------------------------------------
+
+# Least-squares straight line through (x, y); the worst residual in % of full scale.
+proc shaper::best_line_inl {xs ys full_scale} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "linearity: [llength $xs] inputs against [llength $ys] outputs"
+    }
+    if {$count < 3} {
+        error "linearity: fewer than three points"
+    }
+    if {$full_scale <= 0} {
+        error "linearity: full scale must be positive"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        if {![is_number $x] || ![is_number $y]} {
+            error "linearity: not a number"
+        }
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set determinant [expr {$count * $sxx - $sx * $sx}]
+    if {$determinant == 0} {
+        error "linearity: all inputs equal"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $determinant}]
+    set offset [expr {($sy - $slope * $sx) / $count}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set residual [expr {abs($y - $offset - $slope * $x)}]
+        if {$residual > $worst} {
+            set worst $residual
+        }
+    }
+    return [expr {$worst / $full_scale * 100.0}]
+}
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+# Phase margin from a loop gain given as frequency, magnitude in dB and phase in
+# degrees. At every downward crossing of 0 dB the margin is 180 plus the phase,
+# wrapped to -180..180; the smallest margin of all crossings is returned with its
+# frequency.
+proc shaper::phase_margin {frequencies magnitudes_db phases_deg} {
+    set count [llength $frequencies]
+    if {$count != [llength $magnitudes_db] || $count != [llength $phases_deg]} {
+        error "phase margin: lists of unequal length"
+    }
+    if {$count < 2} {
+        error "phase margin: fewer than two points"
+    }
+    set worst {}
+    for {set i 1} {$i < $count} {incr i} {
+        set m0 [lindex $magnitudes_db [expr {$i - 1}]]
+        set m1 [lindex $magnitudes_db $i]
+        foreach value [list $m0 $m1 [lindex $phases_deg $i] [lindex $frequencies $i]] {
+            if {![is_number $value]} {
+                error "phase margin: not a number"
+            }
+        }
+        if {$m0 >= 0 && $m1 < 0} {
+            set fraction [expr {$m0 / ($m0 - $m1)}]
+            set f0 [lindex $frequencies [expr {$i - 1}]]
+            set f1 [lindex $frequencies $i]
+            set p0 [lindex $phases_deg [expr {$i - 1}]]
+            set p1 [lindex $phases_deg $i]
+            set frequency [expr {$f0 * pow($f1 / $f0, $fraction)}]
+            set phase [expr {$p0 + ($p1 - $p0) * $fraction}]
+            set margin [expr {fmod(180.0 + $phase, 360.0)}]
+            if {$margin > 180} {
+                set margin [expr {$margin - 360}]
+            } elseif {$margin < -180} {
+                set margin [expr {$margin + 360}]
+            }
+            if {$worst eq "" || $margin < [lindex $worst 0]} {
+                set worst [list $margin $frequency]
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "phase margin: the loop gain never crosses 0 dB"
+    }
+    return $worst
+}

@@ -1,0 +1,33 @@
+# ------------------------------------------------------------------------------
+# wake.tcl: baseline and amplitude error after enable
+# ------------------------------------------------------------------------------
+source [file join [file dirname [info script]] shaper.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set enable_time 100e-9
+set edge 2.5e-9
+
+# pulse height above the baseline just before its step
+proc pulse_figures {wave step_time} {
+    set base [shaper::baseline $wave [expr {$step_time - 20e-9}] [expr {$step_time - 2e-9}]]
+    lassign [shaper::peak $wave $base $step_time] peak_time peak_value
+    return [list $base [expr {$peak_value - $base}]]
+}
+
+set reference [shaper::read_wave [file join $folder wake_ref.txt]]
+set reference_vref [shaper::read_wave [file join $folder wake_ref.txt] 2]
+lassign [pulse_figures $reference [expr {2.2e-6 + $edge}]] base_final amplitude_final
+set vref_final [shaper::value_at $reference_vref 2.0e-6]
+
+foreach {label delay} {_1us 1e-6 "" 2e-6} {
+    set name [expr {$label eq "" ? "2us" : "1us"}]
+    set wave [shaper::read_wave [file join $folder wake_$name.txt]]
+    set vref [shaper::read_wave [file join $folder wake_$name.txt] 2]
+    set step_time [expr {$enable_time + $delay + $edge}]
+    lassign [pulse_figures $wave $step_time] base amplitude
+    puts [format "baseline_err%s_mv = %.3f" $label [expr {abs($base - $base_final) * 1e3}]]
+    puts [format "amp_err%s_pct = %.3f" $label [expr {abs($amplitude / $amplitude_final - 1) * 100}]]
+    set residual [expr {[shaper::value_at $vref [expr {$enable_time + $delay}]] - $vref_final}]
+    puts [format "vref_residual_%s_mv = %.3f" $name [expr {$residual * 1e3}]]
+}
+puts [format "baseline_final_v = %.4f" $base_final]
