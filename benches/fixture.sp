@@ -12,12 +12,14 @@ vdd   vdd  0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
 * ------------------------------------------------------------------------------
-* Reference current sink, stays on in sleep
+* Reference current sink, cascoded, stays on in sleep
 * ------------------------------------------------------------------------------
-vsinksup sinksup 0 3.3
-isink   sinksup sink 10u
-xsink_d sink sink 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
-xsink_o iref sink 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+vsinksup  sinksup 0 3.3
+isink     sinksup sink_c 10u
+xsink_cd  sink_c  sink_c sink_g 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+xsink_d   sink_g  sink_g 0      0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+xsink_c   iref    sink_c sink_m 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+xsink_o   sink_m  sink_g 0      0 sg13_hv_nmos w=10u l=2u ng=1 m=1
 
 * ------------------------------------------------------------------------------
 * Logic at dvdd through 1 kOhm, 2 ns edges

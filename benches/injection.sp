@@ -12,19 +12,34 @@ cfb     qinj    pre 1p
 rfb     qinj    pre 50meg
 rpre    pre     in 1k
 
+* ------------------------------------------------------------------------------
+* Replica of Cinj stepped by 1 V into a second virtual ground: Cinj at this corner
+* ------------------------------------------------------------------------------
+vstep   cstep   0 pulse(0 1 300n 2n 2n 10u 20u)
+xcrep   rvg     cstep cap_cmim w=11.55e-6 l=11.55e-6 m=1
+erep    rpre    0 pground rvg 1e5
+cfrep   rvg     rpre 1p
+rfrep   rvg     rpre 50meg
+
 .control
-save v(pre) v(out) v(xdut.vref) v(tbus) v(xdut.node1) v(xdut.node2) v(xdut.node3)
+save v(pre) v(rpre) v(out) v(xdut.vref) v(tbus) v(xdut.node1) v(xdut.node2) v(xdut.node3)
 tran 0.5n 4u
 meas tran pre_before avg v(pre) from=200n to=290n
 meas tran pre_high avg v(pre) from=1.5u to=2.0u
 meas tran pre_after avg v(pre) from=3.6u to=3.8u
 meas tran vref_at avg v(xdut.vref) from=200n to=290n
+meas tran rep_before avg v(rpre) from=200n to=290n
+meas tran rep_high avg v(rpre) from=1.5u to=2.0u
 let q_rise = -(pre_high - pre_before) * 1p * 1e15
 let q_fall = -(pre_after - pre_high) * 1p * 1e15
-let q_expected = -0.2p * vref_at * 1e15
+let cinj_ff = (rep_before - rep_high) * 1p * 1e15
+let q_expected = -cinj_ff * vref_at
 echo "q_rise_fc = $&q_rise"
 echo "q_fall_fc = $&q_fall"
+echo "cinj_ff = $&cinj_ff"
 echo "q_expected_fc = $&q_expected"
+let q_ratio = q_rise / q_expected
+echo "q_ratio = $&q_ratio"
 wrdata injection.txt v(out)
 destroy all
 

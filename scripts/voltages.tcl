@@ -110,7 +110,7 @@ proc flatten {subckts name prefix map} {
             }
         }
         if {$model in {sg13_hv_nmos sg13_hv_pmos}} {
-            lappend devices [list $prefix$instance [string range $model 6 end] {*}$mapped \
+            lappend devices [list $prefix$instance [string range $model 8 end] {*}$mapped \
                 [spice_value [dict get $params l]]]
         } elseif {[dict exists $subckts $model]} {
             set child {}
@@ -169,7 +169,7 @@ foreach {state awake} $states {
     puts $deck ".endc"
     puts $deck ".end"
     close $deck
-    if {[catch {exec ngspice -b $state.sp 2>@1 > [file join $folder $state.log]} message] && ![file exists [file join $folder $state.txt]]} {
+    if {[catch {exec ngspice -b $state.sp > [file join $folder $state.log] 2>@1} message] && ![file exists [file join $folder $state.txt]]} {
         puts stderr "voltages: ngspice failed in state $state: $message"
         exit 1
     }

@@ -1,0 +1,77 @@
+# Design failures
+
+Each entry gives the symptom, its cause and the fix. Figures are from schematic runs at tt unless a
+corner is named.
+
+## 1 Integrator overshoot above the pole-pair value
+
+- Symptom: with the NMOS follower at 60/1 um (gm 1.96 mS) and the PMOS follower at 13/0.5 um, one
+  integrator overshot by 0.66% to 0.80%, against 0.25% for an ideal pole pair with d = 1.77.
+- Cause: the input current of the next integrator flows through the follower's output impedance and
+  back through C1. The effect appeared only with the second stage connected (0.57% at 510 Ohm
+  and 0.39% at 250 Ohm of output impedance).
+- Fix: the NMOS follower was widened to 120/0.6 um (about 300 Ohm) and the PMOS follower to
+  40/0.5 um to restore the DC shift. The overshoot is now 0.49% to 0.56% at the five corners.
+
+## 2 Integrator buffer gain of 0.967
+
+- Symptom: the complementary follower had a small-signal gain of 0.967, which raises d.
+- Cause: about 60 uS of output conductance, half of it from the NMOS current sink at L = 1 um.
+- Fix: the sink and its diode went to L = 2 um. The gain is now 0.977.
+
+## 3 Output amplifier gain and offset
+
+- Symptom: open-loop gain of 59 to 67 dB, and an output offset of 33 mV rms (100 mV at 3 sigma).
+- Cause: the NMOS sinks ran at or below their saturation voltage (Vds 0.14 to 0.25 V), and the
+  folding sources had a higher gm than the input pair on only 50 um2 of area.
+- Fix: the cascode bias diode went to L = 2 um (0.37 V across the sinks), the folding sources run at
+  a high overdrive from their own line, and the input pair is 100 um wide. Open-loop gain is now
+  79 dB or more, and a ten-seed operating-point run gave 12.9 mV rms of output offset.
+
+## 4 Output amplifier phase margin
+
+- Symptom: 45 to 50 deg of phase margin with an 18 MHz crossover, and 43 deg in the left gain
+  booster at 150 MHz.
+- Cause: the output follower's pole with 10 pF sits near 55 MHz, and the booster's unity-gain
+  frequency lay above the pole of its fold node.
+- Fix: 0.86 pF on the high-impedance node puts the crossover near 11 MHz, and 0.15 pF from each
+  booster output to vdd puts the booster crossover near 40 MHz. The margins are now 67 deg or more
+  for the amplifier and 70 deg or more for the boosters.
+
+## 5 Output amplifier stuck at the rail after power-up
+
+- Symptom: one mismatch sample of the trim bench gave a flat output at 0.985 V for code 14, after
+  ngspice's gmin and source stepping both failed and a transient operating point was used. A
+  power-up from discharged nodes with that netlist left out at 3.28 V with both fold nodes at 0 V.
+- Cause: in that version the output source Mi1 shared the PMOS bias line of the folding sources,
+  whose diode then ran at a lower current, so the folding sources carried less than the 100 uA
+  tail. At full input imbalance both fold nodes collapsed, the boosters turned the cascodes off and
+  the high-impedance node was left floating above vdd.
+- Fix: Mi1 takes its gate from a diode of its own. The wake bench runs the power-up from discharged
+  nodes at every corner.
+
+## 6 Conversion gain and peaking time off centre
+
+- Symptom: with Rf = 20 and Rg = 2 units, the pulse bench gave 2.23 V/V and 192.7 ns at code 8.
+- Cause: the peak of the complex-pole CR-(RC)^4 pulse with every load is about 10% above the
+  estimate behind 20 + 2 units. Shortening only the integrator resistors to centre the peaking time
+  raised the gain to 2.13 V/V, because the peak height depends on the ratio of the differentiator
+  and integrator time constants.
+- Fix: Rf is 18 units, for a gain of 10, and the integrator units and Rd were both shortened by
+  6%, so every shaping time constant moved together. Rpz keeps its value, since Rpz Cd must match
+  the preamplifier's 50 us. The pulse bench now gives 2.036 V/V and 181.6 ns.
+
+## 7 VREF bias outputs and wake-up
+
+- Symptom: the four 10 uA bias outputs came out 8% high, and VREF settled with a 60 to 65 ns tail
+  at ss_hot.
+- Cause: the output sinks sat at 2.4 V against a 0.88 V diode, and twelve 5/4 um mirror units
+  loaded the PMOS reference line with about 1 pF.
+- Fix: NMOS cascodes from a stacked diode (10.02 uA), and mirror units at L = 2 um (38 ns tail).
+
+## 8 VREF output impedance above 10 MHz
+
+- Symptom: doubling the follower current of the VREF buffer made its impedance at 20 MHz worse
+  (26 to 40 Ohm).
+- Cause: the wide sink device added about 60 fF on the shunt node, which sets the inductive rise.
+- Fix: the sink and its diode were drawn as 2/1 um units, giving 12.5 Ohm at 20 MHz.
