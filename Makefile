@@ -7,7 +7,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG   = signoff/ilmara.toml
 PULSE    = build/signoff/ilmara.sim.pulse/spec/pulse/tt
 
-.PHONY: all netlists typical test signoff voltages clean
+.PHONY: all netlists typical test signoff voltages times clean
 
 all: typical
 
@@ -47,3 +47,15 @@ voltages: $(NETLISTS)
 
 clean:
 	rm -rf build
+
+# CPU and wall time of each bench over its corners and samples
+BENCHES = pulse trim int_step loop stability wake supply linearity noise injection diff_ac \
+          ota_dc vref_zout vref_wake
+times: $(NETLISTS)
+	@mkdir -p build/times && rm -f build/times/times.txt
+	@for bench in $(BENCHES); do \
+	    /usr/bin/time -f "$$bench %U %S %e" -a -o build/times/times.txt \
+	        signoff sim $(CONFIG) $$bench --out build/times/$$bench > build/times/$$bench.log 2>&1 \
+	        || { echo "$$bench failed, see build/times/$$bench.log"; exit 1; }; \
+	done
+	@awk '{printf "%-10s cpu %7.1f s  wall %6.1f s\n", $$1, $$2 + $$3, $$4}' build/times/times.txt

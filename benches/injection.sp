@@ -30,6 +30,8 @@ meas tran pre_after avg v(pre) from=3.6u to=3.8u
 meas tran vref_at avg v(xdut.vref) from=200n to=290n
 meas tran rep_before avg v(rpre) from=200n to=290n
 meas tran rep_high avg v(rpre) from=1.5u to=2.0u
+meas tran out_before avg v(out) from=200n to=290n
+meas tran out_peak max v(out) from=300n to=1.5u
 let q_rise = -(pre_high - pre_before) * 1p * 1e15
 let q_fall = -(pre_after - pre_high) * 1p * 1e15
 let cinj_ff = (rep_before - rep_high) * 1p * 1e15
@@ -40,7 +42,8 @@ echo "cinj_ff = $&cinj_ff"
 echo "q_expected_fc = $&q_expected"
 let q_ratio = q_rise / q_expected
 echo "q_ratio = $&q_ratio"
-wrdata injection.txt v(out)
+let out_pulse = out_peak - out_before
+echo "out_pulse_v = $&out_pulse"
 destroy all
 
 * test bus: each selection against the node that it should reach
@@ -68,5 +71,18 @@ reset
 op
 let bus_off = v(tbus) * 1e3
 echo "bus_off_mv = $&bus_off"
+destroy all
+
+* charge on qinj while the channel wakes from a discharged sleep with fire low
+alterparam tsel=0
+alterparam awake=0
+alterparam ten=100n
+reset
+save v(pre)
+tran 1n 2.5u uic
+meas tran pre_sleep avg v(pre) from=50n to=90n
+meas tran pre_awake avg v(pre) from=2.3u to=2.5u
+let q_wake = abs(pre_awake - pre_sleep) * 1p * 1e15
+echo "q_wake_fc = $&q_wake"
 .endc
 .end

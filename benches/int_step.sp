@@ -31,8 +31,7 @@ xwire2  out2    0      cparasitic C=20f
 * ------------------------------------------------------------
 * Differentiator load
 * ------------------------------------------------------------
-xrd     out2    dnode  0      rppd w=1u l=10.7u b=0 m=1
-xcd     dnode   vref   cap_cmim w=103.2u l=103.2u m=1
+xdiff   out2    dnode  vref   0 0 0 vdd vdd vdd vdd 0 vdd 0 differentiator
 vref    vref    0      1.6
 
 .control

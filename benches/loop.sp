@@ -1,4 +1,4 @@
-output_amp loop gain at a closed-loop gain of 11 into 10 pF
+* loop: output_amp loop gain at its closed-loop gain of 10 into 10 pF
 * ----------------------------------------------------------------------------
 * loop.sp  output_amp loop gain by Tian's method
 * ----------------------------------------------------------------------------
@@ -14,7 +14,7 @@ ven_b   en_b    0       0
 * ---- differentiator source at inp ------------------------------------------
 * inp returns to the ideal side of the VREF model. Returned to vref, the 10 Ohm
 * would close a second, positive loop around the break through Rf and Rg.
-rinp    inp     vref0   2.8k
+rinp    inp     vref0   2.63k
 cinp    inp     0       16p
 
 * ---- load -------------------------------------------------------------------

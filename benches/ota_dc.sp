@@ -1,4 +1,4 @@
-output_amp closed-loop DC transfer at gain 11
+* ota_dc: output_amp closed-loop DC transfer at gain 10
 * ----------------------------------------------------------------------------
 * ota_dc.sp  incremental gain of output_amp over the output swing
 * ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ ven     en      0       {vdd}
 ven_b   en_b    0       0
 
 * ---- closed loop at gain 10 into 10 pF ---------------------------------------
-rinp    inp     vref    2.8k
+rinp    inp     vref    2.63k
 cinp    inp     0       16p
 cload   out     0       10p
 xdut inp fb fb out vref ibias en en_b vdd 0 output_amp
@@ -60,7 +60,7 @@ c_wire   r_out      0        1p
 * ---- Rd and Rg networks ----------------------------------------------------
 * The far end of Rf follows the DC level of r_out through a 1e9 s low pass, so
 * the load carries no DC current but is grounded for AC.
-rd       r_out      r_diff     2.8k
+rd       r_out      r_diff     2.63k
 cd       r_diff     0        16p
 rg       r_out      r_fb       2k
 c_fb     r_fb       0        0.5p

@@ -33,11 +33,11 @@ c_wire   out      0        1p
 
 * ---- Rd and Rg networks ----------------------------------------------------
 * The output amplifier is modelled as following VREF with a 0.1 us lag.
-rd       out      diff     2.8k
-cd       diff     0        8p
+rd       out      diff     2.63k
+cd       diff     0        16p
 rg       out      fb       2k
 c_fb     fb       0        0.5p
-rf       fb       amp_out  20k
+rf       fb       amp_out  18k
 r_lag    out      out_lag  100k
 c_lag    out_lag  0        1p
 e_amp    amp_out  0        out_lag  0      1

@@ -33,11 +33,11 @@ c_wire   out      0        1p
 * ---- Rd and Rg networks ----------------------------------------------------
 * The far end of Rf follows the DC level of out through a 1e9 s low pass, so
 * the load carries no DC current but is grounded for AC.
-rd       out      diff     2.8k
-cd       diff     0        8p
+rd       out      diff     2.63k
+cd       diff     0        16p
 rg       out      fb       2k
 c_fb     fb       0        0.5p
-rf       fb       amp_out  20k
+rf       fb       amp_out  18k
 r_dc     out      out_dc   1g
 c_dc     out_dc   0        1
 e_amp    amp_out  0        out_dc   0      1

@@ -16,11 +16,11 @@ C {iopin.sym} -400 -480 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -440 0 0 {name=p10 lab=vss}
 T {Operating point at tt, vdd 3.3 V, 27 C, vref 1.6 V, 10 uA sunk from ibias
 out 1.600 V   fb 1.600 V   hz 0.884 V   y 0.893 V
-xl, xr 2.490 V   gl, gr 1.381 V   dl 0.781 V   sl, sr 0.373 V
+xl, xr 2.490 V   gl, gr 1.340 V   dl 0.822 V   sl, sr 0.346 V
 tail 0.733 V   ibias 2.300 V   pbias_out 2.513 V   nbias 0.808 V   vcn 1.224 V
-Mtail 100 uA   Minp, Minn 50 uA   Mtopl, Mtopr 100 uA   cascodes 50 uA
+Mtail 100 uA   Minp, Minn 50 uA   Mtopl, Mtopr 120 uA   cascodes 70 uA
 boosters 10.6 uA each   Mi1 346 uA   Mfol 65 uA   Mnout 281 uA
-bias branches 10 uA each   vdd current 608 uA} -400 -1250 0 0 0.30 0.30 {}
+bias branches 10 uA each   vdd current 648 uA} -400 -1250 0 0 0.30 0.30 {}
 T {Bias and power-down} 0 -610 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -490 0 0 {name=Mref l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -520 0 0 {name=l1 lab=vdd}
@@ -107,18 +107,18 @@ C {lab_pin.sym} 820 410 0 0 {name=l54 lab=inn}
 C {lab_pin.sym} 860 440 0 0 {name=l55 lab=tail}
 C {lab_pin.sym} 860 410 0 0 {name=l56 lab=vss}
 T {gm and offset} 900 460 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 410 0 0 {name=Mtopl l=1u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 410 0 0 {name=Mtopl l=1u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 380 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1240 410 0 0 {name=l58 lab=ibias}
 C {lab_pin.sym} 1280 440 0 0 {name=l59 lab=xl}
 C {lab_pin.sym} 1280 410 0 0 {name=l60 lab=vdd}
-T {100 uA, low gm for offset} 1320 460 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 410 0 0 {name=Mtopr l=1u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {120 uA: 20 uA above the tail at full imbalance} 1320 460 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 410 0 0 {name=Mtopr l=1u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 380 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1660 410 0 0 {name=l62 lab=ibias}
 C {lab_pin.sym} 1700 440 0 0 {name=l63 lab=xr}
 C {lab_pin.sym} 1700 410 0 0 {name=l64 lab=vdd}
-T {100 uA, low gm for offset} 1740 460 0 0 0.18 0.18 {}
+T {120 uA: 20 uA above the tail at full imbalance} 1740 460 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 410 0 0 {name=Mcasl l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 380 0 0 {name=l65 lab=xl}
 C {lab_pin.sym} 2080 410 0 0 {name=l66 lab=gl}

@@ -1,0 +1,138 @@
+Design review
+=============
+
+1 Plan review
+-------------
+
+The channel plan was reviewed before design work by readers who had only the product
+specification and the plan, and who worked concrete failing cases through it by hand. The table
+below keeps each fault found, with its severity, the fix taken and the bench, row or make target
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Wake from sleep with VREF filtered at 0.3 us leaves VREF 4 to 6 mV short at 2 us, which
+       reaches the output about 2.8 times (11 to 15 mV against 5 mV).
+     - blocks wake_baseline
+     - VREF's slowest time constant below 0.1 us, wake budget as a cumulative path.
+     - wake bench at every corner from discharged nodes, printing VREF's residual at 1 and 2 us;
+       vref_wake bench
+   * - DR-2
+     - A level-up PMOS output follower over a gain-boosted NMOS load cannot bring out below about
+       2.2 V at 3.0 V, so a 1.2 to 1.6 V baseline clips.
+     - blocks nonlinearity, function_gain
+     - VREF 1.6 V, NMOS input pair, boosters on the PMOS cascodes only, high-impedance node down
+       to 0.45 V.
+     - ota_dc bench and row output_amp_dc_gain at every corner; linearity at every corner
+   * - DR-3
+     - A single rppd puts about 0.9 pF on the differentiator node, so code 8 lands at 188 to
+       193 ns with a gain of 1.5 to 1.8 V/V.
+     - blocks function_peaking_tt, function_gain_tt
+     - Rpz in eight segments; code 8 centred with every load; gain set by matched units.
+     - pulse bench at tt; diff_ac bench and row pole_zero
+   * - DR-4
+     - A model that treats the output amplifier as a pure gain is 2 to 3% off in peaking time,
+       and a model benched at one corner cannot serve rows judged at five.
+     - blocks model_peaking
+     - The model takes the amplifier's closed-loop pole pair and every block figure per corner.
+     - milestone 3 (model rows pending)
+   * - DR-5
+     - At ff_cold code 8 needs 1.244 times its capacitance, at the edge of the trim range.
+     - margin, peaking_trimmed
+     - Cu/Cb = 0.06 on every RC, code 8 centred at tt.
+     - trim bench prints the picked code and every code's peaking time at every corner
+   * - DR-6
+     - An open-loop VREF follower needs more current than the bias budget, and the VREF loop's
+       stability and output impedance were not checked.
+     - check missing, function_gain_tt
+     - VREF is a feedback buffer with a class-AB sinking output, impedance below 1% of Rg.
+     - stability bench (row loops_phase_margin); vref_zout bench and row vref_impedance
+   * - DR-7
+     - A self-clearing fire bit injects the opposite charge after 100 ns, so the 16-code sweep
+       picks the wrong code and the part is trimmed to 225 ns.
+     - mis-trims every part
+     - fire is a level; the tester holds it at least 2 us and waits after clearing it.
+     - tester.test cases sequence-1 to sequence-3; logic bench in milestone 3
+   * - DR-8
+     - A 0.3 V DC shift per integrator takes the second PMOS follower to its headroom at 3.0 V,
+       ss_cold; a second step within 50 us, or a 2x step, saturates the integrators.
+     - can block nonlinearity; rate limit
+     - DC shift of one integrator within 0.1 V at ss_cold; rate and overload limits stated in the
+       datasheet.
+     - linearity bench prints each stage's DC shift; pile-up target in milestone 2
+   * - DR-9
+     - At 3.6 V pad switches, power-down devices and level shifters see 3.6 V across the gate,
+       above the 3.3 V rating.
+     - lifetime
+     - L of at least 0.6 um (NMOS) and 0.5 um (PMOS) for every device.
+     - make voltages at ff_hot, which fails on a short device
+
+2 Second review of the plan
+---------------------------
+
+A second reading of the plan gave the cases below. Each was run on the shortest bench that shows
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Rpz's own distributed capacitance, discharged in sleep, charges through Rd after enable
+       with a slowest time constant near 1.15 us, about 8 mV at the output at 2 us.
+     - blocks wake_baseline
+     - Differentiator impedance halved: Cd 16 pF, Rd 2.63 kOhm, Rpz 3.1 MOhm; second follower at
+       320 uA.
+     - wake bench, baseline error below 0.01 mV at 2 us at every corner
+   * - 2
+     - Charging Cinj from 0 V to VREF on the rising edge injects positive charge, an inverted
+       pulse after an inverting preamplifier.
+     - mis-trims every part trimmed by injection
+     - fire's rising edge switches the drive from VREF to ground (-Cinj VREF on qinj).
+     - injection bench, rows injection_charge and injection_pulse
+   * - 3
+     - If the channel relies on the user to stop iref in sleep, a chip that sleeps by en alone
+       draws 10 uA.
+     - sleep_current passes wrongly
+     - The channel opens the iref pin in sleep; the benches keep a transistor sink on throughout.
+     - supply and wake benches with the cascoded sink in benches/fixture.sp
+   * - 4
+     - 2 us after clearing fire the preamplifier output is still 0.48 V below its baseline, far
+       outside the integrators' range.
+     - wrong code chosen
+     - The tester waits at least 250 us after clearing fire.
+     - tester.test case sequence-3; datasheet in milestone 3
+
+3 Findings during design
+------------------------
+
+The runs of this milestone found the case below, which no review had listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DF-1
+     - The Cinj drive rests at VREF, which is off in sleep, so every wake-up puts about
+       +Cinj VREF on qinj (234 fC at tt).
+     - disturbs the baseline after wake where qinj is wired to the preamplifier
+     - None yet; a drive level that holds in sleep is needed.
+     - injection bench, row injection_wake (pending)

@@ -40,15 +40,20 @@ corner is named.
 
 ## 5 Output amplifier stuck at the rail after power-up
 
-- Symptom: one mismatch sample of the trim bench gave a flat output at 0.985 V for code 14, after
-  ngspice's gmin and source stepping both failed and a transient operating point was used. A
-  power-up from discharged nodes with that netlist left out at 3.28 V with both fold nodes at 0 V.
-- Cause: in that version the output source Mi1 shared the PMOS bias line of the folding sources,
-  whose diode then ran at a lower current, so the folding sources carried less than the 100 uA
-  tail. At full input imbalance both fold nodes collapsed, the boosters turned the cascodes off and
-  the high-impedance node was left floating above vdd.
-- Fix: Mi1 takes its gate from a diode of its own. The wake bench runs the power-up from discharged
-  nodes at every corner.
+- Symptom: with an earlier output_amp, one mismatch sample of the trim bench gave a flat output at
+  0.985 V for code 14, after ngspice's gmin and source stepping both failed and a transient
+  operating point was taken. A power-up from discharged nodes with that netlist, at tt without
+  mismatch, left out at 3.28 V, both fold nodes at 0.03 V, the boosters' outputs at vdd and the
+  high-impedance node above vdd.
+- Cause: the folding sources carried less than the 100 uA tail in that state (their bias line sat
+  at 2.52 V instead of 2.30 V), so at full input imbalance both fold nodes collapsed and the
+  boosters turned both cascodes off. Why the bias line sat there was not isolated. In that version
+  the 340 uA output source shared the folding sources' bias line.
+- Fix: the output source has its own low-overdrive diode. The same power-up from discharged nodes
+  now settles at every corner, and in ten mismatch samples at tt (row wake_mismatch). The folding
+  sources were then raised from 100 to 120 uA, 20 uA above the tail, so that neither fold node
+  can collapse at full imbalance. That cost 4.7 dB of loop gain (ota_dc gain deviation 0.054% at
+  ss_cold against 0.031%) and 40 uA.
 
 ## 6 Conversion gain and peaking time off centre
 
