@@ -7,7 +7,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG   = signoff/ilmara.toml
 PULSE    = build/signoff/ilmara.sim.pulse/spec/pulse/tt
 
-.PHONY: all netlists typical test signoff voltages times clean
+.PHONY: all netlists typical plots test signoff voltages times clean
 
 all: typical
 
@@ -31,6 +31,13 @@ typical: $(NETLISTS)
 	@mkdir -p build/plots
 	gnuplot -e "wave='$(PULSE)/pulse.txt'; png='build/plots/pulse_tt.png'" scripts/pulse.gp
 	@echo "pulse plot: build/plots/pulse_tt.png"
+
+# pulse and trim plots at tt for the documents
+TRIM = build/plots/trim/spec/trim/tt
+plots: typical
+	signoff sim $(CONFIG) trim --corner tt --samples 0 --out build/plots/trim
+	gnuplot -e "folder='$(TRIM)'; png='build/plots/trim_tt.png'" scripts/trim.gp
+	cp build/plots/pulse_tt.png build/plots/trim_tt.png doc/
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,6 +1,6 @@
-* stability: loop gain of each gain booster and of the VREF buffer
+* stability: loop gain of the boosters, the output follower and the VREF buffer
 * ----------------------------------------------------------------------------
-* booster_stability.sp  loop gain of each gain booster
+* stability.sp  gain boosters and compound follower of output_amp, VREF buffer
 * ----------------------------------------------------------------------------
 
 * ---- supplies and bias ------------------------------------------------------
@@ -25,10 +25,14 @@ ixl     0       xdut.xl     dc 0 ac 0
 igl     0       xdut.gl     dc 0 ac 0
 ixr     0       xdut.xr     dc 0 ac 0
 igr     0       xdut.gr     dc 0 ac 0
+* The compound follower's local loop (out, Mfol, y, Mnout) is read the same way,
+* from injections at out and at y.
+iyf     0       xdut.y      dc 0 ac 0
+iof     0       out         dc 0 ac 0
 
 
 * ---------------------------------------------------------------------------
-* vref_stability.sp   VREF buffer loop gain by Tian's method
+* VREF buffer loop gain by Tian's method
 * ---------------------------------------------------------------------------
 
 * ---- supplies and enable ---------------------------------------------------
@@ -74,7 +78,7 @@ v_break  r_out      r_inn      dc 0     ac 1
 i_break  0        r_out      dc 0     ac 0
 
 .control
-save xdut.xl xdut.gl xdut.xr xdut.gr r_out v_break#branch
+save xdut.xl xdut.gl xdut.xr xdut.gr xdut.y out r_out v_break#branch
 
 alter ixl acmag=1
 ac dec 40 1k 10g
@@ -87,6 +91,20 @@ ac dec 40 1k 10g
 alter ixr acmag=0
 alter igr acmag=1
 ac dec 40 1k 10g
+alter igr acmag=0
+alter iof acmag=1
+ac dec 40 1k 10g
+alter iof acmag=0
+alter iyf acmag=1
+ac dec 40 1k 10g
+alter iyf acmag=0
+let loop = -(ac5.v(xdut.y)/ac5.v(out))*(ac6.v(out)/ac6.v(xdut.y))
+let loop_db = db(loop)
+let loop_deg = 180/pi*ph(loop)
+meas ac ugf_fol when loop_db=0
+meas ac phase_fol find loop_deg at=ugf_fol
+meas ac gain_fol find loop_db at=1k
+let pm_follower = 180 + phase_fol
 
 * ---- left booster ------------------------------------------------------------
 let loop = -(ac1.v(xdut.gl)/ac1.v(xdut.xl))*(ac2.v(xdut.xl)/ac2.v(xdut.gl))
@@ -116,6 +134,7 @@ end
 
 echo "pm_deg = $&pm_left"
 echo "pm_deg = $&pm_right"
+echo "pm_deg = $&pm_follower"
 
 ac dec 40 1k 1g
 alter v_break acmag=0
@@ -123,8 +142,8 @@ alter i_break acmag=1
 ac dec 40 1k 1g
 
 * ---- Tian loop gain --------------------------------------------------------
-let v1   = ac5.v(r_out)
-let i1   = ac5.v_break#branch
+let v1   = ac7.v(r_out)
+let i1   = ac7.v_break#branch
 let v2   = v(r_out)
 let i2   = v_break#branch
 let loop = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))

@@ -9,22 +9,28 @@ bias.sch   reference mirror, VREF source and power-down
 ------------------------------------------------} -400 -1300 0 0 0.4 0.4 {}
 T {Operating point at tt (3.3 V, 27 C, iref = 10 uA)
 
-node        voltage
-pref        2.28 V
-iref        2.25 V
-ncas        1.99 V
-nref        0.88 V
-vref_raw    1.60 V
-ib_*        2.41 V  (10u/1u PMOS diode load)
+node         voltage
+pref         2.28 V
+iref         2.25 V
+ncas         1.99 V
+nref         0.88 V
+vref_string  1.758 V  (16/30 of vdd)
+vref_raw     1.758 V  (no DC current in r_filt)
+ib_*         2.41 V   (10u/1u PMOS diode load)
+delay        3.3 V
+bypass       0 V
+bypass_b     3.3 V
 
-branch      current
-mp_ref      10.0 uA
-mp_nref     10.0 uA
-mp_vref     40.1 uA
-ib_*        10.0 uA each, sunk
-bias total  60 uA from vdd
+branch       current
+mp_ref       10.0 uA
+mp_nref      10.0 uA
+divider      22.0 uA
+ib_*         10.0 uA each, sunk
+bias total   42 uA from vdd
 
-sleep (en low): pref, ib_* at vdd, nref, ncas, vref_raw at vss, iref open} 1700 -1300 0 0 0.25 0.25 {}
+wake: sw_bypass_* short r_filt from en rising until about 0.72 us later
+sleep (en low): pref, ib_* at vdd, nref, ncas, vref_string, vref_raw,
+delay at vss, bypass closed, iref open} 1700 -1300 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -1000 0 0 {name=p1 lab=iref}
 C {ipin.sym} -400 -960 0 0 {name=p2 lab=en}
 C {ipin.sym} -400 -920 0 0 {name=p3 lab=en_b}
@@ -59,12 +65,12 @@ C {lab_pin.sym} 760 -900 0 0 {name=l14 lab=pref}
 C {lab_pin.sym} 800 -870 0 0 {name=l15 lab=ncas}
 C {lab_pin.sym} 800 -900 0 0 {name=l16 lab=vdd}
 T {10 uA into the NMOS diodes} 825 -960 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -900 0 0 {name=mp_vref l=2u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -900 0 0 {name=pd_divider l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -930 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 1020 -900 0 0 {name=l18 lab=pref}
-C {lab_pin.sym} 1060 -870 0 0 {name=l19 lab=vref_raw}
+C {lab_pin.sym} 1020 -900 0 0 {name=l18 lab=en_b}
+C {lab_pin.sym} 1060 -870 0 0 {name=l19 lab=div_top}
 C {lab_pin.sym} 1060 -900 0 0 {name=l20 lab=vdd}
-T {40 uA into the rppd string} 1085 -960 0 0 0.18 0.18 {}
+T {opens the divider in sleep, 0.3 kOhm against 150 kOhm} 1085 -960 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -900 0 0 {name=mn_ref l=4u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -930 0 0 {name=l21 lab=nref}
 C {lab_pin.sym} 1280 -900 0 0 {name=l22 lab=nref}
@@ -162,7 +168,7 @@ C {lab_pin.sym} 540 -210 0 0 {name=l83 lab=ib_vref}
 C {lab_pin.sym} 540 -240 0 0 {name=l84 lab=vdd}
 T {holds the load diode off} 565 -300 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 780 -240 0 0 {name=r_ref1 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 -270 0 0 {name=l85 lab=vref_raw}
+C {lab_pin.sym} 780 -270 0 0 {name=l85 lab=vref_string}
 C {lab_pin.sym} 780 -210 0 0 {name=l86 lab=rs1}
 T {matched 5 kOhm unit} 825 -300 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1040 -240 0 0 {name=r_ref2 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -191,9 +197,168 @@ C {lab_pin.sym} 780 10 0 0 {name=l98 lab=rs7}
 T {matched 5 kOhm unit} 825 -80 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1040 -20 0 0 {name=r_ref8 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -50 0 0 {name=l99 lab=rs7}
-C {lab_pin.sym} 1040 10 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 1040 10 0 0 {name=l100 lab=rs8}
 T {matched 5 kOhm unit} 1085 -80 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -20 0 0 {name=c_ref model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -50 0 0 {name=l101 lab=vref_raw}
+C {lab_pin.sym} 1300 -50 0 0 {name=l101 lab=vref_string}
 C {lab_pin.sym} 1300 10 0 0 {name=l102 lab=vss}
-T {0.25 pF, vref_raw pole near 7 MHz} 1345 -80 0 0 0.18 0.18 {}
+T {0.25 pF, holds the string against the bypass edge} 1345 -80 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=r_filt1 w=0.5u l=500u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 170 0 0 {name=l103 lab=vref_string}
+C {lab_pin.sym} 0 230 0 0 {name=l104 lab=rf1}
+T {260 kOhm unit, four make the 1.04 MOhm filter} 45 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 260 200 0 0 {name=r_filt2 w=0.5u l=500u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 170 0 0 {name=l105 lab=rf1}
+C {lab_pin.sym} 260 230 0 0 {name=l106 lab=rf2}
+T {260 kOhm unit, four make the 1.04 MOhm filter} 305 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=r_filt3 w=0.5u l=500u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 170 0 0 {name=l107 lab=rf2}
+C {lab_pin.sym} 520 230 0 0 {name=l108 lab=rf3}
+T {260 kOhm unit, four make the 1.04 MOhm filter} 565 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 780 200 0 0 {name=r_filt4 w=0.5u l=500u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 170 0 0 {name=l109 lab=rf3}
+C {lab_pin.sym} 780 230 0 0 {name=l110 lab=vref_raw}
+T {260 kOhm unit, four make the 1.04 MOhm filter} 825 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=c_filt model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 170 0 0 {name=l111 lab=vref_raw}
+C {lab_pin.sym} 1040 230 0 0 {name=l112 lab=vss}
+T {1.2 pF, filter corner near 130 kHz} 1085 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=sw_bypass_n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 170 0 0 {name=l113 lab=vref_raw}
+C {lab_pin.sym} 1280 200 0 0 {name=l114 lab=bypass}
+C {lab_pin.sym} 1320 230 0 0 {name=l115 lab=vref_string}
+C {lab_pin.sym} 1320 200 0 0 {name=l116 lab=vss}
+T {bypass, narrow so its charge cancels sw_bypass_p} 1345 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 420 0 0 {name=sw_bypass_p l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 390 0 0 {name=l117 lab=vref_string}
+C {lab_pin.sym} -20 420 0 0 {name=l118 lab=bypass_b}
+C {lab_pin.sym} 20 450 0 0 {name=l119 lab=vref_raw}
+C {lab_pin.sym} 20 420 0 0 {name=l120 lab=vdd}
+T {bypass, twice the NMOS width to balance injection} 45 360 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 260 420 0 0 {name=r_delay w=0.5u l=850u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 390 0 0 {name=l121 lab=en}
+C {lab_pin.sym} 260 450 0 0 {name=l122 lab=delay}
+T {440 kOhm, bypass opens about 0.72 us after en} 305 360 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 520 420 0 0 {name=c_delay model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 390 0 0 {name=l123 lab=delay}
+C {lab_pin.sym} 520 450 0 0 {name=l124 lab=vss}
+T {3.0 pF of the one-shot delay} 565 360 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 420 0 0 {name=pd_delay l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 390 0 0 {name=l125 lab=delay}
+C {lab_pin.sym} 760 420 0 0 {name=l126 lab=en_b}
+C {lab_pin.sym} 800 450 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 800 420 0 0 {name=l128 lab=vss}
+T {empties c_delay in sleep, resets the one-shot} 825 360 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 420 0 0 {name=mp_bypass l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 390 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 1020 420 0 0 {name=l130 lab=delay}
+C {lab_pin.sym} 1060 450 0 0 {name=l131 lab=bypass}
+C {lab_pin.sym} 1060 420 0 0 {name=l132 lab=vdd}
+T {long L, limits shoot-through on the delay ramp} 1085 360 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 420 0 0 {name=mn_bypass l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 390 0 0 {name=l133 lab=bypass}
+C {lab_pin.sym} 1280 420 0 0 {name=l134 lab=delay}
+C {lab_pin.sym} 1320 450 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 1320 420 0 0 {name=l136 lab=vss}
+T {long L, limits shoot-through on the delay ramp} 1345 360 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=mp_bypass_b l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 610 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} -20 640 0 0 {name=l138 lab=bypass}
+C {lab_pin.sym} 20 670 0 0 {name=l139 lab=bypass_b}
+C {lab_pin.sym} 20 640 0 0 {name=l140 lab=vdd}
+T {drives the sw_bypass_p gate} 45 580 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 640 0 0 {name=mn_bypass_b l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 610 0 0 {name=l141 lab=bypass_b}
+C {lab_pin.sym} 240 640 0 0 {name=l142 lab=bypass}
+C {lab_pin.sym} 280 670 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 280 640 0 0 {name=l144 lab=vss}
+T {drives the sw_bypass_p gate} 305 580 0 0 0.18 0.18 {}
+T {VREF divider, 16 of 30 matched units from vdd} 0 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=r_ref9 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 870 0 0 {name=l301 lab=rs8}
+C {lab_pin.sym} 0 930 0 0 {name=l302 lab=rs9}
+T {matched 5 kOhm unit} 45 840 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 260 900 0 0 {name=r_ref10 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 870 0 0 {name=l303 lab=rs9}
+C {lab_pin.sym} 260 930 0 0 {name=l304 lab=rs10}
+T {matched 5 kOhm unit} 305 840 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 520 900 0 0 {name=r_ref11 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 870 0 0 {name=l305 lab=rs10}
+C {lab_pin.sym} 520 930 0 0 {name=l306 lab=rs11}
+T {matched 5 kOhm unit} 565 840 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 780 900 0 0 {name=r_ref12 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 870 0 0 {name=l307 lab=rs11}
+C {lab_pin.sym} 780 930 0 0 {name=l308 lab=rs12}
+T {matched 5 kOhm unit} 825 840 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1040 900 0 0 {name=r_ref13 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 870 0 0 {name=l309 lab=rs12}
+C {lab_pin.sym} 1040 930 0 0 {name=l310 lab=rs13}
+T {matched 5 kOhm unit} 1085 840 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1300 900 0 0 {name=r_ref14 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 870 0 0 {name=l311 lab=rs13}
+C {lab_pin.sym} 1300 930 0 0 {name=l312 lab=rs14}
+T {matched 5 kOhm unit} 1345 840 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 1120 0 0 {name=r_ref15 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1090 0 0 {name=l313 lab=rs14}
+C {lab_pin.sym} 0 1150 0 0 {name=l314 lab=rs15}
+T {matched 5 kOhm unit} 45 1060 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 260 1120 0 0 {name=r_ref16 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 1090 0 0 {name=l315 lab=rs15}
+C {lab_pin.sym} 260 1150 0 0 {name=l316 lab=vss}
+T {matched 5 kOhm unit} 305 1060 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=r_up1 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l317 lab=div_top}
+C {lab_pin.sym} 0 1430 0 0 {name=l318 lab=ru1}
+T {matched 5 kOhm unit} 45 1340 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=r_up2 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 1370 0 0 {name=l319 lab=ru1}
+C {lab_pin.sym} 260 1430 0 0 {name=l320 lab=ru2}
+T {matched 5 kOhm unit} 305 1340 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 520 1400 0 0 {name=r_up3 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1370 0 0 {name=l321 lab=ru2}
+C {lab_pin.sym} 520 1430 0 0 {name=l322 lab=ru3}
+T {matched 5 kOhm unit} 565 1340 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 780 1400 0 0 {name=r_up4 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 1370 0 0 {name=l323 lab=ru3}
+C {lab_pin.sym} 780 1430 0 0 {name=l324 lab=ru4}
+T {matched 5 kOhm unit} 825 1340 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1040 1400 0 0 {name=r_up5 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 1370 0 0 {name=l325 lab=ru4}
+C {lab_pin.sym} 1040 1430 0 0 {name=l326 lab=ru5}
+T {matched 5 kOhm unit} 1085 1340 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1300 1400 0 0 {name=r_up6 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 1370 0 0 {name=l327 lab=ru5}
+C {lab_pin.sym} 1300 1430 0 0 {name=l328 lab=ru6}
+T {matched 5 kOhm unit} 1345 1340 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 1620 0 0 {name=r_up7 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1590 0 0 {name=l329 lab=ru6}
+C {lab_pin.sym} 0 1650 0 0 {name=l330 lab=ru7}
+T {matched 5 kOhm unit} 45 1560 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 260 1620 0 0 {name=r_up8 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 1590 0 0 {name=l331 lab=ru7}
+C {lab_pin.sym} 260 1650 0 0 {name=l332 lab=ru8}
+T {matched 5 kOhm unit} 305 1560 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 520 1620 0 0 {name=r_up9 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1590 0 0 {name=l333 lab=ru8}
+C {lab_pin.sym} 520 1650 0 0 {name=l334 lab=ru9}
+T {matched 5 kOhm unit} 565 1560 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 780 1620 0 0 {name=r_up10 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 1590 0 0 {name=l335 lab=ru9}
+C {lab_pin.sym} 780 1650 0 0 {name=l336 lab=ru10}
+T {matched 5 kOhm unit} 825 1560 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1040 1620 0 0 {name=r_up11 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 1590 0 0 {name=l337 lab=ru10}
+C {lab_pin.sym} 1040 1650 0 0 {name=l338 lab=ru11}
+T {matched 5 kOhm unit} 1085 1560 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1300 1620 0 0 {name=r_up12 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 1590 0 0 {name=l339 lab=ru11}
+C {lab_pin.sym} 1300 1650 0 0 {name=l340 lab=ru12}
+T {matched 5 kOhm unit} 1345 1560 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 1840 0 0 {name=r_up13 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1810 0 0 {name=l341 lab=ru12}
+C {lab_pin.sym} 0 1870 0 0 {name=l342 lab=ru13}
+T {matched 5 kOhm unit} 45 1780 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 260 1840 0 0 {name=r_up14 w=1u l=19.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 1810 0 0 {name=l343 lab=ru13}
+C {lab_pin.sym} 260 1870 0 0 {name=l344 lab=vref_string}
+T {matched 5 kOhm unit} 305 1780 0 0 0.18 0.18 {}

@@ -12,18 +12,19 @@ T {Operating point at tt (3.3 V, 27 C, ibias = 10 uA)
 node        voltage
 ibias       2.41 V
 nbias       0.91 V
-tail        2.39 V
-mirror      0.92 V
+tail        2.29 V
+mirror      1.49 V
 drive       0.71 V
 shunt       0.85 V
-out         1.60 V  (in + 1.8 mV)
+out         1.602 V  (in + 4.3 mV)
 
 branch      current
 mp_tail     100 uA
+mp_nbias    100 uA
 mp_source   283 uA
-mp_follow   101 uA
+mp_follow   100 uA
 mn_shunt    182 uA, sinks the pulse on top
-buffer      403 uA from vdd
+buffer      494 uA from vdd
 
 sleep (en low): ibias at vdd, nbias, drive, shunt at vss} 1700 -1300 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -1000 0 0 {name=p1 lab=in}
@@ -46,18 +47,18 @@ C {lab_pin.sym} 240 -900 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 280 -870 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 280 -900 0 0 {name=l8 lab=vdd}
 T {PMOS gate line to vdd} 305 -960 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 -900 0 0 {name=mp_nbias l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 -900 0 0 {name=mp_nbias l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -930 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 500 -900 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 540 -870 0 0 {name=l11 lab=nbias}
 C {lab_pin.sym} 540 -900 0 0 {name=l12 lab=vdd}
-T {10 uA into the NMOS diode} 565 -960 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 -900 0 0 {name=mn_nbias l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {100 uA into mn_nbias, 1:1 to mn_sink for low noise} 565 -960 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 -900 0 0 {name=mn_nbias l=1u w=20u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -930 0 0 {name=l13 lab=nbias}
 C {lab_pin.sym} 760 -900 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 800 -870 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 800 -900 0 0 {name=l16 lab=vss}
-T {narrow NMOS diode, 10 uA} 825 -960 0 0 0.18 0.18 {}
+T {10 units of 2u/1u, matched to mn_sink} 825 -960 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -900 0 0 {name=pd_nbias l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -930 0 0 {name=l17 lab=nbias}
 C {lab_pin.sym} 1020 -900 0 0 {name=l18 lab=en_b}
@@ -70,34 +71,34 @@ C {lab_pin.sym} 1280 -900 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 1320 -870 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 1320 -900 0 0 {name=l24 lab=vdd}
 T {100 uA tail} 1345 -960 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -680 0 0 {name=mp_in l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -680 0 0 {name=mp_in l=0.5u w=120u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -710 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} -20 -680 0 0 {name=l26 lab=in}
 C {lab_pin.sym} 20 -650 0 0 {name=l27 lab=mirror}
 C {lab_pin.sym} 20 -680 0 0 {name=l28 lab=tail}
-T {wide for gm, well tied to tail for headroom} 45 -740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 -680 0 0 {name=mp_inn l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {120 um for gm and low noise, well tied to tail} 45 -740 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -680 0 0 {name=mp_inn l=0.5u w=120u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -710 0 0 {name=l29 lab=tail}
 C {lab_pin.sym} 240 -680 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 280 -650 0 0 {name=l31 lab=drive}
 C {lab_pin.sym} 280 -680 0 0 {name=l32 lab=tail}
 T {matched to mp_in} 305 -740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 -680 0 0 {name=mn_mirror l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -680 0 0 {name=mn_mirror l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -710 0 0 {name=l33 lab=mirror}
 C {lab_pin.sym} 500 -680 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} 540 -650 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 540 -680 0 0 {name=l36 lab=vss}
-T {load diode, 50 uA} 565 -740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 -680 0 0 {name=mn_drive l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {load diode, 50 uA, long L keeps its gm and noise low} 565 -740 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 -680 0 0 {name=mn_drive l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -710 0 0 {name=l37 lab=drive}
 C {lab_pin.sym} 760 -680 0 0 {name=l38 lab=mirror}
 C {lab_pin.sym} 800 -650 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 800 -680 0 0 {name=l40 lab=vss}
-T {load, sets drive near 0.7 V} 825 -740 0 0 0.18 0.18 {}
+T {matched to mn_mirror} 825 -740 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 -680 0 0 {name=c_comp model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -710 0 0 {name=l41 lab=drive}
 C {lab_pin.sym} 1040 -650 0 0 {name=l42 lab=vss}
-T {1.35 pF, dominant pole, UGF near 40 MHz} 1085 -740 0 0 0.18 0.18 {}
+T {1.35 pF, dominant pole, UGF near 60 MHz} 1085 -740 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -680 0 0 {name=pd_drive l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -710 0 0 {name=l43 lab=drive}
 C {lab_pin.sym} 1280 -680 0 0 {name=l44 lab=en_b}

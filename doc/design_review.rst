@@ -136,3 +136,54 @@ The runs of this milestone found the case below, which no review had listed.
      - disturbs the baseline after wake where qinj is wired to the preamplifier
      - None yet; a drive level that holds in sleep is needed.
      - injection bench, row injection_wake (pending)
+
+4 Review of the changed plan
+----------------------------
+
+The changes made during this milestone (differentiator impedance halved, gain of 10, VREF from
+iref into rppd, a bypassed low-pass filter on the VREF reference, the sign of the test charge,
+the iref pin opened in sleep, the output stage) were given, with the specification and the plan
+only, to a reviewer who had no part in them and who worked concrete cases by hand. The faults
+shown are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - VREF from iref into rppd is 1.74 to 1.77 V at ss (3.0 V), so a 1 V pulse with 60 mV of
+       offset reaches 2.83 V. The output's linear range at 3.0 V ends at 2.74 V (ss_hot) to
+       2.78 V (ss_cold) on the ota_dc bench, and its low end at ss_cold lies near 1.45 V, so the
+       window has no room for a reference that moves by 10%.
+     - blocks nonlinearity at ss under offset
+     - VREF is now 16/30 of vdd from 30 matched rppd units (1.60 V at 3.0 V), filtered and buffered, so its error at ss is the ratio error, below 1%.
+     - linearity at every corner; ota_dc row output_amp_dc_gain
+   * - CR-2
+     - A filter on the VREF reference with a corner near 30 kHz, bypassed for 0.3 us after en,
+       is still far from its final value at 2 us if the bypass ends before the reference
+       current has settled.
+     - blocks both wake rows
+     - The filter corner is 130 kHz, not 30 kHz, and the bypass lasts about 0.72 us. With the divider of CR-1 the reference is valid as soon as en turns the divider on, so it no longer waits for the reference current.
+     - wake bench at every corner and row wake_mismatch
+   * - CR-3
+     - With the iref pin opened in sleep and the sink still on, the pin falls to about 0 V. An
+       NMOS or transmission-gate switch would then conduct from vdd.
+     - sleep_current
+     - Already handled: the switch is a PMOS whose source is its vdd side, so it stays off
+       with the pin at 0 V.
+     - supply bench with the sink on throughout (0.03 to 0.11 uA at 85 C); wake bench starts
+       with the pin at 0 V
+   * - CR-4
+     - The same as DF-1: the Cinj drive follows VREF up at every wake-up (0.32 pC).
+     - power-pulsed use with qinj wired
+     - Planned with the controller: the drive rests at vss until a test-mode load arms it,
+       and the tester waits 250 us before the first fire.
+     - row injection_wake (pending)
+
+The reviewer also estimated the compound follower's local loop at about 87 deg. The stability
+bench now prints it (85 deg at tt).

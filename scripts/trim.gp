@@ -1,0 +1,11 @@
+# ------------------------------------------------------------------------------
+# trim.gp: output pulses of all 16 trim codes from the trim bench
+# ------------------------------------------------------------------------------
+set terminal pngcairo size 800,480 font "DejaVu Sans,11"
+set output png
+set xlabel "time (ns)"
+set ylabel "out (V)"
+set grid
+set key outside right title "code"
+set title "Ilmara output pulse at every trim code, 0.25 V step, tt (schematic)"
+plot for [code=0:15] sprintf("%s/code%d.txt", folder, code) using ($1 * 1e9):2 with lines title sprintf("%d", code)

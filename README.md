@@ -12,7 +12,8 @@ The signal passes two complex-pole Sallen-Key integrators, a pole-zero-cancelled
 differentiator and a non-inverting output amplifier of gain 10, as shown below.
 
 ```
- iref --> bias --(10 uA per block, vref_raw)--> vref_buffer --> vref
+ iref --> bias --(10 uA per block)--> every block
+ vdd ---> bias --(16/30 divider, filter, vref_raw)--> vref_buffer --> vref
  en, trim[3:0], tsel[1:0], fire (dvdd) --> level_shifter x8 --> vdd-level controls
 
           +------------+   +------------+   +----------------+   +----------------+
@@ -21,6 +22,11 @@ differentiator and a non-inverting output amplifier of gain 10, as shown below.
           +------------+   +------------+   +----------------+   +----------------+
  test_access: Cinj switched from vref to ground by fire --> qinj;  tsel --> tbus
 ```
+
+The baseline VREF is 16/30 of vdd (1.60 V at 3.0 V, 1.76 V at 3.3 V, 1.92 V at 3.6 V), a ratio of
+matched rppd units, so that the output window follows the supply. The output's linear range at
+3.0 V runs from about 1.45 to 2.75 V, which leaves no room for a reference that moves with the
+sheet resistance.
 
 Each leaf cell is an xschem schematic of kit devices in `cells/`, and the top level is the
 hand-written SPICE subcircuit `ilmara` in `spice/ilmara.sp`, which carries the estimated wire loads
@@ -31,8 +37,8 @@ between blocks. The cells are listed in the following table.
 | integrator (x2) | unity-gain Sallen-Key low pass, R1 = R2 = 13.6 kOhm, sqrt(C1 C2) = 3.0 pF and d = 1.77 at code 8, PMOS then NMOS source follower with bodies tied to sources | 381 uA |
 | differentiator | Cd = 16 pF at code 8 in parallel with Rpz = 3.1 MOhm (eight segments), Rd = 2.63 kOhm to vref | 0 |
 | output_amp | folded-cascode OTA with gain-boosted PMOS cascodes, compound PMOS follower output, Rf = 18 and Rg = 2 matched 1 kOhm units | 648 uA |
-| bias | iref mirror, 10 uA to each block, vref_raw = 4 iref into 40 kOhm, iref pin opened in sleep | 60 uA |
-| vref_buffer | feedback buffer with a super source follower, class AB when sinking | 403 uA |
+| bias | iref mirror with 10 uA to each block, vref_raw as 16/30 of vdd through a 130 kHz filter that is bypassed for 0.7 us after en, iref pin opened in sleep | 42 uA |
+| vref_buffer | feedback buffer with a super source follower, class AB when sinking | 494 uA |
 | test_access | Cinj = 200 fF and its drive, 2-to-4 decoder and test-bus pass gates | 0 |
 | level_shifter (x8) | dvdd to vdd, cross-coupled, no static current | 0 |
 

@@ -80,3 +80,42 @@ corner is named.
   (26 to 40 Ohm).
 - Cause: the wide sink device added about 60 fF on the shunt node, which sets the inductive rise.
 - Fix: the sink and its diode were drawn as 2/1 um units, giving 12.5 Ohm at 20 MHz.
+
+## 9 Output window at 3.0 V against a VREF that followed the sheet resistance
+
+- Symptom: with VREF made as 4 x iref into 40 kOhm of rppd, the linearity bench at ss_hot gave
+  0.473% of 1 V while the bench's reference sink ran 5% high, against a limit of 0.5%. The ota_dc
+  bench with VREF at 1.80 V gave 12.7% of incremental gain deviation at ss_cold over baseline
+  - 0.1 V to + 1.1 V.
+- Cause: VREF followed the rppd sheet resistance to 1.74 to 1.77 V at ss, where the supply is
+  3.0 V, while the output's linear range at 3.0 V ends at 2.74 to 2.78 V (0.1% gain deviation).
+  A 1 V pulse with its offset then runs out of range at the top.
+- Fix: VREF is 16/30 of vdd from 30 matched rppd units, so it is 1.60 V wherever the supply is
+  3.0 V and the window follows the supply.
+
+## 10 VREF noise at the output
+
+- Symptom: the channel's output noise from .noise was 5.5 mV rms at tt, and 0.96 mV rms with an
+  ideal VREF.
+- Cause: above the differentiator's corner (about 3.6 MHz) VREF reaches the output through Rg with
+  a gain of about 9, and the reference carried about 300 nV/sqrt(Hz) at 1 MHz (the mirror and sink
+  noise currents times 40 kOhm) with only a 7 MHz pole.
+- Fix: a 130 kHz low-pass filter (1.04 MOhm, 1.2 pF) on the reference, whose resistor is bypassed
+  from en rising for about 0.72 us by a one-shot, and a wider input pair with quieter loads in the
+  buffer. With the divider of entry 9 the output noise is 1.02 mV rms at tt.
+
+## 11 Filter bypass opening too early or unbalanced
+
+- Symptom: VREF 10 mV low when the bypass opened (baseline error 8.4 mV 1 us after en at tt), and
+  later -0.4 mV left on the filter capacitor, decaying over 1.2 us.
+- Cause: a 0.35 us window with 1 um switches that lengthened the 60 ns charge time constant, and
+  NMOS and PMOS switch charges that did not cancel at equal widths.
+- Fix: a 0.72 us window, and a PMOS switch twice the NMOS width.
+
+## 12 Filtered NMOS bias line delaying the VREF buffer
+
+- Symptom: VREF 81 mV high 1 us after en, and 1.7% amplitude error at 2 us.
+- Cause: an RC filter on the NMOS bias line (3.75 pF fed by 10 uA) delayed the buffer's start past
+  the end of the bypass, and the buffer's output step then coupled through the wide input pair into
+  the reference.
+- Fix: that filter was removed.
