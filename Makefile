@@ -55,7 +55,8 @@ voltages: $(NETLISTS)
 clean:
 	rm -rf build
 
-# CPU and wall time of each bench over its corners and samples
+# CPU and wall time of each bench over its corners and samples; a missed row
+# does not stop the loop, the verdict is in build/times/BENCH.log
 BENCHES = pulse trim int_step loop stability wake supply linearity noise injection diff_ac \
           ota_dc vref_zout vref_wake
 times: $(NETLISTS)
@@ -63,6 +64,6 @@ times: $(NETLISTS)
 	@for bench in $(BENCHES); do \
 	    /usr/bin/time -f "$$bench %U %S %e" -a -o build/times/times.txt \
 	        signoff sim $(CONFIG) $$bench --out build/times/$$bench > build/times/$$bench.log 2>&1 \
-	        || { echo "$$bench failed, see build/times/$$bench.log"; exit 1; }; \
+	        || echo "$$bench: a row missed or a run failed, see build/times/$$bench.log"; \
 	done
 	@awk '{printf "%-10s cpu %7.1f s  wall %6.1f s\n", $$1, $$2 + $$3, $$4}' build/times/times.txt

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {differentiator.sch: CR differentiator with pole-zero cancellation and Cd padding} -600 -900 0 0 0.4 0.4 {}
+T {------------------------------------------------
+differentiator.sch   CR differentiator with pole-zero cancellation and pads
+------------------------------------------------} -600 -980 0 0 0.4 0.4 {}
 T {Expected at tt, code 8, int2 output at 0.80 V, vref 1.600 V
 out = vref - (vref - in) k = 1.5993 V, k = Rd/(Rd + Rpz) = 1/1108
 Rpz current 0.26 uA, no bias current

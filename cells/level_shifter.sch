@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {level_shifter.sch: dvdd logic to vdd logic, no static current} -400 -560 0 0 0.4 0.4 {}
+T {------------------------------------------------
+level_shifter.sch   dvdd logic to vdd logic, no static current
+------------------------------------------------} -400 -620 0 0 0.4 0.4 {}
 T {Expected at tt, vdd 3.3 V, dvdd 1.2 V
 in = 1.2 V: na = 3.3 V, nb = 0 V, out = 3.3 V, out_b = 0 V
 in = 0 V:   na = 0 V, nb = 3.3 V, out = 0 V, out_b = 3.3 V

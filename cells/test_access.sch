@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {test_access.sch: test-charge injection and test-bus selection} -700 -900 0 0 0.4 0.4 {}
+T {------------------------------------------------
+test_access.sch   test-charge injection and test-bus selection
+------------------------------------------------} -700 -980 0 0 0.4 0.4 {}
 T {Expected at tt, vref 1.600 V
 fire = 0: drive = vref, fire = 1: drive = 0 V
 rising fire puts -Cinj vref = -320 fC on qinj (a positive step after the inverting preamplifier)

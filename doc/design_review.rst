@@ -187,3 +187,96 @@ shown are below.
 
 The reviewer also estimated the compound follower's local loop at about 87 deg. The stability
 bench now prints it (85 deg at tt).
+
+The fixes above (VREF from a vdd ratio in particular) were reviewed again in the same way. The
+faults shown are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - VR-1
+     - VREF follows vdd with a DC gain of 0.533 (0.16 at 1 MHz), so a supply still 9.4 mV from
+       its final value 2 us after enable moves the baseline by 5 mV. A power-pulsed chip's
+       supply steps just then.
+     - wake_baseline on the chip, no CI row (the benches hold vdd ideal)
+     - None in this milestone. The datasheet must state how far vdd may be from its final value
+       at 2 us; a wake case with a recovering vdd step is to be run.
+     - listed in the pending list (wake_supply_step)
+   * - VR-2
+     - The Cinj drive also falls with VREF at every sleep entry (-0.35 pC) and rises at every
+       wake (+0.35 pC), which leaves the preamplifier output 96% of a test step away at 2 us.
+     - wake rows on the chip with qinj wired
+     - As for CR-4.
+     - row injection_wake (pending)
+   * - VR-3
+     - The second follower's 320 uA is 6.4 times the Cd edge current at code 8 and 5.0 times at
+       code 15, short of the 8 times rule, which could take the nonlinearity to 0.3 to 0.5% at
+       high codes.
+     - margin, nonlinearity
+     - None needed: the linearity bench at code 14 gives 0.066% (ff_cold) and 0.080% (ff_hot),
+       against 0.109% at code 8 at ff_hot.
+     - linearity bench at code 14, run once outside CI
+
+5 Runs for the findings
+-----------------------
+
+The runs below were made by `signoff run signoff/ilmara.toml` on the schematics of this version,
+and by `make voltages` for DR-9. The table gives what each printed at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 14
+
+   * - Figure (finding)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - VREF residual 1 us / 2 us after en, mV (DR-1)
+     - 0.67 / 0.31
+     - 0.37 / 0.18
+     - 0.47 / 0.23
+     - 0.90 / 0.36
+     - 1.02 / 0.41
+   * - output_amp gain deviation over its swing, % (DR-2)
+     - 0.039
+     - 0.054
+     - 0.044
+     - 0.035
+     - 0.027
+   * - Picked code and its peaking time, ns (DR-5)
+     - 8, 182.3
+     - 4, 183.2
+     - 3, 182.2
+     - 14, 179.8
+     - 13, 180.9
+   * - Phase margin: left booster, right booster, compound follower, VREF, deg (DR-6)
+     - 73.2, 77.0, 85.4, 72.8
+     - 74.3, 77.6, 86.9, 74.6
+     - 75.2, 78.8, 87.3, 76.0
+     - 71.1, 75.0, 83.2, 71.4
+     - 72.3, 76.6, 83.6, 71.3
+   * - VREF output impedance at 5 / 20 MHz, Ohm (DR-6)
+     - 1.25 / 6.8
+     - 1.26 / 6.6
+     - 2.09 / 11.1
+     - 0.91 / 4.8
+     - 1.44 / 7.9
+   * - DC shift of the first / second integrator, mV (DR-8)
+     - 1.5 / 1.5
+     - 22.3 / 21.9
+     - -22.8 / -22.2
+     - 18.4 / 18.1
+     - -24.8 / -24.0
+
+At tt the differentiator gives 1/k = 1168, tau_d = 40.6 ns and Rpz Cd = 48.9 us (DR-3), and the
+pulse bench gives 182.3 ns and 2.032 V/V at code 8. At ff_hot, enabled and asleep, 270 device
+states see more than 3.3 V between two terminals, and every one of those devices is at least
+0.6 um (NMOS) or 0.5 um (PMOS) long (DR-9).

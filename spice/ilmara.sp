@@ -1,9 +1,9 @@
 * ------------------------------------------------------------------------------
 * ilmara.sp: one shaper channel, top level
 * ------------------------------------------------------------------------------
-* Wire loads are estimates from the floorplan (cparasitic, aF per um of Metal2
-* over field at about 0.1 fF/um): the signal path runs about 300 um, the
-* reference and bias lines about 500 um, each logic line about 200 um.
+* Wire loads are estimates at about 0.1 fF per um of Metal2 over field, drawn
+* with the kit's cparasitic: about 300 um on the signal path, 500 um on the
+* reference and bias lines and 200 um on each logic line.
 
 .subckt ilmara in out qinj tbus iref en trim0 trim1 trim2 trim3 tsel0 tsel1 fire
 + vdd dvdd vss

@@ -61,12 +61,44 @@ The ports of `ilmara` are given below.
 
 ## 3 Results
 
-The figures below come from the final `signoff run` of the schematics (every cell simulated from
-its xschem netlist with the kit's junction areas and the estimated wire loads, nothing drawn or
-extracted), worst case over the five corners unless a corner is named. The full table is written
-to `build/signoff/ilmara/spec/table.md` by each run.
+The figures below come from `signoff run signoff/ilmara.toml` on the schematics of this version
+(every cell simulated from its xschem netlist with the kit's junction areas and the estimated wire
+loads, nothing drawn or extracted). They are the worst case over the five corners (tt, ss_cold and
+ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, -20 and 85 C) unless a range is given. Each run
+writes the full table to `build/signoff/ilmara/spec/table.md`. The verdict is SIGNOFF OPEN: every
+row that fails is on the pending list.
 
-RESULTS_TABLE
+The rows are listed in the following table.
+
+| Row | Limit | Result | Worst corner |
+|---|---|---|---|
+| Peaking time at code 8, tt (function_peaking_tt) | 171 to 189 ns | 182.3 ns | tt |
+| Conversion gain at code 8, tt (function_gain_tt) | 1.9 to 2.1 V/V | 2.032 V/V | tt |
+| Conversion gain at code 8 (function_gain) | 1.8 to 2.2 V/V | 2.001 to 2.051 V/V | ss_cold |
+| Peaking time after trim (peaking_trimmed) | 172.8 to 187.2 ns | 179.8 to 183.2 ns | ss_cold |
+| Peaking time at code 8, untrimmed spread (reported) | 135 to 225 ns | 147.3 to 223.0 ns | ss_hot |
+| Tail 500 ns after the peak (tail) | below 1% | 0.147% | ss_cold |
+| Tail under mismatch, ten samples (tail_mismatch) | below 1% | 0.148% | tt |
+| Single-integrator overshoot (integrator_overshoot) | below 1% | 0.569% | ff_hot |
+| Output amplifier phase margin (phase_margin) | at least 60 deg | 66.2 deg | ff_cold |
+| Other loops: boosters, compound follower, VREF (loops_phase_margin) | at least 60 deg | 71.1 deg | ff_cold |
+| Baseline 2 us after enable (wake_baseline) | below 5 mV | 0.55 mV | ff_hot |
+| Amplitude 2 us after enable (wake_amplitude) | below 1% | 0.012% | ff_hot |
+| Sleep current at 85 C (sleep_current) | below 2 uA | 0.106 uA | ff_cold |
+| Active power at tt (active_power) | below 8 mW | 6.42 mW | tt |
+| Peak nonlinearity over 0 to 1 V (nonlinearity) | below 0.5% | 0.109% | ff_hot |
+| Output noise from .noise (stretch) | below 1 mV rms | 1.054 mV rms, missed | ss_hot |
+| Baseline 1 us after enable (stretch) | below 5 mV | 2.00 mV | ss_hot |
+| Amplitude 1 us after enable (stretch) | below 1% | 0.461% | ss_hot |
+| Test charge against Cinj VREF (injection_charge, own) | 0.95 to 1.05 | 1.000 | every corner |
+| Charge on qinj at wake-up (injection_wake, own) | below 3 fC | 251 to 278 fC, missed | ss_cold |
+| Start-up under mismatch, baseline at 2 us (wake_mismatch, own) | below 5 mV | 0.42 mV | tt |
+| Output amplifier gain deviation over its swing (own) | below 0.1% | 0.054% | ss_cold |
+| VREF impedance at 5 MHz (own) | below 20 Ohm | 2.09 Ohm | ss_hot |
+| Model rows, controller bench and flow rows | as locked | not built | pending |
+
+The pulse at code 8 and the pulses of all 16 codes at tt, from the pulse and trim benches on the
+schematics, are in `doc/pulse_tt.png` and `doc/trim_tt.png` (written by `make plots`).
 
 ## 4 Use
 
@@ -114,12 +146,38 @@ from the 50% point of the input edge to the refined peak. The benches are listed
 The operating point uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the
 operating point at ss_cold often ends on singular matrices at the inner nodes of the rppd model.
 
-BENCH_TIMES
+The CPU time of each bench over all its corners and samples was taken by `make times` on this
+version, on 8 cores. It is listed below. One channel transient of 1.3 us takes about 10 s of CPU,
+and the whole `signoff run` took 7.5 minutes of wall time and 57 minutes of CPU.
+
+| Bench | Runs | CPU (s) | Wall (s) |
+|---|---|---|---|
+| pulse | 5 | 51 | 11 |
+| trim | 15 (5 corners, 10 samples), 16 transients each | 2164 | 295 |
+| int_step | 5 | 21 | 5 |
+| loop | 5 | 4 | 1 |
+| stability | 5 | 19 | 5 |
+| wake | 15 (5 corners, 10 samples), 3 transients each | 700 | 96 |
+| supply | 5 at 85 C and 1 at tt | 55 | 10 |
+| linearity | 5 | 211 | 47 |
+| noise | 1 | 4 | 3 |
+| injection | 5 | 185 | 40 |
+| diff_ac, ota_dc, vref_zout, vref_wake | 1, 5, 5, 5 | 24 | 7 |
 
 ## 6 Open items
 
 `signoff/pending` lists every row that is not met and every part not built yet, each with its
 reason. Milestone 1 leaves open the real-number model and its agreement rows, the test-mode
 controller with its bench and flow, the tester procedure on the model, the drawn and extracted
-output_amp, the planted faults and the datasheet. The design review and its coverage are in
-`doc/design_review.rst`, and each design failure met is in `doc/failures.md`.
+output_amp, the planted faults and the datasheet.
+
+Two open faults matter to a user now. The Cinj drive rests at VREF, which is off in sleep, so every
+wake-up puts about +0.35 pC on qinj and every sleep entry takes it back (row injection_wake,
+251 to 278 fC against 3 fC). Where qinj is wired to the preamplifier input, the baseline after a
+wake-up therefore moves for the preamplifier's decay time. Because VREF is a ratio of vdd, the
+baseline also moves with a supply that is still settling after the chip wakes (0.533 V/V at low
+frequency), and no bench runs that case yet. Note also that at 3.6 V the devices see more than the
+3.3 V that the process specification rates.
+
+The design review and its coverage are in `doc/design_review.rst`, and each design failure met is
+in `doc/failures.md`.
