@@ -10,10 +10,9 @@ set steps {0.05 0.1 0.2 0.3 0.4 0.5}
 set amplitudes {}
 foreach step $steps {
     set wave [shaper::read_wave [file join $folder step_$step]]
-    set base [shaper::baseline $wave 100e-9 195e-9]
-    lassign [shaper::peak $wave $base $step_time] peak_time peak_value
-    lappend amplitudes [expr {$peak_value - $base}]
-    puts [format "amplitude_%s_v = %.5f" $step [expr {$peak_value - $base}]]
+    lassign [shaper::pulse $wave $step_time 100e-9 195e-9] base amplitude
+    lappend amplitudes $amplitude
+    puts [format "amplitude_%s_v = %.5f" $step $amplitude]
 }
 if {[lindex $amplitudes end] < 0.9} {
     puts stderr "linearity: the largest step reaches [lindex $amplitudes end] V, short of the 1 V range"

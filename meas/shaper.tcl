@@ -4,7 +4,7 @@
 package provide shaper 1.0
 
 namespace eval shaper {
-    namespace export read_wave baseline peak peaking_time tail_pct best_line_inl phase_margin
+    namespace export read_wave baseline peak pulse peaking_time tail_pct best_line_inl phase_margin
 }
 
 # ------------------------------------------------------------------------------
@@ -154,6 +154,14 @@ proc shaper::peak {wave base {after 0} {polarity 1}} {
     }
     set c [expr {$vb - $a * $tb * $tb - $b * $tb}]
     return [list $tp [expr {$a * $tp * $tp + $b * $tp + $c}]]
+}
+
+# Baseline over a window before the step, pulse height above it and peaking
+# time. Returns a list: baseline, amplitude, peaking time.
+proc shaper::pulse {wave step_time from to {polarity 1}} {
+    set base [baseline $wave $from $to]
+    lassign [peak $wave $base $step_time $polarity] peak_time peak_value
+    return [list $base [expr {$peak_value - $base}] [expr {$peak_time - $step_time}]]
 }
 
 # Peaking time from the step time to the peak.

@@ -60,8 +60,8 @@ set peaking {}
 set tails {}
 for {set code 0} {$code < 16} {incr code} {
     set wave [shaper::read_wave code$code.txt]
-    set base [shaper::baseline $wave 100e-9 195e-9]
-    dict set peaking $code [shaper::peaking_time $wave $step_time $base]
+    lassign [shaper::pulse $wave $step_time 100e-9 195e-9] base amplitude tp
+    dict set peaking $code $tp
     dict set tails $code [shaper::tail_pct $wave $step_time $base]
     puts [format "tp_code%02d_ns = %.3f" $code [expr {[dict get $peaking $code] * 1e9}]]
 }

@@ -7,11 +7,9 @@ set folder $env(SIGNOFF_DIR)
 set enable_time 100e-9
 set edge 2.5e-9
 
-# pulse height above the baseline just before its step
+# baseline just before the step, since it may still be settling
 proc pulse_figures {wave step_time} {
-    set base [shaper::baseline $wave [expr {$step_time - 20e-9}] [expr {$step_time - 2e-9}]]
-    lassign [shaper::peak $wave $base $step_time] peak_time peak_value
-    return [list $base [expr {$peak_value - $base}]]
+    shaper::pulse $wave $step_time [expr {$step_time - 20e-9}] [expr {$step_time - 2e-9}]
 }
 
 set reference [shaper::read_wave [file join $folder wake_ref.txt]]

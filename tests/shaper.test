@@ -53,6 +53,11 @@ test peaking-4 {a later step time shortens the peaking time by as much} -body {
     near $tp 170e-9 0.2e-9
 } -result 1
 
+test pulse-1 {baseline, amplitude and peaking time together} -body {
+    lassign [shaper::pulse [wave cr_rc4_tau45.txt] 100e-9 0 90e-9] base amplitude tp
+    list [near $base 1.6 1e-9] [near $amplitude [expr {5 * [analytic 4]}] 1e-5] [near $tp 180e-9 0.2e-9]
+} -result {1 1 1}
+
 test baseline-1 {baseline before the step} -body {
     near [shaper::baseline [wave cr_rc4_tau45.txt] 0 90e-9] 1.6 1e-9
 } -result 1
