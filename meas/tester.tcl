@@ -2,6 +2,7 @@
 # tester.tcl: production trim procedure for the peaking time
 # ------------------------------------------------------------------------------
 package provide tester 1.0
+source [file join [file dirname [info script]] shaper.tcl]
 
 namespace eval tester {
     variable target 180e-9
@@ -23,7 +24,7 @@ proc tester::pick {peaking} {
             error "tester: no peaking time for code $code"
         }
         set value [dict get $peaking $code]
-        if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
+        if {![shaper::is_number $value] || $value <= 0} {
             error "tester: peaking time of code $code is not a positive number"
         }
     }

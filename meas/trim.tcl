@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $here shaper.tcl]
 source [file join $here tester.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {

@@ -17,8 +17,7 @@ set reference_vref [shaper::read_wave [file join $folder wake_ref.txt] 2]
 lassign [pulse_figures $reference [expr {2.2e-6 + $edge}]] base_final amplitude_final
 set vref_final [shaper::value_at $reference_vref 2.0e-6]
 
-foreach {label delay} {_1us 1e-6 "" 2e-6} {
-    set name [expr {$label eq "" ? "2us" : "1us"}]
+foreach {name label delay} {1us _1us 1e-6 2us "" 2e-6} {
     set wave [shaper::read_wave [file join $folder wake_$name.txt]]
     set vref [shaper::read_wave [file join $folder wake_$name.txt] 2]
     set step_time [expr {$enable_time + $delay + $edge}]
