@@ -35,55 +35,57 @@ from vdd         381 uA} -700 -400 0 0 0.25 0.25 {}
 T {----------------------------------------
 Filter resistors
 ----------------------------------------} 0 -1250 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 40 -1080 0 0 {name=R1 w=1u l=12.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 40 -1080 0 0 {name=R1 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 -1110 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 40 -1050 0 0 {name=l2 lab=ra1}
-T {3.41 kOhm unit} 80 -1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -1080 0 0 {name=R2 w=1u l=12.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit, 180 ns at code 8} 80 -1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -1080 0 0 {name=R2 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -1110 0 0 {name=l3 lab=ra1}
 C {lab_pin.sym} 300 -1050 0 0 {name=l4 lab=ra2}
-T {3.41 kOhm unit} 340 -1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 -1080 0 0 {name=R3 w=1u l=12.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit} 340 -1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 -1080 0 0 {name=R3 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -1110 0 0 {name=l5 lab=ra2}
 C {lab_pin.sym} 560 -1050 0 0 {name=l6 lab=ra3}
-T {3.41 kOhm unit} 600 -1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 820 -1080 0 0 {name=R4 w=1u l=12.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit} 600 -1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 820 -1080 0 0 {name=R4 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 -1110 0 0 {name=l7 lab=ra3}
 C {lab_pin.sym} 820 -1050 0 0 {name=l8 lab=mid}
-T {3.41 kOhm unit} 860 -1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 -920 0 0 {name=R5 w=1u l=12.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit} 860 -1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 40 -920 0 0 {name=R5 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 -950 0 0 {name=l9 lab=mid}
 C {lab_pin.sym} 40 -890 0 0 {name=l10 lab=rb1}
-T {3.41 kOhm unit} 80 -930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -920 0 0 {name=R6 w=1u l=12.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit} 80 -930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -920 0 0 {name=R6 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -950 0 0 {name=l11 lab=rb1}
 C {lab_pin.sym} 300 -890 0 0 {name=l12 lab=rb2}
-T {3.41 kOhm unit} 340 -930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 -920 0 0 {name=R7 w=1u l=12.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit} 340 -930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 -920 0 0 {name=R7 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -950 0 0 {name=l13 lab=rb2}
 C {lab_pin.sym} 560 -890 0 0 {name=l14 lab=rb3}
-T {3.41 kOhm unit} 600 -930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 820 -920 0 0 {name=R8 w=1u l=12.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit} 600 -930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 820 -920 0 0 {name=R8 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 -950 0 0 {name=l15 lab=rb3}
 C {lab_pin.sym} 820 -890 0 0 {name=l16 lab=sum}
-T {3.41 kOhm unit} 860 -930 0 0 0.2 0.2 {}
+T {3.21 kOhm unit} 860 -930 0 0 0.2 0.2 {}
 T {----------------------------------------
 C1 bank, mid to out
 ----------------------------------------} 0 -780 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 40 -600 0 0 {name=C1B model=cap_cmim w=39.38u l=39.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 -600 0 0 {name=C1B model=cap_cmim w=37.545u l=37.545u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 -630 0 0 {name=l17 lab=mid}
 C {lab_pin.sym} 40 -570 0 0 {name=l18 lab=out}
-T {C1 base 2.33 pF,
+T {C1 base 2.120 pF,
 bottom plate on out} 80 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 40 -460 0 0 {name=CP1B model=cparasitic C=2.333e-14 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 40 -460 0 0 {name=CP1B model=cparasitic C=2.12e-14 spiceprefix=X}
 C {lab_pin.sym} 40 -490 0 0 {name=l19 lab=out}
 C {lab_pin.sym} 40 -430 0 0 {name=l20 lab=vss}
 T {1% bottom plate} 80 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -600 0 0 {name=C1T0 model=cap_cmim w=9.607u l=9.607u m=1 spiceprefix=X}
+T {C2/C1 gives d = 1.92 unloaded, because the next stage's
+current in the follower lowers the damping in the channel} 40 -400 0 0 0.2 0.2 {}
+T {bit 0, 1 x 0.127 pF} 400 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -600 0 0 {name=C1T0 model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -630 0 0 {name=l21 lab=mid}
 C {lab_pin.sym} 400 -570 0 0 {name=l22 lab=c1p0}
-T {bit 0, 1 x 0.140 pF} 440 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 -460 0 0 {name=CP1T0 model=cparasitic C=1.399e-15 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 -460 0 0 {name=CP1T0 model=cparasitic C=1.272e-15 spiceprefix=X}
 C {lab_pin.sym} 400 -490 0 0 {name=l23 lab=c1p0}
 C {lab_pin.sym} 400 -430 0 0 {name=l24 lab=vss}
 T {1% bottom plate} 440 -470 0 0 0.2 0.2 {}
@@ -93,200 +95,274 @@ C {lab_pin.sym} 780 -570 0 1 {name=l26 lab=c1p0}
 C {lab_pin.sym} 740 -600 0 0 {name=l27 lab=t0}
 C {lab_pin.sym} 780 -600 0 1 {name=l28 lab=vss}
 T {gate on the out side,
-Ron x C 0.7 ns at ss_cold} 860 -620 0 0 0.2 0.2 {}
+Ron x C 0.64 ns at ss_cold} 860 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -460 0 0 {name=MTP0 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -490 0 1 {name=l29 lab=out}
 C {lab_pin.sym} 780 -430 0 1 {name=l30 lab=c1p0}
 C {lab_pin.sym} 740 -460 0 0 {name=l31 lab=t0_b}
 C {lab_pin.sym} 780 -460 0 1 {name=l32 lab=vdd}
 T {scaled with the bit} 860 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -600 0 0 {name=C1T1 model=cap_cmim w=9.607u l=9.607u m=2 spiceprefix=X}
-C {lab_pin.sym} 1200 -630 0 0 {name=l33 lab=mid}
-C {lab_pin.sym} 1200 -570 0 0 {name=l34 lab=c1p1}
-T {bit 1, 2 x 0.140 pF} 1240 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 -460 0 0 {name=CP1T1 model=cparasitic C=2.799e-15 spiceprefix=X}
-C {lab_pin.sym} 1200 -490 0 0 {name=l35 lab=c1p1}
-C {lab_pin.sym} 1200 -430 0 0 {name=l36 lab=vss}
-T {1% bottom plate} 1240 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -600 0 0 {name=MTN1 l=0.6u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -630 0 1 {name=l37 lab=out}
-C {lab_pin.sym} 1580 -570 0 1 {name=l38 lab=c1p1}
-C {lab_pin.sym} 1540 -600 0 0 {name=l39 lab=t1}
-C {lab_pin.sym} 1580 -600 0 1 {name=l40 lab=vss}
+T {bit 1, 2 x 0.127 pF} 1300 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -600 0 0 {name=C1T1a model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -630 0 0 {name=l33 lab=mid}
+C {lab_pin.sym} 1300 -570 0 0 {name=l34 lab=c1p1}
+C {sg13g2_pr/cap_cmim.sym} 1380 -600 0 0 {name=C1T1b model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 1380 -630 0 0 {name=l35 lab=mid}
+C {lab_pin.sym} 1380 -570 0 0 {name=l36 lab=c1p1}
+C {sg13g2_pr/cap_cpara.sym} 1300 -460 0 0 {name=CP1T1 model=cparasitic C=2.544e-15 spiceprefix=X}
+C {lab_pin.sym} 1300 -490 0 0 {name=l37 lab=c1p1}
+C {lab_pin.sym} 1300 -430 0 0 {name=l38 lab=vss}
+T {1% bottom plate} 1340 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 -600 0 0 {name=MTN1 l=0.6u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 -630 0 1 {name=l39 lab=out}
+C {lab_pin.sym} 1760 -570 0 1 {name=l40 lab=c1p1}
+C {lab_pin.sym} 1720 -600 0 0 {name=l41 lab=t1}
+C {lab_pin.sym} 1760 -600 0 1 {name=l42 lab=vss}
 T {gate on the out side,
-Ron x C 0.7 ns at ss_cold} 1660 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -460 0 0 {name=MTP1 l=0.5u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -490 0 1 {name=l41 lab=out}
-C {lab_pin.sym} 1580 -430 0 1 {name=l42 lab=c1p1}
-C {lab_pin.sym} 1540 -460 0 0 {name=l43 lab=t1_b}
-C {lab_pin.sym} 1580 -460 0 1 {name=l44 lab=vdd}
-T {scaled with the bit} 1660 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 -600 0 0 {name=C1T2 model=cap_cmim w=9.607u l=9.607u m=4 spiceprefix=X}
-C {lab_pin.sym} 2000 -630 0 0 {name=l45 lab=mid}
-C {lab_pin.sym} 2000 -570 0 0 {name=l46 lab=c1p2}
-T {bit 2, 4 x 0.140 pF} 2040 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 -460 0 0 {name=CP1T2 model=cparasitic C=5.598e-15 spiceprefix=X}
-C {lab_pin.sym} 2000 -490 0 0 {name=l47 lab=c1p2}
-C {lab_pin.sym} 2000 -430 0 0 {name=l48 lab=vss}
-T {1% bottom plate} 2040 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2360 -600 0 0 {name=MTN2 l=0.6u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 -630 0 1 {name=l49 lab=out}
-C {lab_pin.sym} 2380 -570 0 1 {name=l50 lab=c1p2}
-C {lab_pin.sym} 2340 -600 0 0 {name=l51 lab=t2}
-C {lab_pin.sym} 2380 -600 0 1 {name=l52 lab=vss}
+Ron x C 0.64 ns at ss_cold} 1840 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1740 -460 0 0 {name=MTP1 l=0.5u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1760 -490 0 1 {name=l43 lab=out}
+C {lab_pin.sym} 1760 -430 0 1 {name=l44 lab=c1p1}
+C {lab_pin.sym} 1720 -460 0 0 {name=l45 lab=t1_b}
+C {lab_pin.sym} 1760 -460 0 1 {name=l46 lab=vdd}
+T {scaled with the bit} 1840 -480 0 0 0.2 0.2 {}
+T {bit 2, 4 x 0.127 pF} 2280 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2280 -600 0 0 {name=C1T2a model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 2280 -630 0 0 {name=l47 lab=mid}
+C {lab_pin.sym} 2280 -570 0 0 {name=l48 lab=c1p2}
+C {sg13g2_pr/cap_cmim.sym} 2360 -600 0 0 {name=C1T2b model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 2360 -630 0 0 {name=l49 lab=mid}
+C {lab_pin.sym} 2360 -570 0 0 {name=l50 lab=c1p2}
+C {sg13g2_pr/cap_cmim.sym} 2440 -600 0 0 {name=C1T2c model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 2440 -630 0 0 {name=l51 lab=mid}
+C {lab_pin.sym} 2440 -570 0 0 {name=l52 lab=c1p2}
+C {sg13g2_pr/cap_cmim.sym} 2520 -600 0 0 {name=C1T2d model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 2520 -630 0 0 {name=l53 lab=mid}
+C {lab_pin.sym} 2520 -570 0 0 {name=l54 lab=c1p2}
+C {sg13g2_pr/cap_cpara.sym} 2280 -460 0 0 {name=CP1T2 model=cparasitic C=5.087e-15 spiceprefix=X}
+C {lab_pin.sym} 2280 -490 0 0 {name=l55 lab=c1p2}
+C {lab_pin.sym} 2280 -430 0 0 {name=l56 lab=vss}
+T {1% bottom plate} 2320 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -600 0 0 {name=MTN2 l=0.6u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 -630 0 1 {name=l57 lab=out}
+C {lab_pin.sym} 2900 -570 0 1 {name=l58 lab=c1p2}
+C {lab_pin.sym} 2860 -600 0 0 {name=l59 lab=t2}
+C {lab_pin.sym} 2900 -600 0 1 {name=l60 lab=vss}
 T {gate on the out side,
-Ron x C 0.7 ns at ss_cold} 2460 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2360 -460 0 0 {name=MTP2 l=0.5u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 -490 0 1 {name=l53 lab=out}
-C {lab_pin.sym} 2380 -430 0 1 {name=l54 lab=c1p2}
-C {lab_pin.sym} 2340 -460 0 0 {name=l55 lab=t2_b}
-C {lab_pin.sym} 2380 -460 0 1 {name=l56 lab=vdd}
-T {scaled with the bit} 2460 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 -600 0 0 {name=C1T3 model=cap_cmim w=9.607u l=9.607u m=8 spiceprefix=X}
-C {lab_pin.sym} 2800 -630 0 0 {name=l57 lab=mid}
-C {lab_pin.sym} 2800 -570 0 0 {name=l58 lab=c1p3}
-T {bit 3, 8 x 0.140 pF} 2840 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 -460 0 0 {name=CP1T3 model=cparasitic C=1.12e-14 spiceprefix=X}
-C {lab_pin.sym} 2800 -490 0 0 {name=l59 lab=c1p3}
-C {lab_pin.sym} 2800 -430 0 0 {name=l60 lab=vss}
-T {1% bottom plate} 2840 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3160 -600 0 0 {name=MTN3 l=0.6u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3180 -630 0 1 {name=l61 lab=out}
-C {lab_pin.sym} 3180 -570 0 1 {name=l62 lab=c1p3}
-C {lab_pin.sym} 3140 -600 0 0 {name=l63 lab=t3}
-C {lab_pin.sym} 3180 -600 0 1 {name=l64 lab=vss}
+Ron x C 0.64 ns at ss_cold} 2980 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2880 -460 0 0 {name=MTP2 l=0.5u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 -490 0 1 {name=l61 lab=out}
+C {lab_pin.sym} 2900 -430 0 1 {name=l62 lab=c1p2}
+C {lab_pin.sym} 2860 -460 0 0 {name=l63 lab=t2_b}
+C {lab_pin.sym} 2900 -460 0 1 {name=l64 lab=vdd}
+T {scaled with the bit} 2980 -480 0 0 0.2 0.2 {}
+T {bit 3, 8 x 0.127 pF} 3420 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3420 -600 0 0 {name=C1T3a model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 3420 -630 0 0 {name=l65 lab=mid}
+C {lab_pin.sym} 3420 -570 0 0 {name=l66 lab=c1p3}
+C {sg13g2_pr/cap_cmim.sym} 3500 -600 0 0 {name=C1T3b model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 -630 0 0 {name=l67 lab=mid}
+C {lab_pin.sym} 3500 -570 0 0 {name=l68 lab=c1p3}
+C {sg13g2_pr/cap_cmim.sym} 3580 -600 0 0 {name=C1T3c model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 3580 -630 0 0 {name=l69 lab=mid}
+C {lab_pin.sym} 3580 -570 0 0 {name=l70 lab=c1p3}
+C {sg13g2_pr/cap_cmim.sym} 3660 -600 0 0 {name=C1T3d model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 3660 -630 0 0 {name=l71 lab=mid}
+C {lab_pin.sym} 3660 -570 0 0 {name=l72 lab=c1p3}
+C {sg13g2_pr/cap_cmim.sym} 3740 -600 0 0 {name=C1T3e model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 3740 -630 0 0 {name=l73 lab=mid}
+C {lab_pin.sym} 3740 -570 0 0 {name=l74 lab=c1p3}
+C {sg13g2_pr/cap_cmim.sym} 3820 -600 0 0 {name=C1T3f model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 3820 -630 0 0 {name=l75 lab=mid}
+C {lab_pin.sym} 3820 -570 0 0 {name=l76 lab=c1p3}
+C {sg13g2_pr/cap_cmim.sym} 3900 -600 0 0 {name=C1T3g model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 3900 -630 0 0 {name=l77 lab=mid}
+C {lab_pin.sym} 3900 -570 0 0 {name=l78 lab=c1p3}
+C {sg13g2_pr/cap_cmim.sym} 3980 -600 0 0 {name=C1T3h model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
+C {lab_pin.sym} 3980 -630 0 0 {name=l79 lab=mid}
+C {lab_pin.sym} 3980 -570 0 0 {name=l80 lab=c1p3}
+C {sg13g2_pr/cap_cpara.sym} 3420 -460 0 0 {name=CP1T3 model=cparasitic C=1.017e-14 spiceprefix=X}
+C {lab_pin.sym} 3420 -490 0 0 {name=l81 lab=c1p3}
+C {lab_pin.sym} 3420 -430 0 0 {name=l82 lab=vss}
+T {1% bottom plate} 3460 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4340 -600 0 0 {name=MTN3 l=0.6u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4360 -630 0 1 {name=l83 lab=out}
+C {lab_pin.sym} 4360 -570 0 1 {name=l84 lab=c1p3}
+C {lab_pin.sym} 4320 -600 0 0 {name=l85 lab=t3}
+C {lab_pin.sym} 4360 -600 0 1 {name=l86 lab=vss}
 T {gate on the out side,
-Ron x C 0.7 ns at ss_cold} 3260 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3160 -460 0 0 {name=MTP3 l=0.5u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3180 -490 0 1 {name=l65 lab=out}
-C {lab_pin.sym} 3180 -430 0 1 {name=l66 lab=c1p3}
-C {lab_pin.sym} 3140 -460 0 0 {name=l67 lab=t3_b}
-C {lab_pin.sym} 3180 -460 0 1 {name=l68 lab=vdd}
-T {scaled with the bit} 3260 -480 0 0 0.2 0.2 {}
+Ron x C 0.64 ns at ss_cold} 4440 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4340 -460 0 0 {name=MTP3 l=0.5u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4360 -490 0 1 {name=l87 lab=out}
+C {lab_pin.sym} 4360 -430 0 1 {name=l88 lab=c1p3}
+C {lab_pin.sym} 4320 -460 0 0 {name=l89 lab=t3_b}
+C {lab_pin.sym} 4360 -460 0 1 {name=l90 lab=vdd}
+T {scaled with the bit} 4440 -480 0 0 0.2 0.2 {}
 T {----------------------------------------
 C2 bank, sum to vss
 ----------------------------------------} 0 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 40 -120 0 0 {name=C2B model=cap_cmim w=33.935u l=33.935u m=1 spiceprefix=X}
-C {lab_pin.sym} 40 -150 0 0 {name=l69 lab=sum}
-C {lab_pin.sym} 40 -90 0 0 {name=l70 lab=vss}
-T {C2 base 1.73 pF, bottom plate
+C {sg13g2_pr/cap_cmim.sym} 40 -120 0 0 {name=C2B model=cap_cmim w=35.595u l=35.595u m=1 spiceprefix=X}
+C {lab_pin.sym} 40 -150 0 0 {name=l91 lab=sum}
+C {lab_pin.sym} 40 -90 0 0 {name=l92 lab=vss}
+T {C2 base 1.906 pF, bottom plate
 on vss, so no parasitic is drawn} 80 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -120 0 0 {name=C2T0 model=cap_cmim w=8.272u l=8.272u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 -150 0 0 {name=l71 lab=sum}
-C {lab_pin.sym} 400 -90 0 0 {name=l72 lab=c2p0}
-T {bit 0, 1 x 0.104 pF} 440 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 20 0 0 {name=CP2T0 model=cparasitic C=1.04e-15 spiceprefix=X}
-C {lab_pin.sym} 400 -10 0 0 {name=l73 lab=c2p0}
-C {lab_pin.sym} 400 50 0 0 {name=l74 lab=vss}
+T {bit 0, 1 x 0.114 pF} 400 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -120 0 0 {name=C2T0 model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -150 0 0 {name=l93 lab=sum}
+C {lab_pin.sym} 400 -90 0 0 {name=l94 lab=c2p0}
+C {sg13g2_pr/cap_cpara.sym} 400 20 0 0 {name=CP2T0 model=cparasitic C=1.144e-15 spiceprefix=X}
+C {lab_pin.sym} 400 -10 0 0 {name=l95 lab=c2p0}
+C {lab_pin.sym} 400 50 0 0 {name=l96 lab=vss}
 T {1% bottom plate} 440 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -120 0 0 {name=MSW0 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -150 0 1 {name=l75 lab=c2p0}
-C {lab_pin.sym} 780 -90 0 1 {name=l76 lab=vss}
-C {lab_pin.sym} 740 -120 0 0 {name=l77 lab=t0}
-C {lab_pin.sym} 780 -120 0 1 {name=l78 lab=vss}
-T {Ron x C 0.4 ns at ss_cold} 860 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -120 0 0 {name=C2T1 model=cap_cmim w=8.272u l=8.272u m=2 spiceprefix=X}
-C {lab_pin.sym} 1200 -150 0 0 {name=l79 lab=sum}
-C {lab_pin.sym} 1200 -90 0 0 {name=l80 lab=c2p1}
-T {bit 1, 2 x 0.104 pF} 1240 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 20 0 0 {name=CP2T1 model=cparasitic C=2.079e-15 spiceprefix=X}
-C {lab_pin.sym} 1200 -10 0 0 {name=l81 lab=c2p1}
-C {lab_pin.sym} 1200 50 0 0 {name=l82 lab=vss}
-T {1% bottom plate} 1240 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -120 0 0 {name=MSW1 l=0.6u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -150 0 1 {name=l83 lab=c2p1}
-C {lab_pin.sym} 1580 -90 0 1 {name=l84 lab=vss}
-C {lab_pin.sym} 1540 -120 0 0 {name=l85 lab=t1}
-C {lab_pin.sym} 1580 -120 0 1 {name=l86 lab=vss}
-T {Ron x C 0.4 ns at ss_cold} 1660 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 -120 0 0 {name=C2T2 model=cap_cmim w=8.272u l=8.272u m=4 spiceprefix=X}
-C {lab_pin.sym} 2000 -150 0 0 {name=l87 lab=sum}
-C {lab_pin.sym} 2000 -90 0 0 {name=l88 lab=c2p2}
-T {bit 2, 4 x 0.104 pF} 2040 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 20 0 0 {name=CP2T2 model=cparasitic C=4.159e-15 spiceprefix=X}
-C {lab_pin.sym} 2000 -10 0 0 {name=l89 lab=c2p2}
-C {lab_pin.sym} 2000 50 0 0 {name=l90 lab=vss}
-T {1% bottom plate} 2040 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2360 -120 0 0 {name=MSW2 l=0.6u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 -150 0 1 {name=l91 lab=c2p2}
-C {lab_pin.sym} 2380 -90 0 1 {name=l92 lab=vss}
-C {lab_pin.sym} 2340 -120 0 0 {name=l93 lab=t2}
-C {lab_pin.sym} 2380 -120 0 1 {name=l94 lab=vss}
-T {Ron x C 0.4 ns at ss_cold} 2460 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 -120 0 0 {name=C2T3 model=cap_cmim w=8.272u l=8.272u m=8 spiceprefix=X}
-C {lab_pin.sym} 2800 -150 0 0 {name=l95 lab=sum}
-C {lab_pin.sym} 2800 -90 0 0 {name=l96 lab=c2p3}
-T {bit 3, 8 x 0.104 pF} 2840 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 20 0 0 {name=CP2T3 model=cparasitic C=8.318e-15 spiceprefix=X}
-C {lab_pin.sym} 2800 -10 0 0 {name=l97 lab=c2p3}
-C {lab_pin.sym} 2800 50 0 0 {name=l98 lab=vss}
-T {1% bottom plate} 2840 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3160 -120 0 0 {name=MSW3 l=0.6u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3180 -150 0 1 {name=l99 lab=c2p3}
-C {lab_pin.sym} 3180 -90 0 1 {name=l100 lab=vss}
-C {lab_pin.sym} 3140 -120 0 0 {name=l101 lab=t3}
-C {lab_pin.sym} 3180 -120 0 1 {name=l102 lab=vss}
-T {Ron x C 0.4 ns at ss_cold} 3260 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 -150 0 1 {name=l97 lab=c2p0}
+C {lab_pin.sym} 780 -90 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 740 -120 0 0 {name=l99 lab=t0}
+C {lab_pin.sym} 780 -120 0 1 {name=l100 lab=vss}
+T {Ron x C 0.44 ns at ss_cold} 860 -140 0 0 0.2 0.2 {}
+T {bit 1, 2 x 0.114 pF} 1300 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -120 0 0 {name=C2T1a model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -150 0 0 {name=l101 lab=sum}
+C {lab_pin.sym} 1300 -90 0 0 {name=l102 lab=c2p1}
+C {sg13g2_pr/cap_cmim.sym} 1380 -120 0 0 {name=C2T1b model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 1380 -150 0 0 {name=l103 lab=sum}
+C {lab_pin.sym} 1380 -90 0 0 {name=l104 lab=c2p1}
+C {sg13g2_pr/cap_cpara.sym} 1300 20 0 0 {name=CP2T1 model=cparasitic C=2.288e-15 spiceprefix=X}
+C {lab_pin.sym} 1300 -10 0 0 {name=l105 lab=c2p1}
+C {lab_pin.sym} 1300 50 0 0 {name=l106 lab=vss}
+T {1% bottom plate} 1340 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 -120 0 0 {name=MSW1 l=0.6u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 -150 0 1 {name=l107 lab=c2p1}
+C {lab_pin.sym} 1760 -90 0 1 {name=l108 lab=vss}
+C {lab_pin.sym} 1720 -120 0 0 {name=l109 lab=t1}
+C {lab_pin.sym} 1760 -120 0 1 {name=l110 lab=vss}
+T {Ron x C 0.44 ns at ss_cold} 1840 -140 0 0 0.2 0.2 {}
+T {bit 2, 4 x 0.114 pF} 2280 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2280 -120 0 0 {name=C2T2a model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 2280 -150 0 0 {name=l111 lab=sum}
+C {lab_pin.sym} 2280 -90 0 0 {name=l112 lab=c2p2}
+C {sg13g2_pr/cap_cmim.sym} 2360 -120 0 0 {name=C2T2b model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 2360 -150 0 0 {name=l113 lab=sum}
+C {lab_pin.sym} 2360 -90 0 0 {name=l114 lab=c2p2}
+C {sg13g2_pr/cap_cmim.sym} 2440 -120 0 0 {name=C2T2c model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 2440 -150 0 0 {name=l115 lab=sum}
+C {lab_pin.sym} 2440 -90 0 0 {name=l116 lab=c2p2}
+C {sg13g2_pr/cap_cmim.sym} 2520 -120 0 0 {name=C2T2d model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 2520 -150 0 0 {name=l117 lab=sum}
+C {lab_pin.sym} 2520 -90 0 0 {name=l118 lab=c2p2}
+C {sg13g2_pr/cap_cpara.sym} 2280 20 0 0 {name=CP2T2 model=cparasitic C=4.576e-15 spiceprefix=X}
+C {lab_pin.sym} 2280 -10 0 0 {name=l119 lab=c2p2}
+C {lab_pin.sym} 2280 50 0 0 {name=l120 lab=vss}
+T {1% bottom plate} 2320 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -120 0 0 {name=MSW2 l=0.6u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 -150 0 1 {name=l121 lab=c2p2}
+C {lab_pin.sym} 2900 -90 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 2860 -120 0 0 {name=l123 lab=t2}
+C {lab_pin.sym} 2900 -120 0 1 {name=l124 lab=vss}
+T {Ron x C 0.44 ns at ss_cold} 2980 -140 0 0 0.2 0.2 {}
+T {bit 3, 8 x 0.114 pF} 3420 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3420 -120 0 0 {name=C2T3a model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 3420 -150 0 0 {name=l125 lab=sum}
+C {lab_pin.sym} 3420 -90 0 0 {name=l126 lab=c2p3}
+C {sg13g2_pr/cap_cmim.sym} 3500 -120 0 0 {name=C2T3b model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 -150 0 0 {name=l127 lab=sum}
+C {lab_pin.sym} 3500 -90 0 0 {name=l128 lab=c2p3}
+C {sg13g2_pr/cap_cmim.sym} 3580 -120 0 0 {name=C2T3c model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 3580 -150 0 0 {name=l129 lab=sum}
+C {lab_pin.sym} 3580 -90 0 0 {name=l130 lab=c2p3}
+C {sg13g2_pr/cap_cmim.sym} 3660 -120 0 0 {name=C2T3d model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 3660 -150 0 0 {name=l131 lab=sum}
+C {lab_pin.sym} 3660 -90 0 0 {name=l132 lab=c2p3}
+C {sg13g2_pr/cap_cmim.sym} 3740 -120 0 0 {name=C2T3e model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 3740 -150 0 0 {name=l133 lab=sum}
+C {lab_pin.sym} 3740 -90 0 0 {name=l134 lab=c2p3}
+C {sg13g2_pr/cap_cmim.sym} 3820 -120 0 0 {name=C2T3f model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 3820 -150 0 0 {name=l135 lab=sum}
+C {lab_pin.sym} 3820 -90 0 0 {name=l136 lab=c2p3}
+C {sg13g2_pr/cap_cmim.sym} 3900 -120 0 0 {name=C2T3g model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 3900 -150 0 0 {name=l137 lab=sum}
+C {lab_pin.sym} 3900 -90 0 0 {name=l138 lab=c2p3}
+C {sg13g2_pr/cap_cmim.sym} 3980 -120 0 0 {name=C2T3h model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
+C {lab_pin.sym} 3980 -150 0 0 {name=l139 lab=sum}
+C {lab_pin.sym} 3980 -90 0 0 {name=l140 lab=c2p3}
+C {sg13g2_pr/cap_cpara.sym} 3420 20 0 0 {name=CP2T3 model=cparasitic C=9.152e-15 spiceprefix=X}
+C {lab_pin.sym} 3420 -10 0 0 {name=l141 lab=c2p3}
+C {lab_pin.sym} 3420 50 0 0 {name=l142 lab=vss}
+T {1% bottom plate} 3460 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4340 -120 0 0 {name=MSW3 l=0.6u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4360 -150 0 1 {name=l143 lab=c2p3}
+C {lab_pin.sym} 4360 -90 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 4320 -120 0 0 {name=l145 lab=t3}
+C {lab_pin.sym} 4360 -120 0 1 {name=l146 lab=vss}
+T {Ron x C 0.44 ns at ss_cold} 4440 -140 0 0 0.2 0.2 {}
 T {----------------------------------------
 Buffer
 ----------------------------------------} 0 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 340 0 0 {name=MPS l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 310 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 60 370 0 1 {name=l104 lab=ps}
-C {lab_pin.sym} 20 340 0 0 {name=l105 lab=ibias}
-C {lab_pin.sym} 60 340 0 1 {name=l106 lab=vdd}
+C {lab_pin.sym} 60 310 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 60 370 0 1 {name=l148 lab=ps}
+C {lab_pin.sym} 20 340 0 0 {name=l149 lab=ibias}
+C {lab_pin.sym} 60 340 0 1 {name=l150 lab=vdd}
 T {4 units of MPD, 40 uA} 140 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 500 0 0 {name=MPF l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 470 0 1 {name=l107 lab=ps}
-C {lab_pin.sym} 60 530 0 1 {name=l108 lab=vss}
-C {lab_pin.sym} 20 500 0 0 {name=l109 lab=sum}
-C {lab_pin.sym} 60 500 0 1 {name=l110 lab=ps}
+C {lab_pin.sym} 60 470 0 1 {name=l151 lab=ps}
+C {lab_pin.sym} 60 530 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 20 500 0 0 {name=l153 lab=sum}
+C {lab_pin.sym} 60 500 0 1 {name=l154 lab=ps}
 T {own n-well, Vsg sized
 to cancel Vgs of MNF} 140 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 340 0 0 {name=MNF l=0.6u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 310 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 720 370 0 1 {name=l112 lab=out}
-C {lab_pin.sym} 680 340 0 0 {name=l113 lab=ps}
-C {lab_pin.sym} 720 340 0 1 {name=l114 lab=out}
+C {lab_pin.sym} 720 310 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 720 370 0 1 {name=l156 lab=out}
+C {lab_pin.sym} 680 340 0 0 {name=l157 lab=ps}
+C {lab_pin.sym} 720 340 0 1 {name=l158 lab=out}
 T {isolated p-well, gm 3.4 mS
 keeps the output near 300 Ohm} 800 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 1100 360 0 0 {name=DISO model=isolbox l=16.1u w=18.1u spiceprefix=X}
+C {lab_pin.sym} 1100 300 0 0 {name=l159 lab=out}
+C {lab_pin.sym} 1100 360 0 0 {name=l160 lab=vdd}
+C {lab_pin.sym} 1100 420 0 0 {name=l161 lab=vss}
+T {p-well of MNF as drawn later, an estimate:
+16 x 14 um (224 um2, 60 um of edge), the kit's
+0.97 fF/um2 and 0.44 fF/um at 0 V, 0.15 pF at tt.
+n ring and nBuLay on vdd} 1140 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 500 0 0 {name=MNS l=2u w=64u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 470 0 1 {name=l115 lab=out}
-C {lab_pin.sym} 720 530 0 1 {name=l116 lab=vss}
-C {lab_pin.sym} 680 500 0 0 {name=l117 lab=nbias}
-C {lab_pin.sym} 720 500 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 720 470 0 1 {name=l162 lab=out}
+C {lab_pin.sym} 720 530 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 680 500 0 0 {name=l164 lab=nbias}
+C {lab_pin.sym} 720 500 0 1 {name=l165 lab=vss}
 T {32 units of MND, 320 uA} 800 480 0 0 0.2 0.2 {}
 T {----------------------------------------
 Bias and power-down
 ----------------------------------------} 1400 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 340 0 0 {name=MPD l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 310 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 1460 370 0 1 {name=l120 lab=ibias}
-C {lab_pin.sym} 1420 340 0 0 {name=l121 lab=ibias}
-C {lab_pin.sym} 1460 340 0 1 {name=l122 lab=vdd}
+C {lab_pin.sym} 1460 310 0 1 {name=l166 lab=vdd}
+C {lab_pin.sym} 1460 370 0 1 {name=l167 lab=ibias}
+C {lab_pin.sym} 1420 340 0 0 {name=l168 lab=ibias}
+C {lab_pin.sym} 1460 340 0 1 {name=l169 lab=vdd}
 T {diode for the 10 uA
 sunk at ibias} 1540 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 500 0 0 {name=MPN l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 470 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 1460 530 0 1 {name=l124 lab=nbias}
-C {lab_pin.sym} 1420 500 0 0 {name=l125 lab=ibias}
-C {lab_pin.sym} 1460 500 0 1 {name=l126 lab=vdd}
+C {lab_pin.sym} 1460 470 0 1 {name=l170 lab=vdd}
+C {lab_pin.sym} 1460 530 0 1 {name=l171 lab=nbias}
+C {lab_pin.sym} 1420 500 0 0 {name=l172 lab=ibias}
+C {lab_pin.sym} 1460 500 0 1 {name=l173 lab=vdd}
 T {one unit, 10 uA into MND} 1540 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 340 0 0 {name=MND l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 310 0 1 {name=l127 lab=nbias}
-C {lab_pin.sym} 2120 370 0 1 {name=l128 lab=vss}
-C {lab_pin.sym} 2080 340 0 0 {name=l129 lab=nbias}
-C {lab_pin.sym} 2120 340 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 2120 310 0 1 {name=l174 lab=nbias}
+C {lab_pin.sym} 2120 370 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 2080 340 0 0 {name=l176 lab=nbias}
+C {lab_pin.sym} 2120 340 0 1 {name=l177 lab=vss}
 T {NMOS diode, unit of MNS} 2200 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 500 0 0 {name=pd_p l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 470 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} 2120 530 0 1 {name=l132 lab=ibias}
-C {lab_pin.sym} 2080 500 0 0 {name=l133 lab=en}
-C {lab_pin.sym} 2120 500 0 1 {name=l134 lab=vdd}
+C {lab_pin.sym} 2120 470 0 1 {name=l178 lab=vdd}
+C {lab_pin.sym} 2120 530 0 1 {name=l179 lab=ibias}
+C {lab_pin.sym} 2080 500 0 0 {name=l180 lab=en}
+C {lab_pin.sym} 2120 500 0 1 {name=l181 lab=vdd}
 T {pulls ibias to vdd in sleep} 2200 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 660 0 0 {name=pd_n l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 630 0 1 {name=l135 lab=nbias}
-C {lab_pin.sym} 2120 690 0 1 {name=l136 lab=vss}
-C {lab_pin.sym} 2080 660 0 0 {name=l137 lab=en_b}
-C {lab_pin.sym} 2120 660 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 2120 630 0 1 {name=l182 lab=nbias}
+C {lab_pin.sym} 2120 690 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 2080 660 0 0 {name=l184 lab=en_b}
+C {lab_pin.sym} 2120 660 0 1 {name=l185 lab=vss}
 T {pulls nbias to vss in sleep} 2200 640 0 0 0.2 0.2 {}
