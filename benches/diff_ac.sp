@@ -1,6 +1,6 @@
 * diff_ac: differentiator transfer at code 8 into the output amplifier input
 vdd   vdd  0 {vdd}
-vref  vref 0 1.6
+vref  vref 0 {vdd * 16 / 30}
 vin   in   0 dc 0.8 ac 1
 vt    t    0 {vdd}
 xdiff in out vref 0 0 0 t t t t 0 vdd 0 differentiator

@@ -1,9 +1,8 @@
 * ------------------------------------------------------------------------------
-* fixture.sp: channel under test with its sources and load
+* fixture.sp: channel under test on ideal supplies
 * ------------------------------------------------------------------------------
-* The including deck drives in and qinj, and sets code (trim), awake (1: enabled
-* at the operating point), ten (time at which en rises when awake = 0), tsel
-* (test-bus code), tfire and thold (rising edge and length of fire).
+* The including deck drives in and qinj, and sets the parameters that
+* channel.sp lists.
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -11,40 +10,4 @@
 vdd   vdd  0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
-* ------------------------------------------------------------------------------
-* Reference current sink, cascoded, stays on in sleep
-* ------------------------------------------------------------------------------
-vsinksup  sinksup 0 3.3
-isink     sinksup sink_c 10u
-xsink_cd  sink_c  sink_c sink_g 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
-xsink_d   sink_g  sink_g 0      0 sg13_hv_nmos w=10u l=2u ng=1 m=1
-xsink_c   iref    sink_c sink_m 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
-xsink_o   sink_m  sink_g 0      0 sg13_hv_nmos w=10u l=2u ng=1 m=1
-
-* ------------------------------------------------------------------------------
-* Logic at dvdd through 1 kOhm, 2 ns edges
-* ------------------------------------------------------------------------------
-ven    en_s    0 pulse({dvdd * awake} {dvdd} {ten} 2n 2n 1 2)
-vtrim0 trim0_s 0 {dvdd * (floor(code / 1) - 2 * floor(code / 2))}
-vtrim1 trim1_s 0 {dvdd * (floor(code / 2) - 2 * floor(code / 4))}
-vtrim2 trim2_s 0 {dvdd * (floor(code / 4) - 2 * floor(code / 8))}
-vtrim3 trim3_s 0 {dvdd * (floor(code / 8) - 2 * floor(code / 16))}
-vtsel0 tsel0_s 0 {dvdd * (floor(tsel / 1) - 2 * floor(tsel / 2))}
-vtsel1 tsel1_s 0 {dvdd * (floor(tsel / 2) - 2 * floor(tsel / 4))}
-vfire  fire_s  0 pulse(0 {dvdd} {tfire} 2n 2n {thold} 1)
-ren    en_s    en    1k
-rtrim0 trim0_s trim0 1k
-rtrim1 trim1_s trim1 1k
-rtrim2 trim2_s trim2 1k
-rtrim3 trim3_s trim3 1k
-rtsel0 tsel0_s tsel0 1k
-rtsel1 tsel1_s tsel1 1k
-rfire  fire_s  fire  1k
-
-* ------------------------------------------------------------------------------
-* Channel and loads
-* ------------------------------------------------------------------------------
-xdut in out qinj tbus iref en trim0 trim1 trim2 trim3 tsel0 tsel1 fire vdd dvdd 0 ilmara
-cload out  0 10p
-rbus  tbus 0 1meg
-cbus  tbus 0 1p
+.include channel.sp

@@ -32,7 +32,7 @@ xwire2  out2    0      cparasitic C=20f
 * Differentiator load
 * ------------------------------------------------------------
 xdiff   out2    dnode  vref   0 0 0 vdd vdd vdd vdd 0 vdd 0 differentiator
-vref    vref    0      1.6
+vref    vref    0      {vdd * 16 / 30}
 
 .control
 save v(in) v(out1)

@@ -5,23 +5,24 @@
 
 * ---- supplies and bias ------------------------------------------------------
 vsup    vdd     0       {vdd}
-vref0   vref0   0       1.6
+vref0   vref0   0       {vdd * 16 / 30}
 rref    vref0   vref    10
 ibias   ibias   0       10u
 ven     en      0       {vdd}
 ven_b   en_b    0       0
 
 * ---- input and load -----------------------------------------------------------
-vinp    inp     0       1.6
+* vinp is swept about the channel's own VREF
+vinp    inp     vref0   0
 cload   out     0       10p
 xdut inp fb fb out vref ibias en en_b vdd 0 output_amp
 
 .control
 save out
-dc vinp 1.585 1.715 0.5m
+dc vinp -0.015 0.115 0.5m
 let gain = deriv(v(out))
-meas dc baseline find v(out) at=1.6
-meas dc gain_base find gain at=1.6
+meas dc baseline find v(out) at=0
+meas dc gain_base find gain at=0
 
 * worst deviation between baseline - 0.1 V and baseline + 1.1 V
 let low = baseline-0.1

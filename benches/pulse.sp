@@ -6,7 +6,7 @@
 
 .control
 save v(out) v(in)
-tran 0.5n 1.3u
+tran 0.5n 1.5u
 wrdata pulse.txt v(out)
 .endc
 .end

@@ -5,7 +5,7 @@
 
 * ---- supplies and bias ------------------------------------------------------
 vsup    vdd     0       {vdd}
-vref0   vref0   0       1.6
+vref0   vref0   0       {vdd * 16 / 30}
 rref    vref0   vref    10
 ibias   ibias   0       10u
 ven     en      0       {vdd}

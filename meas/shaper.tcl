@@ -4,7 +4,8 @@
 package provide shaper 1.0
 
 namespace eval shaper {
-    namespace export read_wave baseline peak pulse peaking_time tail_pct best_line_inl phase_margin
+    namespace export read_wave baseline peak pulse peaking_time tail_pct undershoot_pct best_line_inl \
+        phase_margin
 }
 
 # ------------------------------------------------------------------------------
@@ -170,16 +171,55 @@ proc shaper::peaking_time {wave step_time base {polarity 1}} {
     return [expr {$peak_time - $step_time}]
 }
 
-# Deviation from the baseline a given delay after the peak, in % of the peak.
-# Returns the magnitude: overshoot and undershoot count alike.
-proc shaper::tail_pct {wave step_time base {delay 500e-9} {polarity 1}} {
+# Largest deviation from the baseline over a window that starts a delay after
+# the peak and runs to the end of the record, in % of the peak. The window must
+# hold at least span seconds. Overshoot and undershoot count alike.
+proc shaper::tail_pct {wave step_time base {delay 500e-9} {polarity 1} {span 400e-9}} {
     lassign [peak $wave $base $step_time $polarity] peak_time peak_value
     set amplitude [expr {$peak_value - $base}]
     if {$amplitude == 0} {
         error "zero pulse amplitude"
     }
-    set late [value_at $wave [expr {$peak_time + $delay}]]
-    return [expr {abs(($late - $base) / $amplitude) * 100.0}]
+    set start [expr {$peak_time + $delay}]
+    return [excursion_pct $wave $base $amplitude $start $span "tail"]
+}
+
+# Largest deviation from the baseline after the pulse has first returned
+# through it, in % of the peak: the undershoot of the whole pulse and any
+# overshoot after it. At least span seconds must follow the crossing.
+proc shaper::undershoot_pct {wave step_time base {polarity 1} {span 400e-9}} {
+    lassign [peak $wave $base $step_time $polarity] peak_time peak_value
+    set amplitude [expr {$peak_value - $base}]
+    if {$amplitude == 0} {
+        error "zero pulse amplitude"
+    }
+    set crossing {}
+    foreach time [dict get $wave t] value [dict get $wave v] {
+        if {$time > $peak_time && $polarity * ($value - $base) <= 0} {
+            set crossing $time
+            break
+        }
+    }
+    if {$crossing eq ""} {
+        error "undershoot: the pulse does not return through the baseline"
+    }
+    return [excursion_pct $wave $base $amplitude $crossing $span "undershoot"]
+}
+
+# Largest |v - base| from start to the end of the record, in % of amplitude.
+proc shaper::excursion_pct {wave base amplitude start span what} {
+    set end [lindex [dict get $wave t] end]
+    if {$end - $start < $span * (1 - 1e-9)} {
+        error [format "%s: the record ends %.0f ns after the window starts, %.0f ns needed" \
+                   $what [expr {($end - $start) * 1e9}] [expr {$span * 1e9}]]
+    }
+    set worst [expr {abs([value_at $wave $start] - $base)}]
+    foreach time [dict get $wave t] value [dict get $wave v] {
+        if {$time >= $start && abs($value - $base) > $worst} {
+            set worst [expr {abs($value - $base)}]
+        }
+    }
+    return [expr {$worst / abs($amplitude) * 100.0}]
 }
 
 # ------------------------------------------------------------------------------

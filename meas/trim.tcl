@@ -30,7 +30,7 @@ puts $deck "save v(out)"
 for {set code 0} {$code < 16} {incr code} {
     puts $deck "alterparam code=$code"
     puts $deck "reset"
-    puts $deck "tran 0.5n 1.3u"
+    puts $deck "tran 0.5n 1.4u"
     puts $deck "wrdata code$code.txt v(out)"
     puts $deck "destroy all"
 }
@@ -56,16 +56,17 @@ if {[regexp -line {^.*(Error|error:|simulation\(s\) aborted|Timestep too small).
 # Peaking time of each code
 # ------------------------------------------------------------------------------
 set peaking {}
-set tails {}
+set baselines {}
 for {set code 0} {$code < 16} {incr code} {
     set wave [shaper::read_wave code$code.txt]
     lassign [shaper::pulse $wave $step_time 100e-9 195e-9] base amplitude tp
     dict set peaking $code $tp
-    dict set tails $code [shaper::tail_pct $wave $step_time $base]
+    dict set baselines $code $base
     puts [format "tp_code%02d_ns = %.3f" $code [expr {[dict get $peaking $code] * 1e9}]]
 }
 
 lassign [tester::pick $peaking] picked tp
 puts "code = $picked"
 puts [format "tp_ns = %.3f" [expr {$tp * 1e9}]]
-puts [format "tail_pct = %.4f" [dict get $tails $picked]]
+set wave [shaper::read_wave code$picked.txt]
+puts [format "tail_pct = %.4f" [shaper::tail_pct $wave $step_time [dict get $baselines $picked]]]

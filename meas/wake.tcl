@@ -17,7 +17,15 @@ set reference_vref [shaper::read_wave [file join $folder wake_ref.txt] 2]
 lassign [pulse_figures $reference [expr {2.2e-6 + $edge}]] base_final amplitude_final
 set vref_final [shaper::value_at $reference_vref 2.0e-6]
 
-foreach {name label delay} {1us _1us 1e-6 2us "" 2e-6} {
+# the records to read, 1us and 2us unless the command line names them
+set delays {1us {_1us 1e-6} 2us {"" 2e-6}}
+set names [expr {$argc ? $argv : {1us 2us}}]
+foreach name $names {
+    if {![dict exists $delays $name]} {
+        puts stderr "wake: no record $name, only [dict keys $delays]"
+        exit 1
+    }
+    lassign [dict get $delays $name] label delay
     set wave [shaper::read_wave [file join $folder wake_$name.txt]]
     set vref [shaper::read_wave [file join $folder wake_$name.txt] 2]
     set step_time [expr {$enable_time + $delay + $edge}]

@@ -2,9 +2,10 @@
 # voltages.tcl: MOS terminal voltages against the 3.3 V length rule
 # ------------------------------------------------------------------------------
 # Usage: tclsh scripts/voltages.tcl CORNER
-# Every MOS of the channel is listed whose gate, drain or source sees more than
-# 3.3 V against another terminal, enabled and in sleep. Such a device needs L of
-# at least 0.6 um (NMOS) or 0.5 um (PMOS); the script fails on a shorter one.
+# Every MOS of the channel is listed whose terminals see more than 3.3 V
+# against each other, enabled and in sleep, by class of stress. Such a device
+# needs L of at least 0.6 um (NMOS) or 0.5 um (PMOS); the script fails on a
+# shorter one.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set corner [lindex $argv 0]
 set corners {
@@ -178,9 +179,17 @@ foreach {state awake} $states {
 # ------------------------------------------------------------------------------
 # Listing
 # ------------------------------------------------------------------------------
+# Each device state above the limit falls in one class: gate oxide (VGS, VGD
+# or VGB), else drain to source (VDS), else a junction alone (VDB or VSB).
 set failures 0
-set listed 0
-puts [format "%-34s %-5s %-8s %8s %8s %8s %8s %7s" device kind state vgs vgd vds vgb l_um]
+set counts {}
+foreach class {oxide channel junction} {
+    dict set counts $class 0
+    foreach {state awake} $states {
+        dict set counts $class.$state 0
+    }
+}
+set rows {oxide {} channel {} junction {}}
 foreach {state awake} $states {
     set voltages {0 0.0 vss 0.0 gnd 0.0}
     set channel [open [file join $folder $state.txt]]
@@ -206,20 +215,50 @@ foreach {state awake} $states {
         }
         lassign $v vd vg vs vb
         set pairs [list [expr {$vg - $vs}] [expr {$vg - $vd}] [expr {$vd - $vs}] [expr {$vg - $vb}]]
-        set worst 0
-        foreach value [concat $pairs [expr {$vd - $vb}] [expr {$vs - $vb}]] {
-            set worst [expr {max($worst, abs($value))}]
+        lassign $pairs vgs vgd vds vgb
+        set junction [expr {max(abs($vd - $vb), abs($vs - $vb))}]
+        if {max(abs($vgs), abs($vgd), abs($vgb)) > $limit} {
+            set class oxide
+        } elseif {abs($vds) > $limit} {
+            set class channel
+        } elseif {$junction > $limit} {
+            set class junction
+        } else {
+            continue
         }
-        if {$worst > $limit} {
-            incr listed
-            set short [expr {$length < [dict get $min_length $kind] - 1e-9}]
-            if {$short} {
-                incr failures
-            }
-            puts [format "%-34s %-5s %-8s %8.3f %8.3f %8.3f %8.3f %7.2f%s" $path $kind $state \
-                {*}$pairs [expr {$length * 1e6}] [expr {$short ? "  SHORT" : ""}]]
+        dict incr counts $class
+        dict incr counts $class.$state
+        set short [expr {$length < [dict get $min_length $kind] - 1e-9}]
+        if {$short} {
+            incr failures
         }
+        dict lappend rows $class [format "%-34s %-5s %-8s %8.3f %8.3f %8.3f %8.3f %7.2f%s" $path $kind \
+            $state {*}$pairs [expr {$length * 1e6}] [expr {$short ? "  SHORT" : ""}]]
     }
 }
-puts "devices above $limit V: $listed, of which too short: $failures"
+
+set titles {
+    oxide    "Gate-oxide stress: VGS, VGD or VGB above"
+    channel  "Drain-source stress: VDS above, gate oxide within"
+    junction "Junction stress alone: VDB or VSB above"
+}
+foreach class {oxide channel junction} {
+    puts "[dict get $titles $class] $limit V at $corner"
+    puts [format "%-34s %-5s %-8s %8s %8s %8s %8s %7s" device kind state vgs vgd vds vgb l_um]
+    foreach row [dict get $rows $class] {
+        puts $row
+    }
+    puts ""
+}
+set total [expr {[dict get $counts oxide] + [dict get $counts channel] + [dict get $counts junction]}]
+set labels {
+    oxide    "gate oxide above"
+    channel  "drain-source, oxide within, above"
+    junction "junction alone above"
+}
+foreach class {oxide channel junction} {
+    puts [format "%s %s V: %d device states (enabled %d, sleep %d)" [dict get $labels $class] $limit \
+        [dict get $counts $class] [dict get $counts $class.enabled] [dict get $counts $class.sleep]]
+}
+puts "devices above $limit V: $total, of which too short: $failures"
 exit [expr {$failures > 0}]

@@ -68,13 +68,80 @@ test tail-1 {tail of the clean pulse 500 ns after its peak} -body {
     list [near $tail $expected 0.002] [expr {$tail < 0.5}]
 } -result {1 1}
 
-test tail-2 {undershoot is reported as a magnitude} -body {
-    set late [expr {-0.02 * 5.0 * 0.19537 * (1 - exp(-680.0 / 45 / 4.0)) * exp(-680e-9 / 2e-6)}]
-    set at_peak [expr {5 * [analytic 4] - 0.02 * 5.0 * 0.19537 * (1 - exp(-1.0)) * exp(-180e-9 / 2e-6)}]
-    set expected [expr {abs(5 * [analytic [expr {680.0 / 45}]] + $late) / $at_peak * 100}]
+# undershoot case of make_cases.tcl: the pulse plus a slow negative term
+proc undershoot_case {t} {
+    if {$t <= 100e-9} {
+        return 0.0
+    }
+    set x [expr {($t - 100e-9) / 45e-9}]
+    set late [expr {-0.02 * 5.0 * 0.19537 * (1 - exp(-$x / 4.0)) * exp(-($t - 100e-9) / 2e-6)}]
+    expr {5 * [analytic $x] + $late}
+}
+
+# largest |undershoot_case| from a start time to 1500 ns on a 0.1 ns grid
+proc undershoot_case_worst {from} {
+    set worst 0.0
+    for {set t $from} {$t <= 1500e-9} {set t [expr {$t + 0.1e-9}]} {
+        set value [expr {abs([undershoot_case $t])}]
+        if {$value > $worst} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+test tail-2 {undershoot is reported as a magnitude, the worst of the window} -body {
+    set at_peak [undershoot_case 280e-9]
+    set expected [expr {[undershoot_case_worst 780e-9] / $at_peak * 100}]
+    set at_500 [expr {abs([undershoot_case 780e-9]) / $at_peak * 100}]
     set tail [shaper::tail_pct [wave cr_rc4_undershoot.txt] 100e-9 1.6]
-    list [near $tail $expected 0.02] [expr {$tail > 1.0}]
+    list [near $tail $expected 0.02] [expr {$tail > $at_500 + 0.1}] [expr {$tail > 1.0}]
+} -result {1 1 1}
+
+test tail-3 {a tail that peaks 800 ns after the peak is caught} -body {
+    # 0.8% bump at 1080 ns; the clean pulse is 0.30% at the window's start
+    set tail [shaper::tail_pct [wave cr_rc4_late_tail.txt] 100e-9 1.6]
+    set clean [shaper::tail_pct [wave cr_rc4_tau45.txt] 100e-9 1.6]
+    list [near $tail 0.8 0.01] [near $clean 0.304 0.001]
 } -result {1 1}
+
+test tail-4 {a window shorter than 400 ns fails} -body {
+    # the 90 ns case peaks at 460 ns: 500 ns on, 540 ns of record remain
+    shaper::tail_pct [wave cr_rc4_tau90.txt] 100e-9 1.6 700e-9
+} -returnCodes error -match glob -result {tail: the record ends 340 ns after the window starts, 400 ns needed}
+
+test tail-5 {a negative pulse takes its tail with negative polarity} -body {
+    set positive [shaper::tail_pct [wave cr_rc4_tau45.txt] 100e-9 1.6]
+    set negative [shaper::tail_pct [wave cr_rc4_negative.txt] 100e-9 1.6 500e-9 -1]
+    near $positive $negative 1e-6
+} -result 1
+
+test undershoot-1 {undershoot of the whole pulse after its return through the baseline} -body {
+    set w [wave cr_rc4_undershoot.txt]
+    set crossing 0
+    foreach t [dict get $w t] v [dict get $w v] {
+        if {$t > 280e-9 && $v <= 1.6} {
+            set crossing $t
+            break
+        }
+    }
+    set expected [expr {[undershoot_case_worst $crossing] / [undershoot_case 280e-9] * 100}]
+    set undershoot [shaper::undershoot_pct $w 100e-9 1.6]
+    list [near $undershoot $expected 0.02] [expr {$undershoot > 1.2 && $undershoot < 1.4}]
+} -result {1 1}
+
+test undershoot-2 {a pulse that never returns through the baseline fails} -body {
+    shaper::undershoot_pct [wave cr_rc4_tau45.txt] 100e-9 1.6
+} -returnCodes error -result {undershoot: the pulse does not return through the baseline}
+
+test undershoot-3 {the late bump counts once the pulse has crossed} -body {
+    # a baseline 1 mV above the clean record makes the pulse cross it, so the
+    # bump (0.8% of the peak) counts less that 1 mV
+    set undershoot [shaper::undershoot_pct [wave cr_rc4_late_tail.txt] 100e-9 1.601]
+    set amplitude [expr {5 * [analytic 4] - 0.001}]
+    set expected [expr {(0.008 * 5 * [analytic 4] - 0.001) / $amplitude * 100}]
+    near $undershoot $expected 0.01
+} -result 1
 
 # ------------------------------------------------------------------------------
 # Linearity

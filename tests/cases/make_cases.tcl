@@ -41,3 +41,8 @@ write_case cr_rc4_undershoot.txt "tau 45 ns, step at 100 ns, gain 5, 2% undersho
     }
     expr {1.6 + $pulse + $late}
 }
+write_case cr_rc4_late_tail.txt "tau 45 ns, step at 100 ns, gain 5, bump of 0.8% of the peak at 1080 ns, 100 ns wide" {
+    set peak [expr {5.0 * pow(4, 4) / 24.0 * exp(-4)}]
+    set bump [expr {0.008 * $peak * exp(-pow(($t - 1080e-9) / 100e-9, 2))}]
+    expr {1.6 + [shaped $t 100e-9 45e-9 5.0] + $bump}
+}
