@@ -1,13 +1,16 @@
 # ------------------------------------------------------------------------------
 # Makefile: netlists, typical run, tests and sign-off of the channel
 # ------------------------------------------------------------------------------
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CELLS   := integrator differentiator output_amp bias vref_buffer test_access level_shifter
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG   = signoff/ilmara.toml
 PULSE    = build/signoff/ilmara.sim.pulse/spec/pulse/tt
 
-.PHONY: all netlists typical plots test signoff voltages times clean
+.PHONY: all netlists typical plots test signoff voltages crossings pileup times clean
 
 all: typical
 
@@ -52,13 +55,31 @@ signoff: $(NETLISTS)
 voltages: $(NETLISTS)
 	tclsh scripts/voltages.tcl ff_hot
 
+# ------------------------------------------------------------------------------
+# Runs outside CI, recorded in the design review
+# ------------------------------------------------------------------------------
+STUDIES   = studies/crossings.toml
+CROSSINGS = ss_cold,ff_hot_3v0,ss_bcs_cold,ff_wcs_hot
+CROSSING_BENCHES = int_step diff_ac loop ota_dc stability vref_zout vref_wake injection pulse trim
+
+# shortest bench of each block at the crossings of the specified ranges
+crossings: $(NETLISTS)
+	@mkdir -p build
+	signoff sim $(STUDIES) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	    --out build/crossings | tee build/crossings.log
+
+# two full-scale steps 10 us apart, a second pulse 1 us later, a 2x overload
+pileup: $(NETLISTS)
+	@mkdir -p build
+	signoff sim $(STUDIES) pileup --corner tt,ss_cold,ff_hot --out build/pileup | tee build/pileup.log
+
 clean:
 	rm -rf build
 
 # CPU and wall time of each bench over its corners and samples; a missed row
 # does not stop the loop, the verdict is in build/times/BENCH.log
-BENCHES = pulse trim int_step loop stability wake supply linearity noise injection diff_ac \
-          ota_dc vref_zout vref_wake
+BENCHES = pulse trim int_step loop stability wake wake_supply supply linearity noise injection \
+          diff_ac ota_dc vref_zout vref_wake psrr
 times: $(NETLISTS)
 	@mkdir -p build/times && rm -f build/times/times.txt
 	@for bench in $(BENCHES); do \

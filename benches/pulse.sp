@@ -5,8 +5,8 @@
 .include preamp_step.sp
 
 .control
-save v(out) v(in)
+save v(out) v(in) v(xdut.vref)
 tran 0.5n 1.5u
-wrdata pulse.txt v(out)
+wrdata pulse.txt v(out) v(xdut.vref)
 .endc
 .end
