@@ -186,7 +186,9 @@ proc shaper::tail_pct {wave step_time base {delay 500e-9} {polarity 1} {span 400
 
 # Largest deviation from the baseline after the pulse has first returned
 # through it, in % of the peak: the undershoot of the whole pulse and any
-# overshoot after it. At least span seconds must follow the crossing.
+# overshoot after it. At least span seconds must follow the crossing. A pulse
+# that stays on its own side of the baseline until the end of a record of at
+# least 500 ns plus span after the peak has no undershoot.
 proc shaper::undershoot_pct {wave step_time base {polarity 1} {span 400e-9}} {
     lassign [peak $wave $base $step_time $polarity] peak_time peak_value
     set amplitude [expr {$peak_value - $base}]
@@ -201,7 +203,12 @@ proc shaper::undershoot_pct {wave step_time base {polarity 1} {span 400e-9}} {
         }
     }
     if {$crossing eq ""} {
-        error "undershoot: the pulse does not return through the baseline"
+        set end [lindex [dict get $wave t] end]
+        if {$end - $peak_time < 500e-9 + $span} {
+            error [format "undershoot: no crossing within %.0f ns of the peak, %.0f ns needed" \
+                       [expr {($end - $peak_time) * 1e9}] [expr {(500e-9 + $span) * 1e9}]]
+        }
+        return 0.0
     }
     return [excursion_pct $wave $base $amplitude $crossing $span "undershoot"]
 }

@@ -130,9 +130,23 @@ test undershoot-1 {undershoot of the whole pulse after its return through the ba
     list [near $undershoot $expected 0.02] [expr {$undershoot > 1.2 && $undershoot < 1.4}]
 } -result {1 1}
 
-test undershoot-2 {a pulse that never returns through the baseline fails} -body {
+test undershoot-2 {a pulse that never returns through the baseline has none} -body {
     shaper::undershoot_pct [wave cr_rc4_tau45.txt] 100e-9 1.6
-} -returnCodes error -result {undershoot: the pulse does not return through the baseline}
+} -result 0.0
+
+test undershoot-4 {no crossing in a record too short to tell fails} -body {
+    # the 90 ns case peaks at 460 ns and the record ends 1040 ns later
+    shaper::undershoot_pct [wave cr_rc4_tau90.txt] 100e-9 1.6 1 800e-9
+} -returnCodes error -result {undershoot: no crossing within 1040 ns of the peak, 1300 ns needed}
+
+test undershoot-5 {a negative pulse with a positive undershoot} -body {
+    # the undershoot case mirrored about its baseline
+    set w [wave cr_rc4_undershoot.txt]
+    set mirrored [dict create t [dict get $w t] v [lmap v [dict get $w v] {expr {3.2 - $v}}]]
+    set positive [shaper::undershoot_pct $w 100e-9 1.6]
+    set negative [shaper::undershoot_pct $mirrored 100e-9 1.6 -1]
+    near $positive $negative 1e-6
+} -result 1
 
 test undershoot-3 {the late bump counts once the pulse has crossed} -body {
     # a baseline 1 mV above the clean record makes the pulse cross it, so the
