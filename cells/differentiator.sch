@@ -8,9 +8,9 @@ T {------------------------------------------------
 differentiator.sch   CR differentiator with pole-zero cancellation and pads
 ------------------------------------------------} -600 -980 0 0 0.4 0.4 {}
 T {Expected at tt, code 8, int2 output at 0.80 V, vref 1.760 V
-out = vref - (vref - in) k = 1.7591 V, k = Rd/(Rd + Rpz) = 1/1101
+out = vref - (vref - in) k = 1.7591 V, k = Rd/(Rd + Rpz) = 1/1114
 Rpz current 0.31 uA, no bias current
-Cd at code 8 = 16.0 pF (Cb 10.81 pF + 8 Cu), tau_d = (Rd || Rpz) Cd = 44.5 ns
+Cd at code 8 = 16.0 pF (Cb 10.81 pF + 8 Cu), tau_d = (Rd || Rpz) Cd = 44.0 ns
 Rpz Cd = 49.0 us against the 50 us preamplifier decay
 Pads: Cu = 0.649 pF, bits of 1, 2, 4 and 8 unit capacitors} -600 -850 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=in}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 420 180 0 0 {name=l101 lab=rpz7}
 C {sg13g2_pr/rppd.sym} 540 150 0 0 {name=RPZ7 w=0.5e-6 l=754e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 540 120 0 0 {name=l102 lab=rpz7}
 C {lab_pin.sym} 540 180 0 0 {name=l103 lab=out}
-C {sg13g2_pr/rppd.sym} -300 350 0 0 {name=RD w=2e-6 l=21.29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 350 0 0 {name=RD w=2e-6 l=21.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 320 0 0 {name=l104 lab=out}
 C {lab_pin.sym} -300 380 0 0 {name=l105 lab=vref}
-T {2.79 kOhm, tau_d with Cd} -280 325 0 0 0.2 0.2 {}
+T {2.75 kOhm, tau_d with Cd} -280 325 0 0 0.2 0.2 {}

@@ -35,38 +35,38 @@ from vdd         381 uA} -700 -400 0 0 0.25 0.25 {}
 T {----------------------------------------
 Filter resistors
 ----------------------------------------} 0 -1250 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 40 -1080 0 0 {name=R1 w=1u l=12.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 40 -1080 0 0 {name=R1 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 -1110 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 40 -1050 0 0 {name=l2 lab=ra1}
-T {3.25 kOhm unit, 182 ns at code 8} 80 -1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -1080 0 0 {name=R2 w=1u l=12.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit, 180 ns at code 8} 80 -1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -1080 0 0 {name=R2 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -1110 0 0 {name=l3 lab=ra1}
 C {lab_pin.sym} 300 -1050 0 0 {name=l4 lab=ra2}
-T {3.25 kOhm unit} 340 -1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 -1080 0 0 {name=R3 w=1u l=12.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit} 340 -1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 -1080 0 0 {name=R3 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -1110 0 0 {name=l5 lab=ra2}
 C {lab_pin.sym} 560 -1050 0 0 {name=l6 lab=ra3}
-T {3.25 kOhm unit} 600 -1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 820 -1080 0 0 {name=R4 w=1u l=12.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit} 600 -1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 820 -1080 0 0 {name=R4 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 -1110 0 0 {name=l7 lab=ra3}
 C {lab_pin.sym} 820 -1050 0 0 {name=l8 lab=mid}
-T {3.25 kOhm unit} 860 -1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 -920 0 0 {name=R5 w=1u l=12.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit} 860 -1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 40 -920 0 0 {name=R5 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 -950 0 0 {name=l9 lab=mid}
 C {lab_pin.sym} 40 -890 0 0 {name=l10 lab=rb1}
-T {3.25 kOhm unit} 80 -930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -920 0 0 {name=R6 w=1u l=12.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit} 80 -930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -920 0 0 {name=R6 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -950 0 0 {name=l11 lab=rb1}
 C {lab_pin.sym} 300 -890 0 0 {name=l12 lab=rb2}
-T {3.25 kOhm unit} 340 -930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 -920 0 0 {name=R7 w=1u l=12.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit} 340 -930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 -920 0 0 {name=R7 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -950 0 0 {name=l13 lab=rb2}
 C {lab_pin.sym} 560 -890 0 0 {name=l14 lab=rb3}
-T {3.25 kOhm unit} 600 -930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 820 -920 0 0 {name=R8 w=1u l=12.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.21 kOhm unit} 600 -930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 820 -920 0 0 {name=R8 w=1u l=12.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 -950 0 0 {name=l15 lab=rb3}
 C {lab_pin.sym} 820 -890 0 0 {name=l16 lab=sum}
-T {3.25 kOhm unit} 860 -930 0 0 0.2 0.2 {}
+T {3.21 kOhm unit} 860 -930 0 0 0.2 0.2 {}
 T {----------------------------------------
 C1 bank, mid to out
 ----------------------------------------} 0 -780 0 0 0.3 0.3 {}
