@@ -1,5 +1,6 @@
 * injection: test charge into a charge-sensitive preamplifier, and the test bus
 .param code=8 awake=1 ten=0 tsel=0 tfire=300n thold=3u
+.csparam dvdd_level = {dvdd}
 .include ../spice/ilmara.sp
 .include fixture.sp
 
@@ -20,6 +21,18 @@ xcrep   rvg     cstep cap_cmim w=11.55e-6 l=11.55e-6 m=1
 erep    rpre    0 pground rvg 1e5
 cfrep   rvg     rpre 1p
 rfrep   rvg     rpre 50meg
+
+* ------------------------------------------------------------------------------
+* Drive alone, fired at 10 us for 2 us, to follow its rest level over the wait
+* ------------------------------------------------------------------------------
+vrfire  rfire  0 pulse(0 {vdd} 10u 2n 2n 2u 1)
+vrfireb rfireb 0 pulse({vdd} 0 10u 2n 2n 2u 1)
+vrlow   rlow   0 0
+vrhigh  rhigh  0 {vdd}
+vrnode  rnode  0 0.8
+vrvg    rqinj  0 0.8
+xrest   rfire rfireb rlow rhigh rlow rhigh rnode rnode rnode rqinj rbus vdd 0 test_access
+rrbus   rbus   0 1meg
 
 .control
 save v(pre) v(rpre) v(out) v(xdut.vref) v(tbus) v(xdut.node1) v(xdut.node2) v(xdut.node3)
@@ -73,16 +86,57 @@ let bus_off = v(tbus) * 1e3
 echo "bus_off_mv = $&bus_off"
 destroy all
 
-* charge on qinj while the channel wakes from a discharged sleep with fire low
+* ------------------------------------------------------------------------------
+* Wake from the settled sleep state with fire low
+* ------------------------------------------------------------------------------
+* The operating point is taken with en low, as on a power-pulsed chip between
+* spills, so the always-on rest divider already holds its value.
 alterparam tsel=0
 alterparam awake=0
 alterparam ten=100n
 reset
 save v(pre)
-tran 1n 2.5u uic
+tran 5n 2.5u
 meas tran pre_sleep avg v(pre) from=50n to=90n
 meas tran pre_awake avg v(pre) from=2.3u to=2.5u
 let q_wake = abs(pre_awake - pre_sleep) * 1p * 1e15
 echo "q_wake_fc = $&q_wake"
+destroy all
+
+* ------------------------------------------------------------------------------
+* Sleep entry from the settled enabled state with fire low
+* ------------------------------------------------------------------------------
+* The fixture's en source only rises, so it is altered to fall at 100 ns.
+alterparam awake=1
+reset
+alter @ven[pulse] = [ $&dvdd_level 0 100n 2n 2n 1 2 ]
+save v(pre)
+tran 5n 2.5u
+meas tran pre_enabled avg v(pre) from=50n to=90n
+meas tran pre_asleep avg v(pre) from=2.3u to=2.5u
+let q_sleep = abs(pre_asleep - pre_enabled) * 1p * 1e15
+echo "q_sleep_fc = $&q_sleep"
+destroy all
+
+* ------------------------------------------------------------------------------
+* Rest level after fire falls, over the tester's 250 us wait
+* ------------------------------------------------------------------------------
+* The channel sleeps throughout so that the long run costs little.
+alterparam awake=0
+alterparam ten=1
+reset
+save v(xrest.rest)
+tran 0.5u 262u
+meas tran rest_level avg v(xrest.rest) from=8u to=9.9u
+meas tran rest_low min v(xrest.rest) from=12u to=14u
+meas tran rest_wait avg v(xrest.rest) from=261u to=262u
+let rest_droop = (rest_level - rest_low) * 1e3
+echo "rest_droop_mv = $&rest_droop"
+let rest_mark = rest_level - (rest_level - rest_low) / exp(1)
+meas tran rest_back when v(xrest.rest)=rest_mark rise=1 from=12.1u
+let rest_tau = (rest_back - 12.002u) * 1e6
+echo "rest_tau_us = $&rest_tau"
+let rest_left = (rest_level - rest_wait) / rest_level * 1e6
+echo "rest_left_ppm = $&rest_left"
 .endc
 .end

@@ -37,7 +37,7 @@ xamp  node3 fb fb out vref ib_ota en_h en_hb vdd vss output_amp
 * ------------------------------------------------------------------------------
 * Test access
 * ------------------------------------------------------------------------------
-xtest fire_h fire_hb ts0 ts0_b ts1 ts1_b vref node1 node2 node3 qinj tbus vdd vss test_access
+xtest fire_h fire_hb ts0 ts0_b ts1 ts1_b node1 node2 node3 qinj tbus vdd vss test_access
 
 * ------------------------------------------------------------------------------
 * Wire loads
