@@ -52,6 +52,7 @@ let q_expected = -cinj_ff * vref_at
 echo "q_rise_fc = $&q_rise"
 echo "q_fall_fc = $&q_fall"
 echo "cinj_ff = $&cinj_ff"
+set cinj_kept = "$&cinj_ff"
 echo "q_expected_fc = $&q_expected"
 let q_ratio = q_rise / q_expected
 echo "q_ratio = $&q_ratio"
@@ -138,5 +139,27 @@ let rest_tau = (rest_back - 12.002u) * 1e6
 echo "rest_tau_us = $&rest_tau"
 let rest_left = (rest_level - rest_wait) / rest_level * 1e6
 echo "rest_left_ppm = $&rest_left"
+destroy all
+
+* ------------------------------------------------------------------------------
+* Supply feed-through and thermal noise of the rest level, as charge at qinj
+* ------------------------------------------------------------------------------
+save i(vrvg)
+alter vdd acmag=1
+ac dec 1 100k 1meg
+let q_supply = mag(i(vrvg)) / (2 * pi * frequency)
+meas ac q_supply_100k find q_supply at=100k
+meas ac q_supply_1m find q_supply at=1meg
+let e_supply_100k = q_supply_100k * 1m / 1.602e-19
+let e_supply_1m = q_supply_1m * 1m / 1.602e-19
+echo "rest_vdd_e_per_mv_100khz = $&e_supply_100k"
+echo "rest_vdd_e_per_mv_1mhz = $&e_supply_1m"
+delete all
+noise v(xrest.rest) vdd dec 4 1 1g
+let rest_noise = onoise_total
+let rest_noise_uv = rest_noise * 1e6
+let rest_noise_e = rest_noise * $cinj_kept * 1f / 1.602e-19
+echo "rest_noise_uv = $&rest_noise_uv"
+echo "rest_noise_e = $&rest_noise_e"
 .endc
 .end

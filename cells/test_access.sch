@@ -15,7 +15,7 @@ drive    rest while fire = 0, 0 V while fire = 1
 qinj     preamplifier virtual ground
 
 rising fire puts -Cinj rest = -345 fC on qinj (a positive step after the inverting preamplifier)
-falling fire puts the charge back, 98% at once and 2% as the rest recovers (17 us)
+falling fire takes it back, 97% at once and the remainder as rest recovers (18 us)
 tsel 0: bus open, 1: node1 (first integrator), 2: node2 (second integrator), 3: node3 (differentiator)
 
 branch          current
@@ -311,13 +311,14 @@ T {matched unit} 755 1120 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} -700 1480 0 0 {name=c_rest1 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} -700 1450 0 0 {name=l260 lab=rest}
 C {lab_pin.sym} -700 1510 0 0 {name=l261 lab=vss}
-T {5 pF, two make tau = 17 us with the 1.74 MOhm tap} -685 1420 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} -400 1480 0 0 {name=c_rest2 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} -400 1450 0 0 {name=l262 lab=rest}
-C {lab_pin.sym} -400 1510 0 0 {name=l263 lab=vss}
-T {5 pF, two make tau = 17 us with the 1.74 MOhm tap} -385 1420 0 0 0.18 0.18 {}
-T {Rest level at qinj through Cinj
+T {5 pF, two give 18 us with the 1.74 MOhm tap} -685 1420 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} -300 1480 0 0 {name=c_rest2 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} -300 1450 0 0 {name=l262 lab=rest}
+C {lab_pin.sym} -300 1510 0 0 {name=l263 lab=vss}
+T {5 pF, 14 time constants in the 250 us wait} -285 1420 0 0 0.18 0.18 {}
+T {Rest level seen at qinj through Cinj (injection bench, tt)
 kT/C of 10 pF: 20 uV rms, 25 e rms, nearly all of it below 10 kHz
-vdd to rest: 16/30 with a pole at 9.1 kHz, 4.9e-3 at 1 MHz
-1 mV rms of vdd near 1 MHz: 6 e rms (a rest at vdd: 1250 e)
-droop at falling fire: 2%, 35 mV, left after 250 us: below 1 uV} -100 1420 0 0 0.2 0.2 {}
+vdd to rest: 16/30 with a pole at 8.6 kHz, 2.3e-3 at 1 MHz
+per mV rms of vdd: 57 e at 100 kHz, 2.8 e at 1 MHz (a rest at vdd: 1250 e)
+droop at falling fire: 46 mV (2.6%), 67 mV at ff_cold, tau 14 to 22 us
+left after the 250 us wait: below 1 ppm of the test charge} 100 1420 0 0 0.2 0.2 {}
