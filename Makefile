@@ -7,7 +7,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG   = signoff/ilmara.toml
 PULSE    = build/signoff/ilmara.sim.pulse/spec/pulse/tt
 
-.PHONY: all netlists typical plots test signoff voltages times clean
+.PHONY: all netlists typical plots test signoff voltages times clean layout layout-png
 
 all: typical
 
@@ -54,6 +54,24 @@ voltages: $(NETLISTS)
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Layout of output_amp
+# ------------------------------------------------------------------------------
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS     = build/layout/output_amp.gds
+
+# Magic writes the .mag files into its working folder, so it runs in build/layout
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $(GDS)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/output_amp.tcl < /dev/null > magic.log 2>&1
+	@test -s $(GDS) || { tail -20 build/layout/magic.log; exit 1; }
+	klayout -zz -rd gds=$(GDS) -r layout/extblock.py
+
+layout-png: layout
+	klayout -zz -rd gds=$(GDS) -rd png=doc/output_amp_layout.png -r layout/png.py
 
 # CPU and wall time of each bench over its corners and samples; a missed row
 # does not stop the loop, the verdict is in build/times/BENCH.log

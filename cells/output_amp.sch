@@ -95,18 +95,18 @@ C {lab_pin.sym} -20 410 0 0 {name=l46 lab=nbias}
 C {lab_pin.sym} 20 440 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 20 410 0 0 {name=l48 lab=vss}
 T {100 uA tail} 60 460 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 410 0 0 {name=Minp l=1u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 410 0 0 {name=Minp1 l=1u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 380 0 0 {name=l49 lab=xl}
 C {lab_pin.sym} 400 410 0 0 {name=l50 lab=inp}
 C {lab_pin.sym} 440 440 0 0 {name=l51 lab=tail}
 C {lab_pin.sym} 440 410 0 0 {name=l52 lab=vss}
-T {gm and offset} 480 460 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 410 0 0 {name=Minn l=1u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gm and offset, one of two common-centroid units} 480 460 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 410 0 0 {name=Minn1 l=1u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 380 0 0 {name=l53 lab=xr}
 C {lab_pin.sym} 820 410 0 0 {name=l54 lab=inn}
 C {lab_pin.sym} 860 440 0 0 {name=l55 lab=tail}
 C {lab_pin.sym} 860 410 0 0 {name=l56 lab=vss}
-T {gm and offset} 900 460 0 0 0.18 0.18 {}
+T {gm and offset, one of two common-centroid units} 900 460 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 410 0 0 {name=Mtopl l=1u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 380 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1240 410 0 0 {name=l58 lab=ibias}
@@ -286,24 +286,15 @@ T {1 kOhm unit} 1740 3760 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 2100 3710 0 0 {name=Rg2 w=2e-6 l=7.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 3680 0 0 {name=l173 lab=rg1}
 C {lab_pin.sym} 2100 3740 0 0 {name=l174 lab=vref}
-T {Wire loads} 0 3890 0 0 0.40 0.40 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4010 0 0 {name=Cw_hz model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 3980 0 0 {name=l175 lab=hz}
-C {lab_pin.sym} 0 4040 0 0 {name=l176 lab=vss}
-T {wire estimate} 60 4060 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 420 4010 0 0 {name=Cw_out model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 420 3980 0 0 {name=l177 lab=out}
-C {lab_pin.sym} 420 4040 0 0 {name=l178 lab=vss}
-T {wire estimate} 480 4060 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 840 4010 0 0 {name=Cw_fb model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 840 3980 0 0 {name=l179 lab=fb}
-C {lab_pin.sym} 840 4040 0 0 {name=l180 lab=vss}
-T {wire estimate} 900 4060 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 4010 0 0 {name=Cw_xl model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 3980 0 0 {name=l181 lab=xl}
-C {lab_pin.sym} 1260 4040 0 0 {name=l182 lab=vss}
-T {wire estimate} 1320 4060 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 4010 0 0 {name=Cw_xr model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1680 3980 0 0 {name=l183 lab=xr}
-C {lab_pin.sym} 1680 4040 0 0 {name=l184 lab=vss}
-T {wire estimate} 1740 4060 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 710 0 0 {name=Minp2 l=1u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 680 0 0 {name=l185 lab=xl}
+C {lab_pin.sym} 2080 710 0 0 {name=l186 lab=inp}
+C {lab_pin.sym} 2120 740 0 0 {name=l187 lab=tail}
+C {lab_pin.sym} 2120 710 0 0 {name=l188 lab=vss}
+T {second unit of Minp, placed B A / A B} 2160 760 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 710 0 0 {name=Minn2 l=1u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 680 0 0 {name=l189 lab=xr}
+C {lab_pin.sym} 2500 710 0 0 {name=l190 lab=inn}
+C {lab_pin.sym} 2540 740 0 0 {name=l191 lab=tail}
+C {lab_pin.sym} 2540 710 0 0 {name=l192 lab=vss}
+T {second unit of Minn, placed B A / A B} 2580 760 0 0 0.18 0.18 {}
