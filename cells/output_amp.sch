@@ -100,13 +100,13 @@ C {lab_pin.sym} 440 380 0 0 {name=l49 lab=xl}
 C {lab_pin.sym} 400 410 0 0 {name=l50 lab=inp}
 C {lab_pin.sym} 440 440 0 0 {name=l51 lab=tail}
 C {lab_pin.sym} 440 410 0 0 {name=l52 lab=vss}
-T {gm and offset, one of two common-centroid units} 480 460 0 0 0.18 0.18 {}
+T {gm and offset, unit 1 of 2 in a common centroid} 480 460 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 410 0 0 {name=Minn1 l=1u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 380 0 0 {name=l53 lab=xr}
 C {lab_pin.sym} 820 410 0 0 {name=l54 lab=inn}
 C {lab_pin.sym} 860 440 0 0 {name=l55 lab=tail}
 C {lab_pin.sym} 860 410 0 0 {name=l56 lab=vss}
-T {gm and offset, one of two common-centroid units} 900 460 0 0 0.18 0.18 {}
+T {gm and offset, unit 1 of 2 in a common centroid} 900 460 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 410 0 0 {name=Mtopl l=1u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 380 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1240 410 0 0 {name=l58 lab=ibias}
@@ -291,10 +291,10 @@ C {lab_pin.sym} 2120 680 0 0 {name=l185 lab=xl}
 C {lab_pin.sym} 2080 710 0 0 {name=l186 lab=inp}
 C {lab_pin.sym} 2120 740 0 0 {name=l187 lab=tail}
 C {lab_pin.sym} 2120 710 0 0 {name=l188 lab=vss}
-T {second unit of Minp, placed B A / A B} 2160 760 0 0 0.18 0.18 {}
+T {gm and offset, unit 2 of 2 in a common centroid} 2160 760 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2520 710 0 0 {name=Minn2 l=1u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 680 0 0 {name=l189 lab=xr}
 C {lab_pin.sym} 2500 710 0 0 {name=l190 lab=inn}
 C {lab_pin.sym} 2540 740 0 0 {name=l191 lab=tail}
 C {lab_pin.sym} 2540 710 0 0 {name=l192 lab=vss}
-T {second unit of Minn, placed B A / A B} 2580 760 0 0 0.18 0.18 {}
+T {gm and offset, unit 2 of 2 in a common centroid} 2580 760 0 0 0.18 0.18 {}

@@ -17,10 +17,10 @@ proc via {layer x y} {
 }
 
 # vertical and horizontal wires, ends 0.2 um past the points given
-proc vwire {layer x y1 y2 {width 0.4}} {
+proc vertical {layer x y1 y2 {width 0.4}} {
     rect $layer [expr {$x - $width / 2}] [expr {$y1 - 0.2}] [expr {$x + $width / 2}] [expr {$y2 + 0.2}]
 }
-proc hwire {layer y x1 x2 {width 0.4}} {
+proc horizontal {layer y x1 x2 {width 0.4}} {
     rect $layer [expr {$x1 - 0.2}] [expr {$y - $width / 2}] [expr {$x2 + 0.2}] [expr {$y + $width / 2}]
 }
 
@@ -40,7 +40,7 @@ set mos {topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 guard 0}
 
 # x of the drain (d) or source (s) columns of a device of nf fingers at cx;
 # drains are the even columns counted from the left of the unmirrored device
-proc cols {cx nf l side {orient 0}} {
+proc columns {cx nf l side {orient 0}} {
     set pitch [expr {$l + 0.38}]
     set sign [expr {$orient eq "h" ? -1 : 1}]
     set xs {}
@@ -80,10 +80,10 @@ proc tap {diff cont x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
     rect $cont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
-proc htap {diff cont y x1 x2} { tap $diff $cont $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}] }
+proc tap_row {diff cont y x1 x2} { tap $diff $cont $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}] }
 
 # Metal3 down to Metal1, vias side by side
-proc m3m1 {x y} {
+proc stack {x y} {
     rect metal2 [expr {$x - 0.55}] [expr {$y - 0.18}] [expr {$x + 0.15}] [expr {$y + 0.18}]
     via via2 $x $y
     via via1 [expr {$x - 0.35}] $y
@@ -108,12 +108,12 @@ foreach {row cy left right} {1 54 Minp1 Minn1 2 40 Minn2 Minp2} {
     foreach x {-9.69 -8.31 8.31 9.69} { bridge $x $cy 10 }
     rect metal1 -10.6 [expr {$cy - 0.25}] -9.69 [expr {$cy + 0.25}]
     rect metal1 9.69 [expr {$cy - 0.25}] 10.6 [expr {$cy + 0.25}]
-    strap -7.6 7.6 [expr {$cy - 2.5}] [concat [cols -4 5 1 s] [cols 4 5 1 s h]]
+    strap -7.6 7.6 [expr {$cy - 2.5}] [concat [columns -4 5 1 s] [columns 4 5 1 s h]]
 }
-strap -11.7 -1.8 57.0 [cols -4 5 1 d]
-strap 1.8 11.7 57.0 [cols 4 5 1 d h]
-strap -11.7 7.6 43.0 [cols 4 5 1 d h]
-strap -7.6 11.7 41.0 [cols -4 5 1 d]
+strap -11.7 -1.8 57.0 [columns -4 5 1 d]
+strap 1.8 11.7 57.0 [columns 4 5 1 d h]
+strap -11.7 7.6 43.0 [columns 4 5 1 d h]
+strap -7.6 11.7 41.0 [columns -4 5 1 d]
 foreach {x y} {-11.5 57.0 11.5 57.0 -11.5 43.0 11.5 41.0} { via via2 $x $y }
 
 # gates: local in the upper row, crossing in the lower one
@@ -126,14 +126,14 @@ rect metal2 -4.25 46.75 14.7 47.25
 gate 4 40 10 46.0
 gate -4 40 10 47.0
 foreach {x y1 y2} {-14.5 46.0 60.0 14.5 47.0 60.0} {
-    vwire metal3 $x $y1 $y2
+    vertical metal3 $x $y1 $y2
     via via2 $x $y1
     via via2 $x $y2
 }
 
 # ring, tied to vss on both sides
-htap hvpsd hvpsc 34.1 -10.78 10.78
-htap hvpsd hvpsc 62.3 -10.78 10.78
+tap_row hvpsd hvpsc 34.1 -10.78 10.78
+tap_row hvpsd hvpsc 62.3 -10.78 10.78
 tap hvpsd hvpsc -10.78 33.92 -10.42 62.48
 tap hvpsd hvpsc 10.42 33.92 10.78 62.48
 foreach s {-1 1} {
@@ -143,15 +143,15 @@ foreach s {-1 1} {
 }
 
 # tail from both rows down to Mtail
-vwire metal3 0 30.0 51.5
+vertical metal3 0 30.0 51.5
 foreach y {30.0 37.5 51.5} { via via2 0 $y }
 
 # ------------------------------------------------------------------------------
 # Tail, booster loads and NMOS bias (row at y 29)
 # ------------------------------------------------------------------------------
 device Mtail sg13_hv_nmos 0 0 29 w 5 l 1 nf 10 {*}$mos
-drop [cols 0 10 1 s] 29 5 25.6
-strap -7.1 7.1 30.0 [cols 0 10 1 d]
+drop [columns 0 10 1 s] 29 5 25.6
+strap -7.1 7.1 30.0 [columns 0 10 1 d]
 gate -3.45 29 5 32.5
 gate 3.45 29 5 32.5
 
@@ -174,14 +174,14 @@ drop -33.51 29 2 25.6
 rect metal2 -35.5 28.65 -34.29 29.15
 via via1 -34.49 28.9
 via via2 -35.3 28.9
-vwire metal3 -35.3 28.9 32.5
+vertical metal3 -35.3 28.9 32.5
 via via2 -35.3 32.5
 gate -34 29 2 33.5
 
 rect metal2 -35.7 32.25 30.3 32.75
 rect metal2 -36.7 33.25 -33.7 33.75
-htap hvpsd hvpsc 25.6 -36.0 66.0
-foreach x {-23.5 23.5} { m3m1 $x 25.6 }
+tap_row hvpsd hvpsc 25.6 -36.0 66.0
+foreach x {-23.5 23.5} { stack $x 25.6 }
 
 # ------------------------------------------------------------------------------
 # NMOS cascodes and cascode bias (row at y 17)
@@ -191,8 +191,8 @@ device Mncr sg13_hv_nmos h 10.5 17 w 10 l 2 nf 8 {*}$mos
 foreach {s cx} {-1 -10.5 1 10.5} {
     set x1 [expr {min($s * 0.8, $s * 20.2)}]
     set x2 [expr {max($s * 0.8, $s * 20.2)}]
-    strap $x1 $x2 14.0 [cols $cx 8 2 s]
-    strap [expr {min($s * 0.8, $s * 21.7)}] [expr {max($s * 0.8, $s * 21.7)}] 20.0 [cols $cx 8 2 d]
+    strap $x1 $x2 14.0 [columns $cx 8 2 s]
+    strap [expr {min($s * 0.8, $s * 21.7)}] [expr {max($s * 0.8, $s * 21.7)}] 20.0 [columns $cx 8 2 d]
     via via2 [expr {$s * 21.5}] 20.0
     gate $cx 17 10 23.0
 }
@@ -207,14 +207,14 @@ drop -33.51 17 2 15.0
 rect metal2 -35.5 16.65 -34.29 17.15
 via via1 -34.49 16.9
 via via2 -35.3 16.9
-vwire metal3 -35.3 16.9 23.0
+vertical metal3 -35.3 16.9 23.0
 via via2 -35.3 23.0
 gate -34 17 2 24.0
 rect metal2 -36.7 23.75 -33.7 24.25
-vwire metal3 -36.5 24.0 33.5
+vertical metal3 -36.5 24.0 33.5
 foreach y {24.0 33.5} { via via2 -36.5 $y }
-htap hvpsd hvpsc 15.0 -36.0 -23.0
-m3m1 -23.5 15.0
+tap_row hvpsd hvpsc 15.0 -36.0 -23.0
+stack -23.5 15.0
 
 # ------------------------------------------------------------------------------
 # NMOS mirror (row at y 0), gates on dl
@@ -222,28 +222,28 @@ m3m1 -23.5 15.0
 device Mnbl sg13_hv_nmos 0 -6 0 w 14 l 2 nf 4 {*}$mos
 device Mnbr sg13_hv_nmos h 6 0 w 14 l 2 nf 4 {*}$mos
 foreach {s cx} {-1 -6 1 6} {
-    drop [cols $cx 4 2 s] 0 14 -7.9
-    strap [expr {min($s * 1.0, $s * 11.0)}] [expr {max($s * 1.0, $s * 11.0)}] 3.0 [cols $cx 4 2 d]
+    drop [columns $cx 4 2 s] 0 14 -7.9
+    strap [expr {min($s * 1.0, $s * 11.0)}] [expr {max($s * 1.0, $s * 11.0)}] 3.0 [columns $cx 4 2 d]
     gate $cx 0 14 8.0
-    vwire metal3 [expr {$s * 5.0}] 3.0 14.0
+    vertical metal3 [expr {$s * 5.0}] 3.0 14.0
     via via2 [expr {$s * 5.0}] 3.0
     via via2 [expr {$s * 5.0}] 14.0
 }
 rect metal2 -21.7 7.75 11.0 8.25
 via via2 -21.5 8.0
-htap hvpsd hvpsc -7.9 -27.0 27.0
-foreach x {-23.5 23.5} { m3m1 $x -7.9 }
+tap_row hvpsd hvpsc -7.9 -27.0 27.0
+foreach x {-23.5 23.5} { stack $x -7.9 }
 
 # ------------------------------------------------------------------------------
 # PMOS: one well at vdd
 # ------------------------------------------------------------------------------
 rect nwell -41.0 64.0 60.0 92.5
-htap hvnsd hvnsc 66.0 -40.3 59.3
-htap hvnsd hvnsc 82.6 -40.3 34.0
+tap_row hvnsd hvnsc 66.0 -40.3 59.3
+tap_row hvnsd hvnsc 82.6 -40.3 34.0
 foreach x {-25.5 25.5} {
-    vwire metal3 $x 66.0 82.6 1.0
-    m3m1 $x 66.0
-    m3m1 $x 82.6
+    vertical metal3 $x 66.0 82.6 1.0
+    stack $x 66.0
+    stack $x 82.6
 }
 
 # cascodes and boosters (row at y 72)
@@ -253,12 +253,12 @@ device Mbstl sg13_hv_pmos 0 -8.5 72 w 10 l 1 nf 2 {*}$mos
 device Mbstr sg13_hv_pmos h 8.5 72 w 10 l 1 nf 2 {*}$mos
 foreach {s cas bst} {-1 -4 -8.5 1 4 8.5} {
     set o [expr {$s < 0 ? 0 : "h"}]
-    strap [expr {min($s * 2.9, $s * 11.7)}] [expr {max($s * 2.9, $s * 11.7)}] 69.0 [cols $cas 4 0.5 s $o]
-    strap [expr {min($s * 2.0, $s * 21.7)}] [expr {max($s * 2.0, $s * 21.7)}] 73.0 [cols $cas 4 0.5 d $o]
+    strap [expr {min($s * 2.9, $s * 11.7)}] [expr {max($s * 2.9, $s * 11.7)}] 69.0 [columns $cas 4 0.5 s $o]
+    strap [expr {min($s * 2.0, $s * 21.7)}] [expr {max($s * 2.0, $s * 21.7)}] 73.0 [columns $cas 4 0.5 d $o]
     gate $cas 72 10 78.0
     rect metal2 [expr {min($s * 3.75, $s * 13.2)}] 77.75 [expr {max($s * 3.75, $s * 13.2)}] 78.25
-    drop [cols $bst 2 1 s $o] 72 10 66.0
-    strap [expr {min($s * 6.9, $s * 13.2)}] [expr {max($s * 6.9, $s * 13.2)}] 75.0 [cols $bst 2 1 d $o]
+    drop [columns $bst 2 1 s $o] 72 10 66.0
+    strap [expr {min($s * 6.9, $s * 13.2)}] [expr {max($s * 6.9, $s * 13.2)}] 75.0 [columns $bst 2 1 d $o]
     gate $bst 72 10 79.0
     rect metal2 [expr {min($s * 8.25, $s * 11.7)}] 78.75 [expr {max($s * 8.25, $s * 11.7)}] 79.25
     foreach {x y} {11.5 69.0 21.5 73.0 13.0 78.0 13.0 75.0 11.5 79.0} { via via2 [expr {$s * $x}] $y }
@@ -269,8 +269,8 @@ device Mtopl sg13_hv_pmos 0 -10 86 w 5 l 1 nf 12 {*}$mos
 device Mtopr sg13_hv_pmos h 10 86 w 5 l 1 nf 12 {*}$mos
 foreach {s cx} {-1 -10 1 10} {
     set o [expr {$s < 0 ? 0 : "h"}]
-    drop [cols $cx 12 1 s $o] 86 5 82.6
-    strap [expr {min($s * 1.5, $s * 18.5)}] [expr {max($s * 1.5, $s * 18.5)}] 87.0 [cols $cx 12 1 d $o]
+    drop [columns $cx 12 1 s $o] 86 5 82.6
+    strap [expr {min($s * 1.5, $s * 18.5)}] [expr {max($s * 1.5, $s * 18.5)}] 87.0 [columns $cx 12 1 d $o]
     via via2 [expr {$s * 11.5}] 87.0
     gate [expr {$s * 14}] 86 5 89.5
     gate [expr {$s * 6}] 86 5 89.5
@@ -295,13 +295,13 @@ gate -39 86 2 90.5
 rect metal2 -40.2 85.65 -39.2 86.15
 via via1 -39.44 85.9
 via via2 -40.0 85.9
-vwire metal3 -40.0 85.9 89.5
+vertical metal3 -40.0 85.9 89.5
 via via2 -40.0 89.5
 
 # nbias and vcn down to the NMOS rows
-vwire metal3 -27.5 32.5 87.0
+vertical metal3 -27.5 32.5 87.0
 via via2 -27.5 32.5
-vwire metal3 -28.5 23.0 85.5
+vertical metal3 -28.5 23.0 85.5
 via via2 -28.5 23.0
 
 # power-down switches on the right
@@ -316,14 +316,14 @@ via via2 21.5 85.9
 rect metal2 32.35 85.65 33.4 86.15
 via via1 32.56 85.9
 via via2 33.2 85.9
-vwire metal3 33.2 78.0 85.9
+vertical metal3 33.2 78.0 85.9
 via via2 33.2 78.0
 rect metal2 -39.3 90.25 33.3 90.75
 
 # output source and its diode (row at y 72)
 device Mi1 sg13_hv_pmos 0 42 72 w 10 l 0.5 nf 29 {*}$mos
-drop [cols 42 29 0.5 s] 72 10 66.0
-strap 29.0 70.2 73.0 [cols 42 29 0.5 d]
+drop [columns 42 29 0.5 s] 72 10 66.0
+strap 29.0 70.2 73.0 [columns 42 29 0.5 d]
 foreach x {36 42 48} { gate $x 72 10 78.0 }
 device Mrefo sg13_hv_pmos 0 58 72 w 10 l 0.5 nf 1 {*}$mos
 bridge 57.56 72 10
@@ -335,10 +335,10 @@ rect metal2 30.8 77.75 58.3 78.25
 # Tracks of the core
 # ------------------------------------------------------------------------------
 foreach s {-1 1} {
-    vwire metal3 [expr {$s * 11.5}] [expr {$s < 0 ? 43.0 : 41.0}] 87.0
-    vwire metal3 [expr {$s * 13.0}] 30.0 91.45
-    vwire metal3 [expr {$s * 21.5}] [expr {$s < 0 ? 8.0 : 20.0}] [expr {$s < 0 ? 73.0 : 85.9}]
-    vwire metal3 [expr {$s * 23.5}] -12.0 [expr {$s < 0 ? 34.1 : 40.7}] 1.0
+    vertical metal3 [expr {$s * 11.5}] [expr {$s < 0 ? 43.0 : 41.0}] 87.0
+    vertical metal3 [expr {$s * 13.0}] 30.0 91.45
+    vertical metal3 [expr {$s * 21.5}] [expr {$s < 0 ? 8.0 : 20.0}] [expr {$s < 0 ? 73.0 : 85.9}]
+    vertical metal3 [expr {$s * 23.5}] -12.0 [expr {$s < 0 ? 34.1 : 40.7}] 1.0
 }
 
 # ------------------------------------------------------------------------------
@@ -358,8 +358,8 @@ rect metal5 -3.0 99.0 3.0 101.0
 via via4 0 99.7
 rect metal4 -0.3 98.0 0.3 100.0
 via via3 0 98.3
-vwire metal3 0 82.6 98.3
-m3m1 0 82.6
+vertical metal3 0 82.6 98.3
+stack 0 82.6
 
 # ------------------------------------------------------------------------------
 # Compensation capacitor on hz
@@ -369,28 +369,28 @@ rect metal6 40.0 60.0 42.0 64.7
 rect metal5 40.5 62.7 41.5 64.45
 rect via5 40.69 63.69 41.31 64.31
 via via4 41.0 63.0
-hwire metal4 63.0 21.5 63.0
+horizontal metal4 63.0 21.5 63.0
 via via3 21.5 63.0
 via via3 63.0 63.0
 
 # bottom plate to vss
 rect metal5 26.5 40.0 28.6 41.5
 via via4 27.0 40.7
-hwire metal4 40.7 23.5 27.0
+horizontal metal4 40.7 23.5 27.0
 via via3 23.5 40.7
 
 # ------------------------------------------------------------------------------
 # Compound follower: Mfol in its own well at out, Mny, Mnout, Mnpo
 # ------------------------------------------------------------------------------
 rect nwell 55.8 43.2 68.2 56.0
-htap hvnsd hvnsc 44.1 56.5 67.5
+tap_row hvnsd hvnsc 44.1 56.5 67.5
 device Mfol sg13_hv_pmos 0 62 50 w 10 l 0.5 nf 12 {*}$mos
-drop [cols 62 12 0.5 s] 50 10 44.1
-strap 56.5 67.5 51.0 [cols 62 12 0.5 d]
+drop [columns 62 12 0.5 s] 50 10 44.1
+strap 56.5 67.5 51.0 [columns 62 12 0.5 d]
 gate 62 50 10 56.0
 rect metal2 61.7 55.75 63.3 56.25
 via via2 63.0 56.0
-vwire metal3 63.0 56.0 63.0
+vertical metal3 63.0 56.0 63.0
 rect metal2 67.0 43.85 70.2 44.35
 via via1 67.2 44.1
 via via2 70.0 44.1
@@ -400,11 +400,11 @@ bridge 57.51 31.5 10
 drop 58.49 31.5 10 25.6
 gate 58 31.5 10 37.5
 device Mnout sg13_hv_nmos 0 63 31.5 w 10 l 0.6 nf 4 {*}$mos
-drop [cols 63 4 0.6 s] 31.5 10 25.6
-strap 60.8 70.2 34.5 [cols 63 4 0.6 d]
+drop [columns 63 4 0.6 s] 31.5 10 25.6
+strap 60.8 70.2 34.5 [columns 63 4 0.6 d]
 gate 63 31.5 10 37.5
 rect metal2 57.7 37.25 63.3 37.75
-vwire metal3 59.8 37.5 51.0
+vertical metal3 59.8 37.5 51.0
 via via2 59.8 37.5
 via via2 59.8 51.0
 
@@ -414,11 +414,11 @@ gate 30 29 5 32.5
 rect metal2 29.1 29.75 31.2 30.25
 via via1 29.31 30.0
 via via2 31.0 30.0
-vwire metal3 31.0 30.0 78.0
+vertical metal3 31.0 30.0 78.0
 via via2 31.0 78.0
 
 # out from Mi1, Mfol and Mnout down to Rf
-vwire metal3 70.0 -13.0 73.0 0.6
+vertical metal3 70.0 -13.0 73.0 0.6
 foreach y {34.5 73.0 -13.0} { via via2 70.0 $y }
 
 # ------------------------------------------------------------------------------
@@ -428,65 +428,65 @@ foreach y {34.5 73.0 -13.0} { via via2 70.0 $y }
 # 14 Rg2, 15-20 Rf13-Rf18, 21 dummy
 set names {dummy_rr Rf1 Rf2 Rf3 Rf4 Rf5 Rf6 Rg1 Rf7 Rf8 Rf9 Rf10 Rf11 Rf12 Rg2
            Rf13 Rf14 Rf15 Rf16 Rf17 Rf18 dummy_rl}
-set ry -20.0
-proc rx {m} { expr {31.5 - 3.0 * $m} }
+set row_y -20.0
+proc unit_x {m} { expr {31.5 - 3.0 * $m} }
 proc head {m side} {
-    expr {$side eq "top" ? $::ry + 4.01 : $::ry - 4.01}
+    expr {$side eq "top" ? $::row_y + 4.01 : $::row_y - 4.01}
 }
 for {set m 0} {$m < 22} {incr m} {
-    device [lindex $names $m] rppd 0 [rx $m] $ry w 2 l 7.46 bar 0 guard 0 vias 0
+    device [lindex $names $m] rppd 0 [unit_x $m] $row_y w 2 l 7.46 bar 0 guard 0 vias 0
 }
 
 # neighbours joined on Metal1 at their heads
 foreach {m side} {2 top 4 top 9 top 11 top 16 top 18 top
                   1 bot 3 bot 5 bot 8 bot 10 bot 12 bot 15 bot 17 bot 19 bot} {
     set y [head $m $side]
-    rect metal1 [expr {[rx [expr {$m + 1}]] - 0.98}] [expr {$y - 0.16}] [expr {[rx $m] + 0.98}] [expr {$y + 0.16}]
+    rect metal1 [expr {[unit_x [expr {$m + 1}]] - 0.98}] [expr {$y - 0.16}] [expr {[unit_x $m] + 0.98}] [expr {$y + 0.16}]
 }
 
 # Metal1 stub from a head to a via1 at y
 proc stub {m side y} {
     set h [head $m $side]
-    set x [rx $m]
+    set x [unit_x $m]
     rect metal1 [expr {$x - 0.25}] [expr {min($h, $y) - 0.25}] [expr {$x + 0.25}] [expr {max($h, $y) + 0.25}]
     via via1 $x $y
 }
 
 # Rf6-Rf7 and Rf12-Rf13 over the Rg heads, rg1 above them
 foreach {a b} {6 8 13 15} {
-    stub $a top [expr {$ry + 5.0}]
-    stub $b top [expr {$ry + 5.0}]
-    hwire metal2 [expr {$ry + 5.0}] [rx $b] [rx $a] 0.5
+    stub $a top [expr {$row_y + 5.0}]
+    stub $b top [expr {$row_y + 5.0}]
+    horizontal metal2 [expr {$row_y + 5.0}] [unit_x $b] [unit_x $a] 0.5
 }
-stub 7 top [expr {$ry + 6.0}]
-stub 14 top [expr {$ry + 6.0}]
-hwire metal2 [expr {$ry + 6.0}] [rx 14] [rx 7] 0.5
+stub 7 top [expr {$row_y + 6.0}]
+stub 14 top [expr {$row_y + 6.0}]
+horizontal metal2 [expr {$row_y + 6.0}] [unit_x 14] [unit_x 7] 0.5
 
 # out at Rf1, fb at Rf18 and Rg1, vref at Rg2
-stub 1 top [expr {$ry + 7.0}]
-hwire metal2 [expr {$ry + 7.0}] [rx 1] 70.0 0.5
-stub 20 top [expr {$ry + 7.0}]
-hwire metal2 [expr {$ry + 7.0}] -33.5 [rx 20] 0.5
-vwire metal3 -33.5 [expr {$ry - 6.0}] [expr {$ry + 7.0}]
-via via2 -33.5 [expr {$ry + 7.0}]
-via via2 -33.5 [expr {$ry - 6.0}]
-stub 7 bot [expr {$ry - 6.0}]
-hwire metal2 [expr {$ry - 6.0}] -33.5 [rx 7] 0.5
-stub 14 bot [expr {$ry - 7.0}]
-hwire metal2 [expr {$ry - 7.0}] -38.0 [rx 14] 0.5
+stub 1 top [expr {$row_y + 7.0}]
+horizontal metal2 [expr {$row_y + 7.0}] [unit_x 1] 70.0 0.5
+stub 20 top [expr {$row_y + 7.0}]
+horizontal metal2 [expr {$row_y + 7.0}] -33.5 [unit_x 20] 0.5
+vertical metal3 -33.5 [expr {$row_y - 6.0}] [expr {$row_y + 7.0}]
+via via2 -33.5 [expr {$row_y + 7.0}]
+via via2 -33.5 [expr {$row_y - 6.0}]
+stub 7 bot [expr {$row_y - 6.0}]
+horizontal metal2 [expr {$row_y - 6.0}] -33.5 [unit_x 7] 0.5
+stub 14 bot [expr {$row_y - 7.0}]
+horizontal metal2 [expr {$row_y - 7.0}] -38.0 [unit_x 14] 0.5
 
 # dummies shorted to the ptap strip above the row
 foreach {m s} {0 1 21 -1} {
-    set x [rx $m]
+    set x [unit_x $m]
     foreach side {top bot} {
         set y [head $m $side]
         rect metal1 [expr {min($x, $x + $s * 1.7)}] [expr {$y - 0.16}] [expr {max($x, $x + $s * 1.7)}] [expr {$y + 0.16}]
     }
     rect metal1 [expr {min($x + $s * 1.3, $x + $s * 1.7)}] [expr {[head $m bot] - 0.16}] \
-        [expr {max($x + $s * 1.3, $x + $s * 1.7)}] [expr {$ry + 8.0}]
+        [expr {max($x + $s * 1.3, $x + $s * 1.7)}] [expr {$row_y + 8.0}]
 }
-htap hvpsd hvpsc [expr {$ry + 8.0}] -34.0 34.0
-foreach x {-23.5 23.5} { m3m1 $x [expr {$ry + 8.0}] }
+tap_row hvpsd hvpsc [expr {$row_y + 8.0}] -34.0 34.0
+foreach x {-23.5 23.5} { stack $x [expr {$row_y + 8.0}] }
 
 # ------------------------------------------------------------------------------
 # Ports
