@@ -2,6 +2,8 @@
 # output_amp.tcl: layout of the output amplifier with Rf and Rg
 # ------------------------------------------------------------------------------
 load output_amp
+
+# the empty start-up cell has no name, which writeall refuses
 cellname delete (UNNAMED)
 
 # ------------------------------------------------------------------------------
@@ -24,7 +26,7 @@ proc horizontal {layer y x1 x2 {width 0.4}} {
     rect $layer [expr {$x1 - 0.2}] [expr {$y - $width / 2}] [expr {$x2 + 0.2}] [expr {$y + $width / 2}]
 }
 
-# a kit device with its origin at x y; orientation 0 or h (mirrored)
+# kit device with its origin at x y, orientation 0 or h (mirrored)
 proc device {name type orient x y args} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     magic::gencell sg13g2::$type $name {*}$args
@@ -36,10 +38,12 @@ proc device {name type orient x y args} {
     select clear
 }
 
+# gate contacts on top only, which leaves the bottom free for the source drops
 set mos {topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 guard 0}
 
-# x of the drain (d) or source (s) columns of a device of nf fingers at cx;
-# drains are the even columns counted from the left of the unmirrored device
+# x of the drain (d) or source (s) columns of a device at cx
+# The generator puts drains on the even columns, counted from the left of the
+# unmirrored device, so a mirrored device with an odd nf has them swapped.
 proc columns {cx nf l side {orient 0}} {
     set pitch [expr {$l + 0.38}]
     set sign [expr {$orient eq "h" ? -1 : 1}]
@@ -50,31 +54,31 @@ proc columns {cx nf l side {orient 0}} {
     return $xs
 }
 
-# Metal2 strap over a device with a via1 on each column in xs
+# Metal2 strap, via1 on each column
 proc strap {x1 x2 y xs} {
     rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     foreach x $xs { via via1 $x $y }
 }
 
-# Metal1 from the bottom of columns (device at cy, finger width w) down to a tap at y
+# columns down to a tap at y
 proc drop {xs cy w y} {
     foreach x $xs {
         rect metal1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$cy - $w / 2.0}]
     }
 }
 
-# Metal1 from the gate bar up to a via1 at y
+# gate bar up to a via1 at y
 proc gate {x cy w y} {
     rect metal1 [expr {$x - 0.25}] [expr {$cy + $w / 2.0 + 0.045}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     via via1 $x $y
 }
 
-# Metal1 from the top of a column to the gate bar (diodes and dummies)
+# column to gate bar, for diodes and dummies
 proc bridge {x cy w} {
     rect metal1 [expr {$x - 0.13}] [expr {$cy + $w / 2.0 - 0.2}] [expr {$x + 0.13}] [expr {$cy + $w / 2.0 + 0.205}]
 }
 
-# tap strip: diffusion, contacts and Metal1
+# tap strip
 proc tap {diff cont x1 y1 x2 y2} {
     rect $diff $x1 $y1 $x2 $y2
     rect metal1 $x1 $y1 $x2 $y2
@@ -82,7 +86,7 @@ proc tap {diff cont x1 y1 x2 y2} {
 }
 proc tap_row {diff cont y x1 x2} { tap $diff $cont $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}] }
 
-# Metal3 down to Metal1, vias side by side
+# Metal3 down to Metal1
 proc stack {x y} {
     rect metal2 [expr {$x - 0.55}] [expr {$y - 0.18}] [expr {$x + 0.15}] [expr {$y + 0.18}]
     via via2 $x $y
