@@ -46,7 +46,6 @@ xw_in    in       vss cparasitic c=30f
 xw_node1 node1    vss cparasitic c=30f
 xw_node2 node2    vss cparasitic c=30f
 xw_node3 node3    vss cparasitic c=20f
-xw_fb    fb       vss cparasitic c=10f
 xw_out   out      vss cparasitic c=50f
 xw_vref  vref     vss cparasitic c=80f
 xw_raw   vref_raw vss cparasitic c=20f
