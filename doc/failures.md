@@ -119,3 +119,27 @@ corner is named.
   the end of the bypass, and the buffer's output step then coupled through the wide input pair into
   the reference.
 - Fix: that filter was removed.
+
+## 13 Test charge at every wake and sleep entry
+
+- Symptom: with fire low, every wake put 251 to 278 fC on qinj from discharged nodes (259 to 340 fC
+  from the settled sleep), and every sleep entry 197 to 263 fC, against 3 fC.
+- Cause: the Cinj drive rested at VREF, which is off in sleep, so the drive followed VREF at every
+  change of en. Arming the drive from the controller would only move the same charge to the arm,
+  disarm, reset and sleep-entry edges.
+- Fix: the drive rests on an always-on divider of 16 of 30 matched 233 kOhm rppd units with 10 pF
+  on its tap (0.47 uA at 3.3 V). The injection bench gives 0 fC at wake and at sleep entry at every
+  corner. The rest droops by 37 to 67 mV when fire falls and recovers with 14 to 22 us, below
+  1 ppm after the 250 us wait.
+
+## 14 Longer filter bypass against a settling supply
+
+- Symptom: waking while vdd recovers from a 100 mV droop with 0.5 us (wake_supply bench) left the
+  baseline 2.4 to 4.5 mV off at 2 us, the largest at ff_cold and ff_hot, where the bypass ends
+  earliest (0.58 us after en) with vdd still 34 mV low.
+- Attempt: a second 3.0 pF unit on the one-shot moved the end of the bypass to 1.12 us (ff_hot),
+  1.42 us (tt) and 1.77 us (ss_hot) after en. The baseline error at 2 us rose to 4.0 mV at tt and
+  5.2 mV at ss_hot, with VREF 2.3 to 4.5 mV high at 2 us, and the 1 us amplitude error rose to
+  1.5% at ss_hot. Why VREF then ends high was not isolated.
+- Outcome: the one-shot was left at 0.72 us. The condition on the supply is stated at the end of
+  the bypass instead of at 2 us (design review, VR-1).
