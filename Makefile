@@ -10,7 +10,8 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG   = signoff/ilmara.toml
 PULSE    = build/signoff/ilmara.sim.pulse/spec/pulse/tt
 
-.PHONY: all netlists typical plots test signoff voltages crossings pileup times clean layout layout-png
+.PHONY: all netlists typical plots test signoff voltages crossings pileup psrr layout layout-png \
+        times clean
 
 all: typical
 
@@ -29,7 +30,7 @@ build/xschem/%.spice: cells/%.sch
 # ------------------------------------------------------------------------------
 # Channel at typical
 # ------------------------------------------------------------------------------
-typical: $(NETLISTS)
+typical: $(NETLISTS) layout
 	signoff sim $(CONFIG) pulse --corner tt
 	@mkdir -p build/plots
 	gnuplot -e "wave='$(PULSE)/pulse.txt'; png='build/plots/pulse_tt.png'" scripts/pulse.gp
@@ -48,7 +49,7 @@ plots: typical
 test:
 	tclsh tests/all.tcl
 
-signoff: $(NETLISTS)
+signoff: $(NETLISTS) layout
 	signoff run $(CONFIG)
 
 # voltage across every MOS at ff_hot against the 3.3 V rating of its length
@@ -63,15 +64,20 @@ CROSSINGS = ss_cold,ff_hot_3v0,ss_bcs_cold,ff_wcs_hot
 CROSSING_BENCHES = int_step diff_ac loop ota_dc stability vref_zout vref_wake injection pulse trim
 
 # shortest bench of each block at the crossings of the specified ranges
-crossings: $(NETLISTS)
+crossings: $(NETLISTS) layout
 	@mkdir -p build
 	signoff sim $(STUDIES) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings | tee build/crossings.log
 
 # two full-scale steps 10 us apart, a second pulse 1 us later, a 2x overload
-pileup: $(NETLISTS)
+pileup: $(NETLISTS) layout
 	@mkdir -p build
 	signoff sim $(STUDIES) pileup --corner tt,ss_cold,ff_hot --out build/pileup | tee build/pileup.log
+
+# supply rejection from vdd to out at the five corners
+psrr: $(NETLISTS) layout
+	@mkdir -p build
+	signoff sim $(CONFIG) psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/psrr | tee build/psrr.log
 
 clean:
 	rm -rf build
@@ -98,7 +104,7 @@ layout-png: layout
 # does not stop the loop, the verdict is in build/times/BENCH.log
 BENCHES = pulse trim int_step loop stability wake wake_supply supply linearity noise injection \
           diff_ac ota_dc vref_zout vref_wake psrr
-times: $(NETLISTS)
+times: $(NETLISTS) layout
 	@mkdir -p build/times && rm -f build/times/times.txt
 	@for bench in $(BENCHES); do \
 	    /usr/bin/time -f "$$bench %U %S %e" -a -o build/times/times.txt \

@@ -119,7 +119,7 @@ it.
 3 Findings during design
 ------------------------
 
-The runs of this milestone found the case below, which no review had listed.
+The runs of the channel found the cases below, which no review had listed.
 
 .. list-table::
    :header-rows: 1
@@ -134,8 +134,16 @@ The runs of this milestone found the case below, which no review had listed.
      - The Cinj drive rests at VREF, which is off in sleep, so every wake-up puts about
        +Cinj VREF on qinj (234 fC at tt).
      - disturbs the baseline after wake where qinj is wired to the preamplifier
-     - None yet; a drive level that holds in sleep is needed.
-     - injection bench, row injection_wake (pending)
+     - The drive rests on an always-on divider of 16 of 30 matched rppd units (7.0 MOhm) with
+       10 pF on its tap, which holds its value in sleep.
+     - injection bench, rows injection_wake and injection_sleep
+   * - DF-2
+     - The next stage's current in each follower lowers the integrators' damping, so the whole
+       pulse undershoots by 0.52% to 0.66% of its peak at code 8 against about 0.1%.
+     - misses the damping that the specification asks for
+     - C2/C1 raised 1.21 times (d = 1.92 by the unloaded formula), integrator units and Rd
+       re-centred for 180 ns and 2.0 V/V.
+     - pulse bench at every corner, row undershoot; int_step, row integrator_overshoot
 
 4 Review of the changed plan
 ----------------------------
@@ -181,9 +189,9 @@ shown are below.
    * - CR-4
      - The same as DF-1: the Cinj drive follows VREF up at every wake-up (0.32 pC).
      - power-pulsed use with qinj wired
-     - Planned with the controller: the drive rests at vss until a test-mode load arms it,
-       and the tester waits 250 us before the first fire.
-     - row injection_wake (pending)
+     - As for DF-1, with no arming: fire's rising edge is the only edge that injects. Arming
+       would have injected a full test charge at every arm, disarm, reset or sleep entry.
+     - rows injection_wake and injection_sleep
 
 The reviewer also estimated the compound follower's local loop at about 87 deg. The stability
 bench now prints it (85 deg at tt).
@@ -205,15 +213,18 @@ faults shown are below.
        its final value 2 us after enable moves the baseline by 5 mV. A power-pulsed chip's
        supply steps just then.
      - wake_baseline on the chip, no CI row (the benches hold vdd ideal)
-     - None in this milestone. The datasheet must state how far vdd may be from its final value
-       at 2 us; a wake case with a recovering vdd step is to be run.
-     - listed in the pending list (wake_supply_step)
+     - The condition at 2 us was wrong. A vdd error left when the filter bypass ends is held on
+       the filter and decays with its 1.25 us, so the condition is stated at the end of the
+       bypass (0.58 to 0.91 us after en): vdd within 30 mV of its final value there, which
+       leaves about 0.15 of it on the baseline at 2 us. A longer bypass made it worse (Design
+       failures, entry 14).
+     - wake_supply bench, rows wake_supply_step and wake_supply_amplitude
    * - VR-2
      - The Cinj drive also falls with VREF at every sleep entry (-0.35 pC) and rises at every
        wake (+0.35 pC), which leaves the preamplifier output 96% of a test step away at 2 us.
      - wake rows on the chip with qinj wired
      - As for CR-4.
-     - row injection_wake (pending)
+     - rows injection_wake and injection_sleep
    * - VR-3
      - The second follower's 320 uA is 6.4 times the Cd edge current at code 8 and 5.0 times at
        code 15, short of the 8 times rule, which could take the nonlinearity to 0.3 to 0.5% at

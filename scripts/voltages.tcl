@@ -155,6 +155,7 @@ foreach {state awake} $states {
     puts $deck ".lib $models/models/cornerMOShv.lib mos_$mos"
     puts $deck ".lib $models/models/cornerRES.lib res_$passive"
     puts $deck ".lib $models/models/cornerCAP.lib cap_$passive"
+    puts $deck ".lib $models/models/cornerDIO.lib dio_$mos"
     puts $deck ".option method=gear reltol=1e-4"
     puts $deck ".temp $temp"
     puts $deck ".param vdd=$vdd dvdd=$dvdd"
@@ -170,8 +171,18 @@ foreach {state awake} $states {
     puts $deck ".endc"
     puts $deck ".end"
     close $deck
-    if {[catch {exec ngspice -b $state.sp > [file join $folder $state.log] 2>@1} message] && ![file exists [file join $folder $state.txt]]} {
-        puts stderr "voltages: ngspice failed in state $state: $message"
+    file delete [file join $folder $state.txt]
+    set log [file join $folder $state.log]
+    catch {exec ngspice -b $state.sp > $log 2>@1}
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^.*(Error|error:|simulation\(s\) aborted).*$} $text line]} {
+        puts stderr "voltages: ngspice in state $state: $line"
+        exit 1
+    }
+    if {![file exists [file join $folder $state.txt]]} {
+        puts stderr "voltages: ngspice wrote no operating point in state $state"
         exit 1
     }
 }

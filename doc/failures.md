@@ -11,7 +11,8 @@ corner is named.
   back through C1. The effect appeared only with the second stage connected (0.57% at 510 Ohm
   and 0.39% at 250 Ohm of output impedance).
 - Fix: the NMOS follower was widened to 120/0.6 um (about 300 Ohm) and the PMOS follower to
-  40/0.5 um to restore the DC shift. The overshoot is now 0.49% to 0.56% at the five corners.
+  40/0.5 um to restore the DC shift. The overshoot was then 0.49% to 0.56% at the five corners,
+  and entry 15 re-centres the damping.
 
 ## 2 Integrator buffer gain of 0.967
 
@@ -143,3 +144,17 @@ corner is named.
   1.5% at ss_hot. Why VREF then ends high was not isolated.
 - Outcome: the one-shot was left at 0.72 us. The condition on the supply is stated at the end of
   the bypass instead of at 2 us (design review, VR-1).
+
+## 15 Whole-pulse undershoot above the damping target
+
+- Symptom: at code 8 the pulse bench gave a trailing undershoot of 0.52% to 0.66% of the peak at
+  the five corners, about 370 ns after the peak at tt, against about 0.1% for the ideal
+  CR-(RC)^4 pulse with d = 1.77. int_step gave 0.49% to 0.57%.
+- Cause: the damping formula assumes an ideal buffer. The next stage's input current flows
+  through the follower's output impedance and back through C1 (entry 1), so the loaded stage is
+  damped less than the d = 1.75 that the formula gave.
+- Fix: C1 was divided and C2 multiplied by 1.10, keeping sqrt(C1 C2) and Cu/Cb = 0.06 on every
+  pad, for d = 1.92 by the formula. The integrator units went from 12.92 to 12.22 um and Rd from
+  20.04 to 21.04 um to restore 180 ns and 2.0 V/V, and Rpz Cd is unchanged. The undershoot is now
+  0.079% at tt and at most 0.164% at ss_hot, where the untrimmed Rpz Cd of about 1.2 times 50 us
+  adds about -0.08%. int_step gives 0.030% to 0.054%.
