@@ -237,8 +237,9 @@ faults shown are below.
 5 Runs for the findings
 -----------------------
 
-The runs below were made by `signoff run signoff/ilmara.toml` on the schematics of this version,
-and by `make voltages` for DR-9. The table gives what each printed at the five corners.
+The runs below were made by `signoff run signoff/ilmara.toml` at commit 4d57ca8, with output_amp
+from its extracted layout and every other cell from its schematic, and by `make voltages` for
+DR-9. The table gives what each printed at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -251,29 +252,35 @@ and by `make voltages` for DR-9. The table gives what each printed at the five c
      - ff_cold
      - ff_hot
    * - VREF residual 1 us / 2 us after en, mV (DR-1)
-     - 0.67 / 0.31
+     - 0.68 / 0.31
      - 0.37 / 0.18
-     - 0.47 / 0.23
-     - 0.90 / 0.36
+     - 0.48 / 0.23
+     - 0.91 / 0.36
      - 1.02 / 0.41
    * - output_amp gain deviation over its swing, % (DR-2)
-     - 0.039
+     - 0.023
      - 0.054
      - 0.044
-     - 0.035
-     - 0.027
+     - 0.023
+     - 0.033
    * - Picked code and its peaking time, ns (DR-5)
-     - 8, 182.3
-     - 4, 183.2
-     - 3, 182.2
-     - 14, 179.8
-     - 13, 180.9
+     - 8, 180.3
+     - 4, 181.2
+     - 3, 180.4
+     - 14, 177.8
+     - 13, 179.0
    * - Phase margin: left booster, right booster, compound follower, VREF, deg (DR-6)
-     - 73.2, 77.0, 85.4, 72.8
-     - 74.3, 77.6, 86.9, 74.6
-     - 75.2, 78.8, 87.3, 76.0
-     - 71.1, 75.0, 83.2, 71.4
-     - 72.3, 76.6, 83.6, 71.3
+     - 76.2, 77.5, 84.1, 72.8
+     - 77.1, 78.2, 86.1, 74.6
+     - 77.9, 79.3, 86.4, 76.0
+     - 74.5, 75.4, 81.5, 71.4
+     - 75.5, 76.8, 81.9, 71.3
+   * - Phase margin of output_amp, extracted, deg (DR-6)
+     - 69.1
+     - 70.7
+     - 71.4
+     - 66.5
+     - 67.3
    * - VREF output impedance at 5 / 20 MHz, Ohm (DR-6)
      - 1.25 / 6.8
      - 1.26 / 6.6
@@ -287,7 +294,247 @@ and by `make voltages` for DR-9. The table gives what each printed at the five c
      - 18.4 / 18.1
      - -24.8 / -24.0
 
-At tt the differentiator gives 1/k = 1168, tau_d = 40.6 ns and Rpz Cd = 48.9 us (DR-3), and the
-pulse bench gives 182.3 ns and 2.032 V/V at code 8. At ff_hot, enabled and asleep, 270 device
-states see more than 3.3 V between two terminals, and every one of those devices is at least
-0.6 um (NMOS) or 0.5 um (PMOS) long (DR-9).
+At tt the differentiator gives 1/k = 1114, tau_d = 42.6 ns and Rpz Cd = 48.9 us (DR-3), and the
+pulse bench gives 180.3 ns and 2.005 V/V at code 8. Rf and Rg are drawn as 20 interleaved rppd
+units of one size with a dummy at each end, which LVS in `signoff/output_amp.toml` matches to the
+schematic (DR-3). At ff_hot, enabled and asleep, 272 device states see more than 3.3 V between two
+terminals, and every one of those devices is at least 0.6 um (NMOS) or 0.5 um (PMOS) long (DR-9).
+The split of that count by class of stress is in section 6 (FC-5).
+
+6 Review of the first channel
+-----------------------------
+
+The netlists and waveforms of the first channel (schematics at the five corners) were read as at
+a design review. Each finding below was mended at its cause, and no limit was eased. The figures
+are from the run of section 5 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - FC-1
+     - The whole pulse undershoots by 0.52 to 0.66% of its peak and one integrator overshoots by
+       0.49 to 0.57%, against about 0.1% asked for.
+     - C2/C1 raised 1.21 times with sqrt(C1 C2) and Cu/Cb kept, integrator units and Rd
+       re-centred (Design failures, entry 15). Undershoot 0.079 to 0.164%, integrator
+       overshoot 0.030 to 0.054%, code 8 at 180.3 ns and 2.005 V/V at tt.
+     - row undershoot (pulse.undershoot_pct, at most 0.2%, every corner); int_step, row
+       integrator_overshoot
+   * - FC-2
+     - tail_pct reads one point 500 ns after the peak, so a tail that peaks later passes.
+     - shaper::tail_pct takes the largest deviation from 500 ns after the peak to the end of the
+       record and fails on less than 400 ns of it, in the pulse and trim measurements. The pulse
+       record is 2 us and the trim records 1.4 us.
+     - tcltest cases tail-2 to tail-5 (tail-3: a 0.8% bump 800 ns after the peak is read as
+       0.80%, where the old point read 0.001%); rows tail and tail_mismatch
+   * - FC-3
+     - The loop bench biases output_amp with VREF at 1.6 V, away from the channel's 16/30 of vdd.
+     - loop, stability, ota_dc, diff_ac and int_step take VREF at 16/30 of vdd of the corner.
+     - rows phase_margin (66.5 deg worst, extracted) and loops_phase_margin (71.3 deg)
+   * - FC-4
+     - The baseline follows vdd at 0.533 V/V below the filter corner, and no bench wakes the
+       channel on a settling supply. The condition of VR-1 at 2 us was wrong.
+     - psrr bench (table below); wake_supply bench with a stated regulator and fifteen
+       neighbours waking. The condition is restated at the end of the bypass (VR-1), and a
+       longer bypass was tried and kept out (Design failures, entry 14).
+     - rows wake_supply_step (2.39 to 4.57 mV) and wake_supply_amplitude (0.049 to 0.110%)
+   * - FC-5
+     - make voltages counts 270 device states above 3.3 V without telling gate-oxide stress from
+       drain-source stress.
+     - The listing is split by class: gate oxide (VGS, VGD or VGB), else drain to source, else a
+       junction alone, with counts enabled and asleep.
+     - make voltages at ff_hot: 270 gate-oxide states (114 enabled, 156 asleep), 0 drain-source
+       alone, 2 junction alone, none short
+   * - P2-1
+     - The Cinj drive rests at VREF, which is off in sleep, so every wake puts 251 to 278 fC on
+       qinj.
+     - Rest on an always-on 16/30 divider of 7.0 MOhm with 10 pF (DF-1, Design failures,
+       entry 13).
+     - rows injection_wake (0.007 fC worst) and injection_sleep (0 fC), at every corner
+   * - FC-6
+     - The isolated p-well of the integrator's NMOS follower adds junction capacitance that the
+       schematic did not hold.
+     - The kit's isolbox diode (16 x 14 um p-well assumed, about 145 fF) from out to the
+       isolation, which ties to vdd through the n ring and nBuLay, beside the device.
+     - pulse and int_step at every corner
+
+The psrr bench (`make psrr`, schematic cells with output_amp extracted) gives the supply gain
+from vdd to out below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Frequency
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 1 kHz, dB
+     - -5.6
+     - -5.7
+     - -5.8
+     - -5.6
+     - -5.6
+   * - 100 kHz, dB
+     - -7.9
+     - -8.6
+     - -8.8
+     - -7.2
+     - -7.3
+   * - 1 MHz, dB
+     - -15.8
+     - -15.4
+     - -15.5
+     - -16.1
+     - -16.1
+   * - 10 MHz, dB
+     - -13.6
+     - -15.1
+     - -13.1
+     - -14.0
+     - -12.1
+
+7 Crossings
+-----------
+
+The shortest bench of each block was run once outside CI by `make crossings`, which is
+`signoff sim studies/crossings.toml int_step diff_ac loop ota_dc stability vref_zout vref_wake
+injection pulse trim --corner ss_cold,ff_hot_3v0,ss_bcs_cold,ff_wcs_hot --samples 0`, on the
+circuit of section 5. ff_hot_3v0 is ff at 85 C and 3.0 V with bcs passives, ss_bcs_cold is ss MOS
+with bcs R and C at -20 C and 3.0 V, and ff_wcs_hot is ff MOS with wcs R and C at 85 C and 3.6 V.
+Every row that applies at every corner is met there. The rows that the specification sets at tt
+alone (function_peaking_tt, pole_zero and the drift rows) are judged at these corners too, where
+they do not apply, so the command exits with 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 17
+
+   * - Figure
+     - ss_cold
+     - ff_hot_3v0
+     - ss_bcs_cold
+     - ff_wcs_hot
+   * - Picked code, peaking time (ns), tail (%)
+     - 4, 181.2, 0.075
+     - 13, 179.4, 0.085
+     - 14, 179.2, 0.073
+     - 3, 178.5, 0.080
+   * - Conversion gain at code 8, V/V
+     - 2.023
+     - 1.976
+     - 1.995
+     - 2.005
+   * - Undershoot at code 8, %
+     - 0.134
+     - 0.084
+     - 0.090
+     - 0.158
+   * - Integrator overshoot, %, and DC shift, mV
+     - 0.030, 22.3
+     - 0.055, -33.5
+     - 0.042, 22.3
+     - 0.037, -24.8
+   * - output_amp phase margin (extracted), deg, and gain deviation, %
+     - 70.7, 0.054
+     - 67.5, 0.033
+     - 67.5, 0.054
+     - 70.6, 0.031
+   * - Other loops, worst phase margin, deg
+     - 74.6
+     - 71.9
+     - 72.2
+     - 73.7
+   * - VREF impedance at 5 MHz, Ohm, and residual 2 us after en, mV
+     - 1.26, 0.14
+     - 1.58, 0.23
+     - 1.11, 0.10
+     - 1.64, 0.48
+   * - Test charge ratio, charge at wake / sleep entry (fC), test bus (mV)
+     - 0.999, 0 / 0, 4.7
+     - 1.000, 0 / 0, 4.8
+     - 1.000, 0 / 0, 4.7
+     - 1.001, 0 / 0, 4.2
+
+The trim reaches 180 ns at every crossing. At ss_bcs_cold, where fast passives meet slow
+transistors, the procedure picks code 14 of 15, and code 15 gives 184.6 ns, so the top of the trim
+range keeps one code of margin there, as at ff_cold.
+
+8 Overload and pile-up
+----------------------
+
+`make pileup` (`signoff sim studies/crossings.toml pileup --corner tt,ss_cold,ff_hot`) drives the
+channel at code 8 from the preamplifier model with full-scale steps (0.5 V, 1 V at the output),
+each with a 50 us decay, on the circuit of section 5. Recovery is the time from the last step until
+the output stays within 5 mV of its baseline to the end of the record (20 us for the single and
+1 us cases, 80 us for the others). The table gives what it printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - One full-scale step: amplitude, V, and recovery, us
+     - 1.006, 0.55
+     - 1.013, 0.65
+     - 0.993, 0.45
+   * - Second full-scale pulse 1 us after a first: amplitude error against the first's tail, %,
+       and recovery, us
+     - 0.10, 0.55
+     - -0.36, 0.65
+     - 0.44, 0.46
+   * - Second full-scale step 10 us after a first: amplitude, V, and recovery, us
+     - 1.007, 0.55
+     - 1.011, 0.65
+     - 0.997, 0.46
+   * - 2x overload step: amplitude, V, and recovery, us
+     - 1.531, 0.57
+     - 1.391, 0.68
+     - 1.669, 0.47
+
+The second step 10 us after a first, which DR-8 feared would saturate the integrators at 3.0 V,
+keeps its amplitude within 0.3% of a single pulse, because each integrator shifts the level by
+only about 20 mV at ss_cold. The 2x overload clips at the output (1.39 to 1.67 V instead of
+2 V) and the output is back within 5 mV of its baseline 0.47 to 0.68 us after the step. The
+datasheet will state these figures as the channel's rate and overload behaviour.
+
+9 Drift at a fixed code
+-----------------------
+
+The stretch rows drift_temperature and drift_supply of `signoff run signoff/ilmara.toml` (run of
+section 5) give the peaking time at code 8 at tt process, beside the untrimmed spread over the five
+corners (row peaking_untrimmed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Peaking time, ns
+     - Condition
+     - Peaking time, ns
+   * - -20 C, 3.3 V
+     - 177.6
+     - 3.0 V, 27 C
+     - 180.6
+   * - 27 C, 3.3 V
+     - 180.3
+     - 3.6 V, 27 C
+     - 180.1
+   * - 85 C, 3.3 V
+     - 184.5
+     - five corners, untrimmed
+     - 145.7 to 220.6
+
+Temperature moves the peaking time at a fixed code by 3.9% over -20 to 85 C, mostly through the
+rppd temperature coefficient, and the supply by 0.3% over 3.0 to 3.6 V. The untrimmed spread over
+the corners is -19% to +22%, which the trim takes back to 177.8 to 181.2 ns.

@@ -20,7 +20,7 @@ differentiator and a non-inverting output amplifier of gain 10, as shown below.
  in ----->| integrator |-->| integrator |-->| differentiator |-->|   output_amp   |--> out
  0.8 V    | SK, pads   |   | SK, pads   |   | Cd || Rpz, Rd  |   | OTA, Rf, Rg    |   10 pF
           +------------+   +------------+   +----------------+   +----------------+
- test_access: Cinj switched from vref to ground by fire --> qinj;  tsel --> tbus
+ test_access: Cinj switched by fire from an always-on 16/30 rest divider to ground --> qinj;  tsel --> tbus
 ```
 
 The baseline VREF is 16/30 of vdd (1.60 V at 3.0 V, 1.76 V at 3.3 V, 1.92 V at 3.6 V), a ratio of
@@ -30,16 +30,18 @@ sheet resistance.
 
 Each leaf cell is an xschem schematic of kit devices in `cells/`, and the top level is the
 hand-written SPICE subcircuit `ilmara` in `spice/ilmara.sp`, which carries the estimated wire loads
-between blocks. The cells are listed in the following table.
+between blocks. output_amp with Rf and Rg is drawn by the Magic script `layout/output_amp.tcl`
+(picture in `doc/output_amp_layout.png`), and the channel is simulated with its extracted layout.
+The cells are listed in the following table.
 
 | Cell | Function | Current at tt |
 |---|---|---|
-| integrator (x2) | unity-gain Sallen-Key low pass, R1 = R2 = 13.6 kOhm, sqrt(C1 C2) = 3.0 pF and d = 1.77 at code 8, PMOS then NMOS source follower with bodies tied to sources | 381 uA |
-| differentiator | Cd = 16 pF at code 8 in parallel with Rpz = 3.1 MOhm (eight segments), Rd = 2.63 kOhm to vref | 0 |
-| output_amp | folded-cascode OTA with gain-boosted PMOS cascodes, compound PMOS follower output, Rf = 18 and Rg = 2 matched 1 kOhm units | 648 uA |
+| integrator (x2) | unity-gain Sallen-Key low pass, R1 = R2 = 12.8 kOhm, sqrt(C1 C2) = 3.0 pF and d = 1.92 at code 8 by the unloaded formula, PMOS then NMOS source follower with bodies tied to sources, the NMOS in an isolated p-well | 381 uA |
+| differentiator | Cd = 16 pF at code 8 in parallel with Rpz = 3.1 MOhm (eight segments), Rd = 2.75 kOhm to vref | 0 |
+| output_amp | folded-cascode OTA with gain-boosted PMOS cascodes, compound PMOS follower output, Rf = 18 and Rg = 2 matched 1 kOhm units; drawn, common-centroid input pair | 648 uA |
 | bias | iref mirror with 10 uA to each block, vref_raw as 16/30 of vdd through a 130 kHz filter that is bypassed for 0.7 us after en, iref pin opened in sleep | 42 uA |
 | vref_buffer | feedback buffer with a super source follower, class AB when sinking | 494 uA |
-| test_access | Cinj = 200 fF and its drive, 2-to-4 decoder and test-bus pass gates | 0 |
+| test_access | Cinj = 200 fF and its drive, resting on an always-on 16/30 divider (7.0 MOhm, 10 pF), 2-to-4 decoder and test-bus pass gates | 0.47 uA, also in sleep |
 | level_shifter (x8) | dvdd to vdd, cross-coupled, no static current | 0 |
 
 ## 2 Ports
@@ -50,7 +52,7 @@ The ports of `ilmara` are given below.
 |---|---|---|---|
 | in | input | 0.8 V baseline, 0 to +0.5 V step | preamplifier output, driven through 1 kOhm |
 | out | output | baseline at vref, +1.0 V pulse | shaped pulse into 10 pF |
-| qinj | output | preamplifier virtual ground | test charge: -Cinj vref on the rising edge of fire |
+| qinj | output | preamplifier virtual ground | test charge: -Cinj 16/30 vdd on the rising edge of fire |
 | tbus | inout | analog | test bus: 0 open, 1 first integrator, 2 second integrator, 3 differentiator node |
 | iref | input | 10 uA sunk by an external sink | reference current; the channel opens the pin in sleep |
 | en | input | dvdd logic | 1 active, 0 sleep |
@@ -61,62 +63,96 @@ The ports of `ilmara` are given below.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ilmara.toml` on the schematics of this version
-(every cell simulated from its xschem netlist with the kit's junction areas and the estimated wire
-loads, nothing drawn or extracted). They are the worst case over the five corners (tt, ss_cold and
-ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, -20 and 85 C) unless a range is given. Each run
-writes the full table to `build/signoff/ilmara/spec/table.md`. The verdict is SIGNOFF OPEN: every
-row that fails is on the pending list.
+The figures below come from `signoff run signoff/ilmara.toml` at commit 4d57ca8, whose circuits
+and benches this version keeps. output_amp with Rf and Rg is simulated from its extracted layout
+(capacitance only), and every other cell from its xschem netlist with the kit's junction areas and
+the estimated wire loads. They are the worst case over the five corners (tt, ss_cold and ss_hot at
+3.0 V, ff_cold and ff_hot at 3.6 V, -20 and 85 C) unless a range is given. Each run writes the full
+table to `build/signoff/ilmara/spec/table.md`. The verdict is SIGNOFF OPEN: every row that fails is
+on the pending list, and all of them belong to parts not built yet (model, controller, flow).
 
 The rows are listed in the following table.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| Peaking time at code 8, tt (function_peaking_tt) | 171 to 189 ns | 182.3 ns | tt |
-| Conversion gain at code 8, tt (function_gain_tt) | 1.9 to 2.1 V/V | 2.032 V/V | tt |
-| Conversion gain at code 8 (function_gain) | 1.8 to 2.2 V/V | 2.001 to 2.051 V/V | ss_cold |
-| Peaking time after trim (peaking_trimmed) | 172.8 to 187.2 ns | 179.8 to 183.2 ns | ss_cold |
-| Peaking time at code 8, untrimmed spread (reported) | 135 to 225 ns | 147.3 to 223.0 ns | ss_hot |
-| Tail 500 ns after the peak (tail) | below 1% | 0.147% | ss_cold |
-| Tail under mismatch, ten samples (tail_mismatch) | below 1% | 0.148% | tt |
-| Single-integrator overshoot (integrator_overshoot) | below 1% | 0.569% | ff_hot |
-| Output amplifier phase margin (phase_margin) | at least 60 deg | 66.2 deg | ff_cold |
-| Other loops: boosters, compound follower, VREF (loops_phase_margin) | at least 60 deg | 71.1 deg | ff_cold |
-| Baseline 2 us after enable (wake_baseline) | below 5 mV | 0.55 mV | ff_hot |
+| Peaking time at code 8, tt (function_peaking_tt) | 171 to 189 ns | 180.3 ns | tt |
+| Conversion gain at code 8, tt (function_gain_tt) | 1.9 to 2.1 V/V | 2.005 V/V | tt |
+| Conversion gain at code 8 (function_gain) | 1.8 to 2.2 V/V | 1.975 to 2.023 V/V | ff_hot |
+| Peaking time after trim (peaking_trimmed) | 172.8 to 187.2 ns | 177.8 to 181.2 ns | ff_cold |
+| Peaking time at code 8, untrimmed spread (reported) | 135 to 225 ns | 145.7 to 220.6 ns | ss_hot |
+| Tail from 500 ns after the peak on (tail) | below 1% | 0.085% | ss_hot |
+| Tail under mismatch, ten samples (tail_mismatch) | below 1% | 0.082% | tt |
+| Single-integrator overshoot (integrator_overshoot) | below 1% | 0.054% | ff_hot |
+| Output amplifier phase margin, extracted (phase_margin) | at least 60 deg | 66.5 deg | ff_cold |
+| Other loops: boosters, compound follower, VREF (loops_phase_margin) | at least 60 deg | 71.3 deg | ff_hot |
+| Baseline 2 us after enable (wake_baseline) | below 5 mV | 0.56 mV | ff_hot |
 | Amplitude 2 us after enable (wake_amplitude) | below 1% | 0.012% | ff_hot |
-| Sleep current at 85 C (sleep_current) | below 2 uA | 0.106 uA | ff_cold |
+| Sleep current at 85 C (sleep_current) | below 2 uA | 0.673 uA | ff_cold |
 | Active power at tt (active_power) | below 8 mW | 6.42 mW | tt |
-| Peak nonlinearity over 0 to 1 V (nonlinearity) | below 0.5% | 0.109% | ff_hot |
-| Output noise from .noise (stretch) | below 1 mV rms | 1.054 mV rms, missed | ss_hot |
-| Baseline 1 us after enable (stretch) | below 5 mV | 2.00 mV | ss_hot |
-| Amplitude 1 us after enable (stretch) | below 1% | 0.461% | ss_hot |
-| Test charge against Cinj VREF (injection_charge, own) | 0.95 to 1.05 | 1.000 | every corner |
-| Charge on qinj at wake-up (injection_wake, own) | below 3 fC | 251 to 278 fC, missed | ss_cold |
-| Start-up under mismatch, baseline at 2 us (wake_mismatch, own) | below 5 mV | 0.42 mV | tt |
-| Output amplifier gain deviation over its swing (own) | below 0.1% | 0.054% | ss_cold |
-| VREF impedance at 5 MHz (own) | below 20 Ohm | 2.09 Ohm | ss_hot |
+| Peak nonlinearity over 0 to 1 V (nonlinearity) | below 0.5% | 0.093% | ff_hot |
+| Output noise from .noise (stretch) | below 1 mV rms | 1.043 mV rms, missed | ss_hot |
+| Baseline 1 us after enable (stretch) | below 5 mV | 2.23 mV | ss_hot |
+| Amplitude 1 us after enable (stretch) | below 1% | 0.502% | ss_hot |
+| Undershoot of the whole pulse (undershoot, own) | below 0.2% | 0.079 to 0.164% | ss_hot |
+| Test charge against Cinj VREF (injection_charge, own) | 0.95 to 1.05 | 0.998 to 1.001 | ss_hot |
+| Test pulse at the output (injection_pulse, own) | at least 0.3 V | 0.692 V | ff_hot |
+| Charge on qinj at wake-up (injection_wake, own) | below 3 fC | 0.007 fC | ss_hot |
+| Charge on qinj at sleep entry (injection_sleep, own) | below 3 fC | 0 fC | every corner |
+| Test bus against the differentiator node (test_bus, own) | below 10 mV | 6.98 mV | ss_hot |
+| Rpz Cd at code 8, tt (pole_zero, own) | 47.5 to 52.5 us | 48.9 us | tt |
+| Baseline 2 us after enable on a recovering vdd (wake_supply_step, own) | below 5 mV | 4.57 mV | ff_hot |
+| Amplitude 2 us after enable on a recovering vdd (wake_supply_amplitude, own) | below 1% | 0.110% | ff_cold |
+| Start-up under mismatch, baseline at 2 us (wake_mismatch, own) | below 5 mV | 0.43 mV | tt |
+| Nonlinearity under mismatch, ten samples (linearity_mismatch, own) | below 0.5% | 0.056% | tt |
+| Output baseline against VREF, 3 sigma of ten samples (baseline_offset, own) | -120 to 120 mV | -41.4 to 43.7 mV | tt |
+| Peaking time at code 8 over -20 to 85 C, tt (drift_temperature, stretch) | 171 to 189 ns | 177.6 to 184.5 ns | tt, 85 C |
+| Peaking time at code 8 over 3.0 to 3.6 V, tt (drift_supply, stretch) | 171 to 189 ns | 180.1 to 180.6 ns | tt, 3.0 V |
+| Output amplifier gain deviation over its swing, extracted (output_amp_dc_gain, own) | below 0.1% | 0.054% | ss_cold |
+| VREF impedance at 5 MHz (vref_impedance, own) | below 20 Ohm | 2.09 Ohm | ss_hot |
 | Model rows, controller bench and flow rows | as locked | not built | pending |
 
-The pulse at code 8 and the pulses of all 16 codes at tt, from the pulse and trim benches on the
-schematics, are in `doc/pulse_tt.png` and `doc/trim_tt.png` (written by `make plots`).
+The wake_supply bench wakes the channel while vdd recovers from its own wake-up step and that of
+fifteen neighbouring channels (30 mA) through a regulator of 0.1 Ohm at DC and 3.2 Ohm above its
+loop bandwidth (L/R = 0.5 us) with 1 nF of decoupling: vdd droops by 90 mV and is still 17 to
+34 mV low when the VREF filter's bypass ends, 0.58 to 0.91 us after en. The baseline 2 us after en
+is then about 0.15 times the vdd error left at the end of the bypass, so vdd must be within 30 mV
+of its final value by then.
+
+`signoff run signoff/output_amp.toml` signs off the drawn amplifier on its own: DRC clean, LVS
+matched (56 devices, 10 ports), 14786 um2, 495 fF of extracted wiring, and a phase margin at its
+closed-loop gain of 10 into 10 pF of 69.1, 70.7, 71.4, 66.5 and 67.3 deg at tt, ss_cold, ss_hot,
+ff_cold and ff_hot (at least 60 deg). Its verdict is SIGNOFF PASS.
+
+The pulse at code 8 and the pulses of all 16 codes at tt, from the pulse and trim benches with
+output_amp extracted, are in `doc/pulse_tt.png` and `doc/trim_tt.png` (written by `make plots`),
+and the drawn amplifier is in `doc/output_amp_layout.png` (written by `make layout-png`).
 
 ## 4 Use
 
 Two commands do the set-up and the work on a fresh machine with the tools below:
 
-    make          # netlists, the channel at tt, figures printed, build/plots/pulse_tt.png
+    make          # netlists, layout, the channel at tt, figures printed, build/plots/pulse_tt.png
     make test     # tcltest suite of the measurement procedures and the tester procedure
 
 `make signoff` runs `signoff run signoff/ilmara.toml`, the whole sign-off over corners and mismatch,
-and `.ci/run` does all of it as CI does. `make voltages` lists every MOS that sees more than 3.3 V
-at ff_hot, enabled and in sleep, and fails on one shorter than 0.6 um (NMOS) or 0.5 um (PMOS).
-`make times` records the CPU time of each bench.
+and `.ci/run` does all of it as CI does, `signoff/output_amp.toml` included. `make layout` draws
+output_amp with Rf and Rg in Magic and writes `build/layout/output_amp.gds`, and `make layout-png`
+writes `doc/output_amp_layout.png`. The targets below run outside CI, and their results are
+recorded in `doc/design_review.rst`.
+
+| Target | What it runs |
+|---|---|
+| make voltages | every MOS above 3.3 V at ff_hot, enabled and in sleep, by class of stress; fails on one shorter than 0.6 um (NMOS) or 0.5 um (PMOS) |
+| make crossings | the shortest bench of each block at ss_cold, ff at 85 C and 3.0 V, ss MOS with bcs R and C, ff MOS with wcs R and C (`studies/crossings.toml`) |
+| make pileup | two full-scale steps 10 us apart, a second pulse 1 us after a first and a 2x overload, at tt, ss_cold and ff_hot |
+| make psrr | supply rejection from vdd to out at 1 kHz to 10 MHz, five corners |
+| make times | CPU and wall time of each bench over its corners and samples |
 
 The project needs these tools, which the machine provides: xschem, ngspice 45 with the kit's OSDI
-models, tclsh with tcllib, gnuplot, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. The last line that `signoff run` prints is its verdict, and only
-SIGNOFF PASS is signed off. CI accepts SIGNOFF OPEN while rows stand in `signoff/pending`, which
-CI prints.
+models, Magic, KLayout, tclsh with tcllib, gnuplot, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict,
+and only SIGNOFF PASS is signed off. CI accepts SIGNOFF OPEN while rows stand in
+`signoff/pending`, which CI prints.
 
 ## 5 Verification
 
@@ -125,23 +161,28 @@ measurements are Tcl procedures in `meas/` with tcltest cases in `tests/` on ana
 waveforms. Every bench feeds the channel from a preamplifier model (a step with a 50 us decay and
 a 5 ns edge) through 1 kOhm, drives the logic at dvdd through 1 kOhm with 2 ns edges, sinks iref
 with a cascoded NMOS sink that stays on in sleep, and loads out with 10 pF. Peaking time is taken
-from the 50% point of the input edge to the refined peak. The benches are listed below.
+from the 50% point of the input edge to the refined peak. The tail is the largest deviation from
+the baseline from 500 ns after the peak to the end of a record that holds at least 400 ns of it,
+and the undershoot is the largest deviation after the pulse first returns through its baseline. The benches are listed below.
 
 | Bench | Kind | Figures |
 |---|---|---|
-| pulse | deck, code 8, 0.25 V step | gain, tp_ns, tail_pct |
+| pulse | deck, code 8, 0.25 V step, 2 us record | gain, tp_ns, tail_pct, undershoot_pct, offset_mv |
 | trim | Tcl tester procedure, 16 codes in one run and one mismatch draw | tp_ns and tail_pct at the picked code, code, tp of every code |
 | int_step | one integrator into a second one, 0.2 V step | overshoot_pct, dc_shift_mv |
 | loop | output_amp loop gain by Tian's method at gain 10 into 10 pF | pm_deg, ugf_mhz, dc_gain_db |
 | stability | both gain boosters (two-point current injection) and the VREF buffer (Tian) | pm_deg, one per loop |
 | wake | power-up from discharged nodes, step 1 and 2 us after en, against a run enabled at the operating point | baseline_err_mv, amp_err_pct, the 1 us figures, vref residuals |
+| wake_supply | as wake at 2 us, with vdd through a regulator impedance and fifteen neighbours waking | baseline_err_mv, amp_err_pct, bypass_end_us, vdd_at_bypass_end |
 | supply | transient, enabled and then 30 us asleep | active_mw, sleep_ua |
 | linearity | six steps for 0.1 to 1.0 V out | inl_pct (best line, % of 1 V), dc_shift1_mv, dc_shift2_mv |
 | noise | .noise, 1 kHz to 1 GHz | out_rms_mv |
-| injection | fire into an inverting charge-sensitive preamplifier, replica of Cinj, test bus, wake with fire low | q_ratio, out_pulse_v, q_wake_fc, bus_err_N_mv |
+| injection | fire into an inverting charge-sensitive preamplifier, replica of Cinj, test bus, wake from the settled sleep, sleep entry, the drive alone over the 250 us wait | q_ratio, out_pulse_v, q_wake_fc, q_sleep_fc, bus_err_N_mv, rest_droop_mv, rest_tau_us |
 | diff_ac | differentiator ac at code 8 | k_inverse, tau_d_ns, rpz_cd_us |
 | ota_dc | output_amp DC transfer over baseline - 0.1 V to + 1.1 V | gain_dev_pct |
 | vref_zout, vref_wake | VREF buffer alone | zout at 1 to 30 MHz, residuals after en |
+| psrr | ac from vdd to out, enabled, code 8 | psrr at 1 kHz, 100 kHz, 1 MHz and 10 MHz |
+| pileup | outside CI: two steps 10 us apart, a second pulse 1 us later, a 2x step | amplitudes, time to return within 5 mV |
 
 The operating point uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the
 operating point at ss_cold often ends on singular matrices at the inner nodes of the rppd model.
@@ -167,17 +208,24 @@ and the whole `signoff run` took 7.5 minutes of wall time and 57 minutes of CPU.
 ## 6 Open items
 
 `signoff/pending` lists every row that is not met and every part not built yet, each with its
-reason. Milestone 1 leaves open the real-number model and its agreement rows, the test-mode
-controller with its bench and flow, the tester procedure on the model, the drawn and extracted
-output_amp, the planted faults and the datasheet.
+reason. Open are the real-number model and its agreement rows, the test-mode controller with its
+bench and flow, the tester procedure on the model, the circuit fault that must move a figure of the
+model, the logic fault and the datasheet. Every other cell than output_amp is still simulated from
+its schematic with estimated wire loads. The stretch row on output noise is missed at ss_hot
+(1.043 mV rms against 1 mV).
 
-Two open faults matter to a user now. The Cinj drive rests at VREF, which is off in sleep, so every
-wake-up puts about +0.35 pC on qinj and every sleep entry takes it back (row injection_wake,
-251 to 278 fC against 3 fC). Where qinj is wired to the preamplifier input, the baseline after a
-wake-up therefore moves for the preamplifier's decay time. Because VREF is a ratio of vdd, the
-baseline also moves with a supply that is still settling after the chip wakes (0.533 V/V at low
-frequency), and no bench runs that case yet. Note also that at 3.6 V the devices see more than the
-3.3 V that the process specification rates.
+Because VREF is a ratio of vdd, the baseline follows a supply that is still settling after the
+chip wakes (0.525 V/V at 1 kHz at tt), so vdd must be within 30 mV of its final value when the
+VREF filter's bypass ends (section 3). The test-charge drive rests on its own always-on 16/30
+divider, so a slow vdd change of 28 mV moves about 3 fC onto qinj where it is wired. At 3.6 V the
+devices see more than the 3.3 V that the process specification rates: `make voltages` counts 270
+device states with more than 3.3 V across the gate oxide at ff_hot (114 enabled, 156 in sleep), none
+with only drain to source above it, and 2 with only a junction above it.
+
+The operating point of the supply bench at 85 C and of the injection bench at ss_hot converges only
+through ngspice's transient fallback (a note of signoff). The supply bench takes its currents from
+a transient after the channel has settled, and the injection bench's figures at ss_hot are within
+the spread of the other corners.
 
 The design review and its coverage are in `doc/design_review.rst`, and each design failure met is
 in `doc/failures.md`.
