@@ -67,13 +67,13 @@ that covers it.
      - can block nonlinearity; rate limit
      - DC shift of one integrator within 0.1 V at ss_cold; rate and overload limits stated in the
        datasheet.
-     - linearity bench prints each stage's DC shift; pile-up target in milestone 2
+     - linearity bench prints each stage's DC shift; make pileup (section 8)
    * - DR-9
      - At 3.6 V pad switches, power-down devices and level shifters see 3.6 V across the gate,
        above the 3.3 V rating.
      - lifetime
      - L of at least 0.6 um (NMOS) and 0.5 um (PMOS) for every device.
-     - make voltages at ff_hot, which fails on a short device
+     - make voltages at ff_hot, which fails on a short device and counts each class of stress
 
 2 Second review of the plan
 ---------------------------
@@ -535,6 +535,39 @@ corners (row peaking_untrimmed).
      - five corners, untrimmed
      - 145.7 to 220.6
 
-Temperature moves the peaking time at a fixed code by 3.9% over -20 to 85 C, mostly through the
-rppd temperature coefficient, and the supply by 0.3% over 3.0 to 3.6 V. The untrimmed spread over
+Temperature moves the peaking time at a fixed code by 3.9% over -20 to 85 C, of which the rppd
+temperature coefficient (about 170 ppm/K) gives about 1.8%, and the supply moves it by 0.3% over
+3.0 to 3.6 V. The untrimmed spread over
 the corners is -19% to +22%, which the trim takes back to 177.8 to 181.2 ns.
+
+10 Mismatch
+-----------
+
+Mismatch is run at tt with ten fixed seeds. Each sample draws every device on its own: the pad
+capacitors are repeated unit instances with no m=, and the drawn input pair is four unit devices.
+The run of section 5 gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Row
+     - Limit
+     - Ten samples
+   * - tail_mismatch (trim at the picked code)
+     - below 1%
+     - 0.075 to 0.082%
+   * - linearity_mismatch
+     - below 0.5% of 1 V
+     - 0.051 to 0.056%
+   * - wake_mismatch (baseline 2 us after a power-up)
+     - below 5 mV
+     - 0.41 to 0.43 mV
+   * - baseline_offset (out against VREF, 3 sigma about the mean)
+     - -120 to 120 mV
+     - -41.4 to 43.7 mV
+
+The limit of baseline_offset comes from the output window. At 3.0 V the output stays within 0.1%
+of its gain from about 1.45 to 2.74 V (ota_dc at ss_cold and ss_hot), so a baseline 1% high
+(1.616 V) with a 1 V pulse leaves 124 mV at the top, and 1% low leaves 134 mV at the bottom. The
+3 sigma offset of 43.7 mV is also within the plan's budget of 60 mV.

@@ -187,23 +187,25 @@ and the undershoot is the largest deviation after the pulse first returns throug
 The operating point uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the
 operating point at ss_cold often ends on singular matrices at the inner nodes of the rppd model.
 
-The CPU time of each bench over all its corners and samples was taken by `make times` on this
-version, on 8 cores. It is listed below. One channel transient of 1.3 us takes about 10 s of CPU,
-and the whole `signoff run` took 7.5 minutes of wall time and 57 minutes of CPU.
+The CPU time of each bench over all its corners and samples was taken by `make times` at commit
+4d57ca8's circuits and benches, on 8 cores, with output_amp extracted. It is listed below. One
+channel transient of 2 us takes about 15 s of CPU, and the whole `signoff run
+signoff/ilmara.toml` of section 3 took 11.8 minutes of wall time and 92 minutes of CPU.
 
 | Bench | Runs | CPU (s) | Wall (s) |
 |---|---|---|---|
-| pulse | 5 | 51 | 11 |
-| trim | 15 (5 corners, 10 samples), 16 transients each | 2164 | 295 |
-| int_step | 5 | 21 | 5 |
-| loop | 5 | 4 | 1 |
+| pulse | 20 (5 corners, 10 samples, 5 drift points) | 336 | 51 |
+| trim | 15 (5 corners, 10 samples), 16 transients each | 3013 | 407 |
+| int_step | 5 | 19 | 4 |
+| loop | 5 | 6 | 2 |
 | stability | 5 | 19 | 5 |
-| wake | 15 (5 corners, 10 samples), 3 transients each | 700 | 96 |
-| supply | 5 at 85 C and 1 at tt | 55 | 10 |
-| linearity | 5 | 211 | 47 |
-| noise | 1 | 4 | 3 |
-| injection | 5 | 185 | 40 |
-| diff_ac, ota_dc, vref_zout, vref_wake | 1, 5, 5, 5 | 24 | 7 |
+| wake | 15 (5 corners, 10 samples), 3 transients each | 958 | 130 |
+| wake_supply | 5, 2 transients each | 225 | 47 |
+| supply | 5 at 85 C and 1 at tt | 96 | 19 |
+| linearity | 15 (5 corners, 10 samples) | 706 | 97 |
+| noise | 1 | 3 | 3 |
+| injection | 5 | 347 | 90 |
+| diff_ac, ota_dc, vref_zout, vref_wake, psrr | 1, 5, 5, 5, 5 | 36 | 10 |
 
 ## 6 Open items
 
