@@ -184,11 +184,12 @@ and the undershoot is the largest deviation after the pulse first returns throug
 | psrr | ac from vdd to out, enabled, code 8 | psrr at 1 kHz, 100 kHz, 1 MHz and 10 MHz |
 | pileup | outside CI: two steps 10 us apart, a second pulse 1 us later, a 2x step | amplitudes, time to return within 5 mV |
 
-The operating point uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the
+psrr and vref_wake carry no row, so `signoff run` does not run them; `make psrr` and `make times`
+do. The operating point uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the
 operating point at ss_cold often ends on singular matrices at the inner nodes of the rppd model.
 
-The CPU time of each bench over all its corners and samples was taken by `make times` at commit
-4d57ca8's circuits and benches, on 8 cores, with output_amp extracted. It is listed below. One
+The CPU time of each bench over all its corners and samples was taken by `make times` on the
+circuits and benches of commit 4d57ca8, on 8 cores, with output_amp extracted. It is listed below. One
 channel transient of 2 us takes about 15 s of CPU, and the whole `signoff run
 signoff/ilmara.toml` of section 3 took 11.8 minutes of wall time and 92 minutes of CPU.
 
