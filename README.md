@@ -217,7 +217,7 @@ model, the logic fault and the datasheet. Every other cell than output_amp is st
 its schematic with estimated wire loads. The integrator's schematic holds the junction of the
 NMOS follower's isolated p-well (the kit's isolbox diode), but not the n-well of its PMOS
 follower, which loads the node between the two followers. That node is driven through about
-1 kOhm, so a well of about 150 fF would add a pole near 1 GHz; it is not simulated. The stretch row on output noise is missed at ss_hot
+1 to 2 kOhm, so a well of about 150 fF would add a pole above 500 MHz; it is not simulated. The stretch row on output noise is missed at ss_hot
 (1.043 mV rms against 1 mV).
 
 Because VREF is a ratio of vdd, the baseline follows a supply that is still settling after the
