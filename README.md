@@ -214,11 +214,11 @@ signoff/ilmara.toml` of section 3 took 11.8 minutes of wall time and 92 minutes 
 reason. Open are the real-number model and its agreement rows, the test-mode controller with its
 bench and flow, the tester procedure on the model, the circuit fault that must move a figure of the
 model, the logic fault and the datasheet. Every other cell than output_amp is still simulated from
-its schematic with estimated wire loads. The integrator's schematic holds the junction of the
-NMOS follower's isolated p-well (the kit's isolbox diode), but not the n-well of its PMOS
-follower, which loads the node between the two followers. That node is driven through about
-1 to 2 kOhm, so a well of about 150 fF would add a pole above 500 MHz; it is not simulated. The stretch row on output noise is missed at ss_hot
-(1.043 mV rms against 1 mV).
+its schematic with estimated wire loads. The integrator's schematic holds the junction of the NMOS
+follower's isolated p-well (the kit's isolbox diode), but not the n-well of its PMOS follower, which
+loads the node between the two followers. That node is driven through about 1 to 2 kOhm, so a well
+of about 150 fF would add a pole above 500 MHz; it is not simulated. The stretch row on output noise
+is missed at ss_hot (1.043 mV rms against 1 mV).
 
 Because VREF is a ratio of vdd, the baseline follows a supply that is still settling after the
 chip wakes (0.525 V/V at 1 kHz at tt), so vdd must be within 30 mV of its final value when the
