@@ -195,7 +195,6 @@ foreach {state awake} $states {
 set failures 0
 set counts {}
 foreach class {oxide channel junction} {
-    dict set counts $class 0
     foreach {state awake} $states {
         dict set counts $class.$state 0
     }
@@ -237,7 +236,6 @@ foreach {state awake} $states {
         } else {
             continue
         }
-        dict incr counts $class
         dict incr counts $class.$state
         set short [expr {$length < [dict get $min_length $kind] - 1e-9}]
         if {$short} {
@@ -261,15 +259,17 @@ foreach class {oxide channel junction} {
     }
     puts ""
 }
-set total [expr {[dict get $counts oxide] + [dict get $counts channel] + [dict get $counts junction]}]
+set total 0
 set labels {
     oxide    "gate oxide above"
     channel  "drain-source, oxide within, above"
     junction "junction alone above"
 }
 foreach class {oxide channel junction} {
+    set count [llength [dict get $rows $class]]
+    incr total $count
     puts [format "%s %s V: %d device states (enabled %d, sleep %d)" [dict get $labels $class] $limit \
-        [dict get $counts $class] [dict get $counts $class.enabled] [dict get $counts $class.sleep]]
+        $count [dict get $counts $class.enabled] [dict get $counts $class.sleep]]
 }
 puts "devices above $limit V: $total, of which too short: $failures"
 exit [expr {$failures > 0}]
