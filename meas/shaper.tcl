@@ -171,15 +171,21 @@ proc shaper::peaking_time {wave step_time base {polarity 1}} {
     return [expr {$peak_time - $step_time}]
 }
 
-# Largest deviation from the baseline over a window that starts a delay after
-# the peak and runs to the end of the record, in % of the peak. The window must
-# hold at least span seconds. Overshoot and undershoot count alike.
-proc shaper::tail_pct {wave step_time base {delay 500e-9} {polarity 1} {span 400e-9}} {
+# Peak time and its height above the baseline, which must not be zero.
+proc shaper::peak_amplitude {wave base step_time polarity} {
     lassign [peak $wave $base $step_time $polarity] peak_time peak_value
     set amplitude [expr {$peak_value - $base}]
     if {$amplitude == 0} {
         error "zero pulse amplitude"
     }
+    return [list $peak_time $amplitude]
+}
+
+# Largest deviation from the baseline over a window that starts a delay after
+# the peak and runs to the end of the record, in % of the peak. The window must
+# hold at least span seconds. Overshoot and undershoot count alike.
+proc shaper::tail_pct {wave step_time base {delay 500e-9} {polarity 1} {span 400e-9}} {
+    lassign [peak_amplitude $wave $base $step_time $polarity] peak_time amplitude
     set start [expr {$peak_time + $delay}]
     return [excursion_pct $wave $base $amplitude $start $span "tail"]
 }
@@ -190,11 +196,7 @@ proc shaper::tail_pct {wave step_time base {delay 500e-9} {polarity 1} {span 400
 # that stays on its own side of the baseline until the end of a record of at
 # least 500 ns plus span after the peak has no undershoot.
 proc shaper::undershoot_pct {wave step_time base {polarity 1} {span 400e-9}} {
-    lassign [peak $wave $base $step_time $polarity] peak_time peak_value
-    set amplitude [expr {$peak_value - $base}]
-    if {$amplitude == 0} {
-        error "zero pulse amplitude"
-    }
+    lassign [peak_amplitude $wave $base $step_time $polarity] peak_time amplitude
     set crossing {}
     foreach time [dict get $wave t] value [dict get $wave v] {
         if {$time > $peak_time && $polarity * ($value - $base) <= 0} {
