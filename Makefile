@@ -10,7 +10,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG   = signoff/ilmara.toml
 PULSE    = build/signoff/ilmara.sim.pulse/spec/pulse/tt
 
-.PHONY: all netlists typical plots test signoff voltages crossings pileup psrr layout layout-png \
+.PHONY: all netlists typical plots curves test signoff voltages crossings pileup psrr layout layout-png \
         times clean
 
 all: typical
@@ -42,6 +42,13 @@ plots: typical
 	signoff sim $(CONFIG) trim --corner tt --samples 0 --out build/plots/trim
 	gnuplot -e "folder='$(TRIM)'; png='build/plots/trim_tt.png'" scripts/trim.gp
 	cp build/plots/pulse_tt.png build/plots/trim_tt.png doc/
+
+# wake-up at tt and supply gain at the five corners for the datasheet
+WAKE = build/plots/wake/spec/wake/tt
+curves: psrr
+	signoff sim $(CONFIG) wake --corner tt --samples 0 --out build/plots/wake
+	gnuplot -e "folder='$(WAKE)'; png='doc/wake_tt.png'" scripts/wake.gp
+	gnuplot -e "folder='build/psrr/spec/psrr'; png='doc/psrr.png'" scripts/psrr.gp
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

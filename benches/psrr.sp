@@ -9,6 +9,7 @@ save v(out)
 alter vdd acmag=1
 ac dec 20 100 100meg
 let gain_db = db(v(out))
+wrdata psrr.txt gain_db
 meas ac psrr_1khz_db find gain_db at=1k
 meas ac psrr_100khz_db find gain_db at=100k
 meas ac psrr_1mhz_db find gain_db at=1meg
