@@ -17,8 +17,9 @@ module ilmara_model (
     // -------------------------------------------------------------------------
     // Parameters, nominal at tt, overridden by +params=FILE
     // -------------------------------------------------------------------------
-    // Each integrator is gain / (1 + s d / w0 + s^2 / w0^2), the first one
-    // taken from the preamplifier source through the 1 kOhm source. The
+    // Each integrator is gain (1 + n1 s + n2 s^2) / (1 + s d / w0 + s^2 / w0^2),
+    // the first one taken from the preamplifier source through the 1 kOhm
+    // source. The numerator is the feedthrough of C1 past the follower. The
     // differentiator is k (1 + s tz) / (1 + s tau_d) about VREF, and the
     // output amplifier gain / (1 + s d / w0 + s^2 / w0^2) about the baseline.
     // Time constants are given at code 8.
@@ -28,11 +29,15 @@ module ilmara_model (
     real int1_d       = 1.77;
     real int1_gain    = 0.998;
     real int1_ratio   = 0.06;
+    real int1_n1      = 0;        // numerator s and s^2 terms, s and s^2
+    real int1_n2      = 0;
 
     real int2_w0      = 2.60e7;
     real int2_d       = 1.77;
     real int2_gain    = 0.998;
     real int2_ratio   = 0.06;
+    real int2_n1      = 0;
+    real int2_n2      = 0;
 
     real diff_k       = 8.9e-4;
     real diff_tz      = 49.6e-6;
@@ -54,9 +59,11 @@ module ilmara_model (
 
     real sleep_level  = 0;        // out, tbus and the nodes in sleep
     real wake_latency = 0.3e-6;   // en to the first valid output
-    real wake_base    = 0;        // baseline error at the end of the latency, V
-    real wake_amp     = 0;        // relative amplitude error at the end of the latency
+    real wake_base    = 0;        // fast baseline error at the end of the latency, V
+    real wake_amp     = 0;        // relative amplitude error, held until wake_hold
     real wake_tau     = 0.3e-6;
+    real wake_drift   = 0;        // slow baseline error, held until wake_hold
+    real wake_hold    = 2e-6;
 
     real cinj         = 200e-15;
     real rest_level   = 1.76;
@@ -139,40 +146,45 @@ module ilmara_model (
             count = $sscanf(line, "%s %f", name, value);
             if (count != 2)
                 $fatal(1, "ilmara_model: %s line %0d: no value for %s", path, line_number, name);
-            case (name)
-                "time_step":    time_step    = value;
-                "int1_w0":      int1_w0      = value;
-                "int1_d":       int1_d       = value;
-                "int1_gain":    int1_gain    = value;
-                "int1_ratio":   int1_ratio   = value;
-                "int2_w0":      int2_w0      = value;
-                "int2_d":       int2_d       = value;
-                "int2_gain":    int2_gain    = value;
-                "int2_ratio":   int2_ratio   = value;
-                "diff_k":       diff_k       = value;
-                "diff_tz":      diff_tz      = value;
-                "diff_tau":     diff_tau     = value;
-                "diff_ratio":   diff_ratio   = value;
-                "amp_gain":     amp_gain     = value;
-                "amp_w0":       amp_w0       = value;
-                "amp_d":        amp_d        = value;
-                "amp_pair":     amp_pair     = value;
-                "amp_pole":     amp_pole     = value;
-                "vref":         vref         = value;
-                "baseline":     baseline     = value;
-                "in_level":     in_level     = value;
-                "node1_level":  node1_level  = value;
-                "node2_level":  node2_level  = value;
-                "node3_level":  node3_level  = value;
-                "sleep_level":  sleep_level  = value;
-                "wake_latency": wake_latency = value;
-                "wake_base":    wake_base    = value;
-                "wake_amp":     wake_amp     = value;
-                "wake_tau":     wake_tau     = value;
-                "cinj":         cinj         = value;
-                "rest_level":   rest_level   = value;
-                default: $fatal(1, "ilmara_model: %s line %0d: unknown parameter %s", path, line_number, name);
-            endcase
+            if (name == "time_step")               time_step    = value;
+            else if (name == "int1_w0")            int1_w0      = value;
+            else if (name == "int1_d")             int1_d       = value;
+            else if (name == "int1_gain")          int1_gain    = value;
+            else if (name == "int1_ratio")         int1_ratio   = value;
+            else if (name == "int1_n1")            int1_n1      = value;
+            else if (name == "int1_n2")            int1_n2      = value;
+            else if (name == "int2_w0")            int2_w0      = value;
+            else if (name == "int2_d")             int2_d       = value;
+            else if (name == "int2_gain")          int2_gain    = value;
+            else if (name == "int2_ratio")         int2_ratio   = value;
+            else if (name == "int2_n1")            int2_n1      = value;
+            else if (name == "int2_n2")            int2_n2      = value;
+            else if (name == "diff_k")             diff_k       = value;
+            else if (name == "diff_tz")            diff_tz      = value;
+            else if (name == "diff_tau")           diff_tau     = value;
+            else if (name == "diff_ratio")         diff_ratio   = value;
+            else if (name == "amp_gain")           amp_gain     = value;
+            else if (name == "amp_w0")             amp_w0       = value;
+            else if (name == "amp_d")              amp_d        = value;
+            else if (name == "amp_pair")           amp_pair     = value;
+            else if (name == "amp_pole")           amp_pole     = value;
+            else if (name == "vref")               vref         = value;
+            else if (name == "baseline")           baseline     = value;
+            else if (name == "in_level")           in_level     = value;
+            else if (name == "node1_level")        node1_level  = value;
+            else if (name == "node2_level")        node2_level  = value;
+            else if (name == "node3_level")        node3_level  = value;
+            else if (name == "sleep_level")        sleep_level  = value;
+            else if (name == "wake_latency")       wake_latency = value;
+            else if (name == "wake_base")          wake_base    = value;
+            else if (name == "wake_amp")           wake_amp     = value;
+            else if (name == "wake_tau")           wake_tau     = value;
+            else if (name == "wake_drift")         wake_drift   = value;
+            else if (name == "wake_hold")          wake_hold    = value;
+            else if (name == "cinj")               cinj         = value;
+            else if (name == "rest_level")         rest_level   = value;
+            else
+                $fatal(1, "ilmara_model: %s line %0d: unknown parameter %s", path, line_number, name);
         end
         $fclose(file);
         if (line_number == 0)
@@ -240,8 +252,15 @@ module ilmara_model (
 
     task automatic configure(input int code);
         real scale;
-        pole_pair(INT1, int1_w0 / trim_scale(int1_ratio, code), int1_d);
-        pole_pair(INT2, int2_w0 / trim_scale(int2_ratio, code), int2_d);
+        scale = trim_scale(int1_ratio, code);
+        pole_pair(INT1, int1_w0 / scale, int1_d);
+        n1[INT1] = int1_n1 * scale;
+        n2[INT1] = int1_n2 * scale * scale;
+
+        scale = trim_scale(int2_ratio, code);
+        pole_pair(INT2, int2_w0 / scale, int2_d);
+        n1[INT2] = int2_n1 * scale;
+        n2[INT2] = int2_n2 * scale * scale;
 
         scale = trim_scale(diff_ratio, code);
         n0[DIFF] = diff_k;
@@ -305,7 +324,7 @@ module ilmara_model (
     logic  started_awake;
 
     initial begin
-        real z1, z2, z3, z4, z5, elapsed, error_base, error_gain, signal;
+        real z1, z2, z3, z4, z5, elapsed, late, error_base, error_gain, signal;
         for (int curve = 0; curve < CURVES; curve++)
             curve_count[curve] = 0;
         if ($value$plusargs("params=%s", path))
@@ -357,8 +376,9 @@ module ilmara_model (
                 else if (elapsed < wake_latency)
                     out = sleep_level;
                 else begin
-                    error_base = wake_base * $exp(-(elapsed - wake_latency) / wake_tau);
-                    error_gain = wake_amp * $exp(-(elapsed - wake_latency) / wake_tau);
+                    late = elapsed < wake_hold ? 1.0 : $exp(-(elapsed - wake_hold) / wake_tau);
+                    error_base = wake_base * $exp(-(elapsed - wake_latency) / wake_tau) + wake_drift * late;
+                    error_gain = wake_amp * late;
                     out = baseline + error_base + (1 + error_gain) * signal;
                 end
             end
