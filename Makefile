@@ -11,7 +11,7 @@ CONFIG   = signoff/ilmara.toml
 PULSE    = build/signoff/ilmara.sim.pulse/spec/pulse/tt
 
 .PHONY: all netlists typical plots test signoff voltages crossings pileup psrr layout layout-png \
-        times clean
+        times model-trim model-linearity clean
 
 all: typical
 
@@ -78,6 +78,22 @@ pileup: $(NETLISTS) layout
 psrr: $(NETLISTS) layout
 	@mkdir -p build
 	signoff sim $(CONFIG) psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/psrr | tee build/psrr.log
+
+# tester procedure on the model at the five corners, checked on transistors
+CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+model-trim: $(NETLISTS) layout
+	@mkdir -p build
+	signoff sim $(CONFIG) tester_model --corner $(CORNERS) -j 2 --out build/model-trim \
+	    | tee build/model-trim.log
+
+# model nonlinearity at 50 points against the six-point transistor bench
+model-linearity: $(NETLISTS) layout
+	@mkdir -p build
+	signoff sim $(CONFIG) linearity --corner $(CORNERS) --samples 0 -j 2 \
+	    --out build/model-linearity/transistor | tee build/model-linearity.log
+	signoff sim studies/model.toml model_linearity --corner $(CORNERS) -j 2 \
+	    --out build/model-linearity/model | tee -a build/model-linearity.log
+	tclsh scripts/model_linearity.tcl build/model-linearity | tee -a build/model-linearity.log
 
 clean:
 	rm -rf build

@@ -25,54 +25,55 @@ module ilmara_model (
     // Time constants are given at code 8.
     real time_step    = 0.1e-9;
 
-    real int1_w0      = 2.60e7;
-    real int1_d       = 1.77;
-    real int1_gain    = 0.998;
-    real int1_ratio   = 0.06;
-    real int1_n1      = 0;        // numerator s and s^2 terms, s and s^2
-    real int1_n2      = 0;
+    real int1_w0      = 2.3809e+07;
+    real int1_d       = 1.8966;
+    real int1_gain    = 0.97733;
+    real int1_ratio   = 0.056729;
+    real int1_n1      = 1.0065e-09;  // numerator terms, s and s^2
+    real int1_n2      = 3.2467e-17;
 
-    real int2_w0      = 2.60e7;
-    real int2_d       = 1.77;
-    real int2_gain    = 0.998;
-    real int2_ratio   = 0.06;
-    real int2_n1      = 0;
-    real int2_n2      = 0;
+    real int2_w0      = 2.3059e+07;
+    real int2_d       = 1.8893;
+    real int2_gain    = 0.97789;
+    real int2_ratio   = 0.054236;
+    real int2_n1      = 1.544e-09;
+    real int2_n2      = 2.5817e-17;
 
-    real diff_k       = 8.9e-4;
-    real diff_tz      = 49.6e-6;
-    real diff_tau     = 44.0e-9;
-    real diff_ratio   = 0.06;
+    real diff_k       = 0.00089791;
+    real diff_tz      = 4.8917e-05;
+    real diff_tau     = 4.4771e-08;
+    real diff_ratio   = 0.058339;
 
-    real amp_gain     = 10.0;
-    real amp_w0       = 4.0e8;
-    real amp_d        = 1.4;
-    real amp_pair     = 1;        // 0 leaves the pole pair out
-    real amp_pole     = 0;        // added real pole, s, 0 for none
+    real amp_gain     = 9.9934;
+    real amp_w0       = 1.3569e+08;
+    real amp_d        = 1.6276;
+    real amp_pair     = 1;           // 0 leaves the pole pair out
+    real amp_pole     = 0;           // added real pole, s, 0 for none
 
-    real vref         = 1.76;
-    real baseline     = 1.76;
-    real in_level     = 0.8;      // operating point of in, node1, node2, node3
-    real node1_level  = 0.8;
-    real node2_level  = 0.8;
-    real node3_level  = 1.76;
+    real vref         = 1.7596;
+    real baseline     = 1.7508;
+    real in_level     = 0.8;         // operating point of in, node1, node2, node3
+    real node1_level  = 0.80145;
+    real node2_level  = 0.80296;
+    real node3_level  = 1.7587;
 
-    real sleep_level  = 0;        // out, tbus and the nodes in sleep
-    real wake_latency = 0.3e-6;   // en to the first valid output
-    real wake_base    = 0;        // fast baseline error at the end of the latency, V
-    real wake_amp     = 0;        // relative amplitude error, held until wake_hold
-    real wake_tau     = 0.3e-6;
-    real wake_drift   = 0;        // slow baseline error, held until wake_hold
-    real wake_hold    = 2e-6;
+    real sleep_level  = 0;           // out, tbus and the nodes in sleep
+    real wake_latency = 5.7428e-07;  // en to the first valid output
+    real wake_base    = -0.01;       // fast baseline error at the end of the latency, V
+    real wake_amp     = -1.5189e-05; // relative amplitude error, held until wake_hold
+    real wake_tau     = 2.15e-07;
+    real wake_drift   = 0.00042003;  // slow baseline error, held until wake_hold
+    real wake_hold    = 2e-06;
 
-    real cinj         = 200e-15;
-    real rest_level   = 1.76;
+    real cinj         = 2.0195e-13;
+    real rest_level   = 1.7598;
 
     // -------------------------------------------------------------------------
     // Static transfers: swept curves, held flat beyond their ends
     // -------------------------------------------------------------------------
     // Curve 0 maps in to node1, curve 1 node1 to node2, curve 2 node3 - vref to
-    // out - vref. Without a file, each is a straight line of unit slope.
+    // out - vref. Without a file each is a straight line of unit slope, so
+    // the default model never clips.
     localparam int CURVES = 3;
     localparam int POINTS = 1024;
     real curve_x [0:CURVES*POINTS-1];
