@@ -1,8 +1,7 @@
 # ------------------------------------------------------------------------------
 # fit.tcl: model parameters from transistor runs at one corner
 # ------------------------------------------------------------------------------
-# At tt the two fit decks take about FIT_TIME of CPU together, most of it in the
-# 2.5 us wake transient.
+# At tt the two fit decks take about 40 s together on one core.
 package provide fit 1.0
 source [file join [file dirname [file normalize [info script]]] .. meas shaper.tcl]
 

@@ -318,8 +318,10 @@ module ilmara_model (
     // Time loop
     // -------------------------------------------------------------------------
     // A channel whose en is 1 at time 0 starts at its operating point, and
-    // every later rise of en wakes it from sleep.
+    // every later rise of en wakes it from sleep. Only 0 to 1 and 1 to 0 count
+    // on fire, so that its level at time 0 injects nothing.
     string path;
+    logic  fire_last = 1'bx;
     real   awake_since;
     logic  awake;
     logic  started_awake;
@@ -341,6 +343,7 @@ module ilmara_model (
         tbus = 0;
 
         #0;
+        fire_last = fire;
         started_awake = (en === 1'b1);
         forever begin
             if (trim !== code[3:0] && !$isunknown(trim)) begin
@@ -401,9 +404,6 @@ module ilmara_model (
     // The drive rests at rest_level and fire's rising edge pulls it to ground,
     // so -cinj rest_level enters the preamplifier input. The falling edge
     // returns the same charge.
-    // Only 0 to 1 and 1 to 0 count, so that fire settling from x at time 0
-    // injects nothing.
-    logic fire_last = 1'bx;
 
     always @(fire) begin
         if (fire_last === 1'b0 && fire === 1'b1)

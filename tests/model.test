@@ -60,5 +60,31 @@ test model-7 {a missing parameter file fails} -body {
     runs::model_pulse $image [file join $folder missing.params] [file join $folder test.txt]
 } -returnCodes error -match glob -result {*cannot open parameter file*}
 
+test model-8 {fire injects -Cinj rest_level on its rising edge and returns it on its falling edge} -body {
+    set bench [file join $folder fire_tb.sv]
+    set channel [open $bench w]
+    puts $channel {
+`timescale 1ns / 1ps
+module fire_tb;
+    real in = 0.8, out, tbus, qinj;
+    logic en = 1, fire = 0;
+    logic [3:0] trim = 8;
+    logic [1:0] tsel = 1;
+    ilmara_model dut (.in(in), .en(en), .trim(trim), .tsel(tsel), .fire(fire),
+                      .out(out), .tbus(tbus), .qinj(qinj));
+    initial begin
+        #100 fire = 1;
+        #100 $display("high %g %g", qinj / (dut.cinj * dut.rest_level), tbus - dut.node1_level);
+        fire = 0;
+        #100 $display("low %g", qinj);
+        $finish;
+    end
+endmodule}
+    close $channel
+    set image [file join $folder fire.vvp]
+    exec iverilog -g2012 -o $image [file join $root model ilmara.sv] $bench
+    regexp -all -inline {high \S+ \S+|low \S+} [exec vvp -n $image]
+} -result {{high -1 0} {low 0}}
+
 file delete -force $folder
 cleanupTests
