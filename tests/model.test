@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model runs.tcl]
 
-set folder [file join [tcltest::temporaryDirectory] model_test_[pid]]
+set folder [file join $root build model_test_[pid]]
 file mkdir $folder
 set image [runs::compile $folder]
 
