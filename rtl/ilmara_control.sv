@@ -1,9 +1,10 @@
 // -----------------------------------------------------------------------------
 // ilmara_control.sv: test-mode serial register of the channel
 // -----------------------------------------------------------------------------
-// The word is shifted in MSB first on the rising edge of sclk while load is
-// low. A rising edge of sclk with load high copies it into the control register
-// and leaves the shift register as it is.
+`timescale 1ns / 1ps
+
+// A load edge copies the word and leaves the shift register as it is, so the
+// same word can be loaded again without shifting.
 module ilmara_control (
     input  logic       sclk,
     input  logic       sdi,
