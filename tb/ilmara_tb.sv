@@ -30,6 +30,33 @@ module ilmara_tb;
     always @(tsel) tsel_events++;
 
     // =========================================================================
+    // Channel model and inverting charge preamplifier
+    // =========================================================================
+    localparam real FEEDBACK = 1.0e-12;
+    localparam real DECAY    = 50.0e-6;
+    localparam real BASELINE = 0.8;
+
+    real  preamp = BASELINE;
+    real  out;
+    real  tbus;
+    real  qinj;
+    logic en = 1'b1;
+
+    ilmara_model model (.in(preamp), .en(en), .trim(trim), .tsel(tsel), .fire(fire),
+                        .out(out), .tbus(tbus), .qinj(qinj));
+
+    // Each charge on qinj steps the preamplifier by -q/Cf, which then decays.
+    real charge_seen = 0.0;
+    always #1 begin
+        preamp = BASELINE + (preamp - BASELINE) * $exp(-1.0e-9 / DECAY)
+                 - (qinj - charge_seen) / FEEDBACK;
+        charge_seen = qinj;
+    end
+
+    real fire_rise = 0.0;
+    always @(posedge fire) fire_rise = $realtime;
+
+    // =========================================================================
     // Helpers
     // =========================================================================
     task automatic check(input bit ok, input string message);
@@ -170,6 +197,63 @@ module ilmara_tb;
         check_word(armed, "first word after reset");
     endtask
 
+
+    // Test pulse at one code: load it, then the same word with fire, then clear.
+    task automatic pulse_code(input logic [3:0] code, output real peaking);
+        logic [7:0] word = {1'b0, 2'b00, code, 1'b1};
+        real        expected;
+        real        base, charge_start, peak;
+
+        expected = -model.cinj * model.rest_level;
+
+        shift_word(word);
+        load_word();
+        check(model.trim === code, $sformatf("code %0d: model sees trim %b", code, model.trim));
+        #2000;
+
+        base   = out;
+        charge_start = qinj;
+        peak   = 0.0;
+        shift_word(word | 8'h80);
+        load_word();
+        for (int step = 0; step < 2000; step++) begin
+            #1;
+            if (out - base > peak) begin
+                peak    = out - base;
+                peaking = $realtime - fire_rise;
+            end
+        end
+        check(magnitude(qinj - charge_start - expected) < 0.05 * magnitude(expected),
+              $sformatf("code %0d: rising fire put %0.1f fC on qinj, expected %0.1f fC",
+                        code, (qinj - charge_start) * 1e15, expected * 1e15));
+        check(peak > 0.3, $sformatf("code %0d: test pulse %0.3f V at out", code, peak));
+
+        charge_start = qinj;
+        shift_word(word);
+        load_word();
+        #2000;
+        check(magnitude(qinj - charge_start + expected) < 0.05 * magnitude(expected),
+              $sformatf("code %0d: falling fire put %0.1f fC on qinj, expected %0.1f fC",
+                        code, (qinj - charge_start) * 1e15, -expected * 1e15));
+        $display("code %2d: peak %0.3f V, peaking time %0.1f ns", code, peak, peaking);
+    endtask
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    task automatic check_model();
+        real fast, nominal, slow;
+
+        trim_in = 4'd8;
+        pulse_code(4'd0, fast);
+        pulse_code(4'd8, nominal);
+        pulse_code(4'd15, slow);
+        check(fast < nominal && nominal < slow,
+              $sformatf("peaking time does not grow with the code: %0.1f, %0.1f, %0.1f ns",
+                        fast, nominal, slow));
+    endtask
+
     // =========================================================================
     // Sequence
     // =========================================================================
@@ -182,6 +266,7 @@ module ilmara_tb;
         check_all_words();
         check_long_shift();
         check_reset();
+        check_model();
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

@@ -53,7 +53,7 @@ proc report {output} {
 # ------------------------------------------------------------------------------
 # Controller testbench
 # ------------------------------------------------------------------------------
-set output [simulate ilmara_tb {rtl/ilmara_control.sv tb/ilmara_tb.sv}]
+set output [simulate ilmara_tb {rtl/ilmara_control.sv model/ilmara.sv tb/ilmara_tb.sv}]
 report $output
 set checks   [count $output checks]
 set failures [count $output failures]
