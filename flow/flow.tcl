@@ -96,6 +96,9 @@ foreach name $names {
     if {![dict exists $found $name] || ![string is double -strict [dict get $found $name]]} {
         fail "timing report gave no figure $name"
     }
+    if {abs([dict get $found $name]) > 1000} {
+        fail "timing report gave $name [dict get $found $name], so no path was timed"
+    }
 }
 
 set antennas [dict get $found antenna_nets]
