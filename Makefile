@@ -10,8 +10,8 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG   = signoff/ilmara.toml
 PULSE    = build/signoff/ilmara.sim.pulse/spec/pulse/tt
 
-.PHONY: all netlists typical plots test signoff voltages crossings pileup psrr layout layout-png \
-        times clean
+.PHONY: all netlists rtl typical plots test signoff voltages crossings pileup psrr layout \
+        layout-png times clean
 
 all: typical
 
@@ -26,6 +26,15 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/xschem $<
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Controller for d_cosim
+# ------------------------------------------------------------------------------
+rtl: build/rtl/ilmara_control.vvp
+
+build/rtl/ilmara_control.vvp: rtl/cosim.f rtl/ilmara_control.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s ilmara_control -o $@ -c rtl/cosim.f
 
 # ------------------------------------------------------------------------------
 # Channel at typical
@@ -49,7 +58,7 @@ plots: typical
 test:
 	tclsh tests/all.tcl
 
-signoff: $(NETLISTS) layout
+signoff: $(NETLISTS) layout rtl
 	signoff run $(CONFIG)
 
 # voltage across every MOS at ff_hot against the 3.3 V rating of its length
