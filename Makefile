@@ -112,8 +112,8 @@ layout-png: layout
 # CPU and wall time of each bench over its corners and samples; a missed row
 # does not stop the loop, the verdict is in build/times/BENCH.log
 BENCHES = pulse trim int_step loop stability wake wake_supply supply linearity noise injection \
-          diff_ac ota_dc vref_zout vref_wake psrr
-times: $(NETLISTS) layout
+          diff_ac ota_dc vref_zout vref_wake psrr controller
+times: $(NETLISTS) layout rtl
 	@mkdir -p build/times && rm -f build/times/times.txt
 	@for bench in $(BENCHES); do \
 	    /usr/bin/time -f "$$bench %U %S %e" -a -o build/times/times.txt \

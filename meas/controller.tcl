@@ -40,6 +40,17 @@ set baseline [lindex [dict get $out v] 0]
 set pre_start [lindex [dict get $pre v] 0]
 
 # ------------------------------------------------------------------------------
+# Code at the level-shifter outputs
+# ------------------------------------------------------------------------------
+set code_reset  [sequence::code_at $bits $level [expr {$load1 - 10e-9}]]
+set code_loaded [sequence::code_at $bits $level [expr {$load2 - 10e-9}]]
+set code_end    [sequence::code_at $bits $level $end]
+puts "code_reset = $code_reset"
+puts "code_loaded = $code_loaded"
+puts "code_end = $code_end"
+puts "code_err = [expr {abs($code_reset - $code_in) + abs($code_loaded - $code) + abs($code_end - $code)}]"
+
+# ------------------------------------------------------------------------------
 # Fire
 # ------------------------------------------------------------------------------
 set edges [sequence::rising_edges $fire $level]
@@ -52,21 +63,14 @@ foreach edge $edges {
         break
     }
 }
+
+# The code and fire figures above still judge a wrong sequence, and the
+# figures below are left out, so their rows fail as not measured.
 if {$fire_time eq ""} {
-    error "fire_h does not rise after the second load"
+    puts stderr "fire_h does not rise after the second load: no pulse figures"
+    exit 0
 }
 puts [format "fire_delay_ns = %.3f" [expr {($fire_time - $load2) * 1e9}]]
-
-# ------------------------------------------------------------------------------
-# Code at the level-shifter outputs
-# ------------------------------------------------------------------------------
-set code_reset  [sequence::code_at $bits $level [expr {$load1 - 10e-9}]]
-set code_loaded [sequence::code_at $bits $level [expr {$load2 - 10e-9}]]
-set code_end    [sequence::code_at $bits $level $end]
-puts "code_reset = $code_reset"
-puts "code_loaded = $code_loaded"
-puts "code_end = $code_end"
-puts "code_err = [expr {abs($code_reset - $code_in) + abs($code_loaded - $code) + abs($code_end - $code)}]"
 
 # ------------------------------------------------------------------------------
 # Settling after the code load

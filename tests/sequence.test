@@ -195,10 +195,12 @@ test post-4 {fire that also rises at the first load counts two edges} -body {
     dict get [figures $folder] fire_edges
 } -result 2
 
-test post-5 {fire that never rises after the second load fails} -body {
+test post-5 {fire that never rises after the second load gives no pulse figures} -body {
     write_record $folder 5 {}
-    figures $folder
-} -returnCodes error -match glob -result {*fire_h does not rise after the second load*}
+    set f [figures $folder]
+    list [dict get $f fire_edges] [dict get $f code_err] [dict exists $f tp_ns] \
+        [dict exists $f pulse_v] [dict exists $f settle_mv]
+} -result {0 0 0 0 0}
 
 test post-6 {a missing sequence file fails} -body {
     write_record $folder 5 {1904e-9}
