@@ -10,8 +10,8 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG   = signoff/ilmara.toml
 PULSE    = build/signoff/ilmara.sim.pulse/spec/pulse/tt
 
-.PHONY: all netlists typical plots curves test signoff voltages crossings pileup psrr layout layout-png \
-        times model-trim model-linearity clean
+.PHONY: all netlists rtl typical plots curves test signoff voltages crossings pileup psrr layout \
+        layout-png times model-trim model-linearity clean
 
 all: typical
 
@@ -26,6 +26,15 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/xschem $<
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Controller for d_cosim
+# ------------------------------------------------------------------------------
+rtl: build/rtl/ilmara_control.vvp
+
+build/rtl/ilmara_control.vvp: rtl/cosim.f rtl/ilmara_control.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s ilmara_control -o $@ -c rtl/cosim.f
 
 # ------------------------------------------------------------------------------
 # Channel at typical
@@ -56,7 +65,7 @@ curves: psrr
 test:
 	tclsh tests/all.tcl
 
-signoff: $(NETLISTS) layout
+signoff: $(NETLISTS) layout rtl
 	signoff run $(CONFIG)
 
 # voltage across every MOS at ff_hot against the 3.3 V rating of its length
@@ -126,8 +135,8 @@ layout-png: layout
 # CPU and wall time of each bench over its corners and samples; a missed row
 # does not stop the loop, the verdict is in build/times/BENCH.log
 BENCHES = pulse trim int_step loop stability wake wake_supply supply linearity noise injection \
-          diff_ac ota_dc vref_zout vref_wake psrr
-times: $(NETLISTS) layout
+          diff_ac ota_dc vref_zout vref_wake psrr controller
+times: $(NETLISTS) layout rtl
 	@mkdir -p build/times && rm -f build/times/times.txt
 	@for bench in $(BENCHES); do \
 	    /usr/bin/time -f "$$bench %U %S %e" -a -o build/times/times.txt \
