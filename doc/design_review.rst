@@ -43,7 +43,9 @@ that covers it.
        and a model benched at one corner cannot serve rows judged at five.
      - blocks model_peaking
      - The model takes the amplifier's closed-loop pole pair and every block figure per corner.
-     - milestone 3 (model rows pending)
+     - model bench at every corner: with the pair the peaking time is within 0.03 to 0.12% of
+       the transistors (row model_peaking), without it 6.1 to 7.8% short
+       (tp_nopair_err_pct); tcltest case in which a 5 ns pole adds 5.12 ns
    * - DR-5
      - At ff_cold code 8 needs 1.244 times its capacitance, at the edge of the trim range.
      - margin, peaking_trimmed
@@ -60,7 +62,9 @@ that covers it.
        picks the wrong code and the part is trimmed to 225 ns.
      - mis-trims every part
      - fire is a level; the tester holds it at least 2 us and waits after clearing it.
-     - tester.test cases sequence-1 to sequence-3; logic bench in milestone 3
+     - tester.test cases sequence-1 to sequence-3; logic bench (row logic_bench), which checks
+       that fire and tsel stay put while each of the 256 words shifts in behind a loaded one,
+       and that fire's two edges put -Cinj rest and +Cinj rest on the model's qinj
    * - DR-8
      - A 0.3 V DC shift per integrator takes the second PMOS follower to its headroom at 3.0 V,
        ss_cold; a second step within 50 us, or a 2x step, saturates the integrators.
@@ -144,6 +148,14 @@ The runs of the channel found the cases below, which no review had listed.
      - C2/C1 raised 1.21 times (d = 1.92 by the unloaded formula), integrator units and Rd
        re-centred for 180 ns and 2.0 V/V.
      - pulse bench at every corner, row undershoot; int_step, row integrator_overshoot
+   * - DF-3
+     - Loading a trim code switches the pads, whose own charge moves the output by up to 1.29 V
+       (ss_cold, code 8 to 5) and keeps it off its baseline for up to 0.64 us, so a fire within
+       that time reads a wrong peaking time.
+     - mis-trims a part fired right after its code load
+     - The code is loaded at least 1 us before the same word with fire = 1 (datasheet,
+       section 5).
+     - controller bench at every corner, rows controller_settle and controller_peaking_*
 
 4 Review of the changed plan
 ----------------------------

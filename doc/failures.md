@@ -158,3 +158,28 @@ corner is named.
   20.04 to 21.04 um to restore 180 ns and 2.0 V/V, and Rpz Cd is unchanged. The undershoot is now
   0.079% at tt and at most 0.164% at ss_hot, where the untrimmed Rpz Cd of about 1.2 times 50 us
   adds about -0.08%. int_step gives 0.030% to 0.054%.
+
+## 16 Model amplitude 3.1% low
+
+- Symptom: with each integrator fitted as a pure pole pair, the model's pulse amplitude at tt was
+  3.1% below the transistors'.
+- Cause: C1 couples the input past the follower, which gives the in-place integrator a zero pair
+  near 25 MHz. A pole-pair fit up to 20 MHz took the DC gain down to 0.967 against 0.977.
+- Fix: each integrator is fitted with a second-order numerator by iterated, re-weighted least
+  squares over 10 kHz to 10 MHz. The amplitude error is now 0.40 to 0.51% at the five corners.
+
+## 17 First edge of fire lost in the model
+
+- Symptom: a testbench that declared fire as 0 got no test charge on its first rising edge.
+- Cause: the model took the level before that edge as unknown, so the edge did not count.
+- Fix: the model samples fire at time 0 and counts every later edge.
+
+## 18 Controller outputs held at 0 under co-simulation
+
+- Symptom: in the controller bench the trim code stayed 0 until the first load, although rst_n
+  was low from time 0 and trim_in was 8.
+- Cause: Icarus does not run during ngspice's operating point, and an input held low from the
+  start gives no falling edge of rst_n, so the register stayed unknown and d_cosim kept its
+  initial outputs.
+- Fix: rst_n starts high and falls at 10 ns in the bench, and the code after reset is checked
+  against trim_in (code_reset).
