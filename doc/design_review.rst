@@ -583,3 +583,78 @@ The limit of baseline_offset comes from the output window. At 3.0 V the output s
 of its gain from about 1.45 to 2.74 V (ota_dc at ss_cold and ss_hot), so a baseline 1% high
 (1.616 V) with a 1 V pulse leaves 124 mV at the top, and 1% low leaves 134 mV at the bottom. The
 3 sigma offset of 43.7 mV is also within the plan's budget of 60 mV.
+
+11 Model, controller and flow
+-----------------------------
+
+The runs below were made by `signoff run signoff/ilmara.toml` in the CI run of commit 89d483a
+(benches model, tester_model, controller, logic and flow), and by `make model-trim` and
+`make model-linearity` on the same circuits. The model (M) is compared with the channel with
+output_amp extracted and every other cell from its schematic (C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Amplitude error of M against C at code 8, % (P2-3)
+     - 0.43
+     - 0.40
+     - 0.51
+     - 0.40
+     - 0.50
+   * - Peaking-time error of M against C at code 8, % (DR-4)
+     - 0.03
+     - 0.07
+     - 0.12
+     - 0.07
+     - 0.06
+   * - Peaking-time error of M without the amplifier's pole pair, % (DR-4)
+     - -6.80
+     - -6.12
+     - -7.24
+     - -6.56
+     - -7.78
+   * - Code picked on C and on M
+     - 8, 8
+     - 4, 4
+     - 3, 3
+     - 14, 15
+     - 13, 13
+   * - Peaking time on C at the code picked on M, ns
+     - 180.3
+     - 181.2
+     - 180.4
+     - 183.1
+     - 179.0
+   * - Nonlinearity, six points on C and 50 points on M, % of 1 V (P2-5)
+     - 0.055, 0.034
+     - 0.029, 0.019
+     - 0.047, 0.040
+     - 0.066, 0.039
+     - 0.093, 0.063
+   * - Controller bench: pulse, V, and peaking time of code 5, ns
+     - 0.711, 160.7
+     - 0.716, 189.3
+     - 0.708, 196.8
+     - 0.698, 129.8
+     - 0.689, 135.3
+
+The amplifier's pole pair moves the peaking time by 6 to 8%, more than the 2 to 3% that DR-4
+estimated, so the model keeps it. The trim law of the model (one capacitance ratio per section,
+fitted from ac runs at codes 0 and 15) is within 1% of the transistors on every code at tt, from
++0.70% at code 0 to -0.36% at code 15. At ff_cold the two views pick neighbouring codes, and the
+transistor peaking time at the model's code is 183.1 ns against 177.8 ns at the transistors' own,
+both within 4% of 180 ns.
+
+The controller's testbench (4134 checks, no failure) loads all 256 words, checks that fire and tsel
+stay put while the next word shifts in (DR-7), resets in the middle of a word, and drives the model
+at codes 0, 8 and 15 through a behavioural charge preamplifier. Its reset test finds no unknown
+output bit after reset with sclk, sdi and load unknown. The stock flow routes the controller with no
+routing, antenna or local DRC violation, with a worst slack of 0.750 ns at the slow corner and
+0.244 ns at the fast corner (hold in both) at a 20 ns sclk period and a 5% derate.

@@ -4,7 +4,13 @@ Ilmara is one channel of a pulse-shaping amplifier for the readout chip of a tim
 chamber, in IHP SG13G2 (sg13_hv MOS, rppd, cap_cmim). It shapes the output of a charge-sensitive
 preamplifier into a quasi-Gaussian CR-(RC)^4 pulse peaking 180 ns after the step, with a 4-bit
 padding-capacitor trim that a production tester sets, and it sleeps at well under 2 uA between
-beam spills. The supply is 3.0 to 3.6 V over -20 to 85 C.
+beam spills. The supply is 3.0 to 3.6 V over -20 to 85 C. A test-mode controller in the 1.2 V
+logic domain loads the trim code, selects the test-bus node and fires a test charge, and a
+real-number SystemVerilog model of the channel serves records too long for transistors.
+
+The datasheet is `doc/datasheet.md`: pins, operating conditions, electrical characteristics per
+corner, the trim procedure and test-pulse sequence, the serial register and its timing, and the
+model's agreement with the transistors.
 
 ## 1 Block diagram
 
@@ -14,6 +20,7 @@ differentiator and a non-inverting output amplifier of gain 10, as shown below.
 ```
  iref --> bias --(10 uA per block)--> every block
  vdd ---> bias --(16/30 divider, filter, vref_raw)--> vref_buffer --> vref
+ sclk, sdi, load, rst_n, trim_in[3:0] --> ilmara_control (dvdd) --> trim, tsel, fire
  en, trim[3:0], tsel[1:0], fire (dvdd) --> level_shifter x8 --> vdd-level controls
 
           +------------+   +------------+   +----------------+   +----------------+
@@ -44,6 +51,15 @@ The cells are listed in the following table.
 | test_access | Cinj = 200 fF and its drive, resting on an always-on 16/30 divider (7.0 MOhm, 10 pF), 2-to-4 decoder and test-bus pass gates | 0.47 uA, also in sleep |
 | level_shifter (x8) | dvdd to vdd, cross-coupled, no static current | 0 |
 
+The controller `ilmara_control` (`rtl/ilmara_control.sv`) is synthesisable SystemVerilog on the
+kit's 1.2 V cells. It shifts an 8-bit word in MSB first on sclk, copies it into its control word on
+an sclk edge with load high, and clears both on rst_n. Its fields are override (bit 0), trim (4:1),
+tsel (6:5) and fire (7), and with override clear the trim code comes from trim_in. The register
+map and the interface timing are in the datasheet, sections 6 and 7. The model
+`model/ilmara.sv` holds both integrators as pole pairs, the differentiator, the amplifier's gain
+and closed-loop pole pair, each stage's static transfer, the trim law, the wake latency and the
+test charge. Its parameters are fitted at each corner from runs of the transistor channel.
+
 ## 2 Ports
 
 The ports of `ilmara` are given below.
@@ -63,13 +79,14 @@ The ports of `ilmara` are given below.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ilmara.toml` at commit 4d57ca8, whose circuits
-and benches this version keeps. output_amp with Rf and Rg is simulated from its extracted layout
+The figures below come from `signoff run signoff/ilmara.toml` in the CI run of commit 89d483a, whose
+circuits, logic and benches this version keeps. output_amp with Rf and Rg is simulated from its extracted layout
 (capacitance only), and every other cell from its xschem netlist with the kit's junction areas and
 the estimated wire loads. They are the worst case over the five corners (tt, ss_cold and ss_hot at
 3.0 V, ff_cold and ff_hot at 3.6 V, -20 and 85 C) unless a range is given. Each run writes the full
-table to `build/signoff/ilmara/spec/table.md`. The verdict is SIGNOFF OPEN: every row that fails is
-on the pending list, and all of them belong to parts not built yet (model, controller, flow).
+table to `build/signoff/ilmara/spec/table.md`. The model rows compare the model with the same
+transistor channel, and the logic and flow rows are judged once, with no analog corner. The
+verdict is SIGNOFF PASS, and `signoff run signoff/output_amp.toml` also ends SIGNOFF PASS.
 
 The rows are listed in the following table.
 
@@ -109,7 +126,20 @@ The rows are listed in the following table.
 | Peaking time at code 8 over 3.0 to 3.6 V, tt (drift_supply, stretch) | 171 to 189 ns | 180.1 to 180.6 ns | tt, 3.0 V |
 | Output amplifier gain deviation over its swing, extracted (output_amp_dc_gain, own) | below 0.1% | 0.054% | ss_cold |
 | VREF impedance at 5 MHz (vref_impedance, own) | below 20 Ohm | 2.09 Ohm | ss_hot |
-| Model rows, controller bench and flow rows | as locked | not built | pending |
+| Model against transistors, amplitude (model_amplitude) | below 2% | 0.40 to 0.51% | ss_hot |
+| Model against transistors, peaking time (model_peaking) | below 2% | 0.03 to 0.12% | ss_hot |
+| Model peaking time at code 8, tt (model_peaking_tt, own) | 171 to 189 ns | 180.27 ns | tt |
+| Transistor peaking time at the code picked on the model (peaking_trimmed_model, own) | 172.8 to 187.2 ns | 178.97 to 183.09 ns | ff_cold |
+| Controller bench: code at the channel against the loaded one (controller_code, own) | 0 | 0 | every corner |
+| Controller bench: rising edges of fire inside the channel (controller_fire, own) | exactly 1 | 1 | every corner |
+| Controller bench: test pulse at the output (controller_pulse, own) | at least 0.3 V | 0.689 V | ff_hot |
+| Controller bench: output against its baseline before fire (controller_settle, own) | below 1 mV | 0.042 mV | ss_cold |
+| Controller bench: peaking time of the loaded code 5, one row per corner (controller_peaking_*, own) | between codes 4 and 6 at each corner | 129.8 to 196.8 ns | every corner |
+| Controller testbench around the model (logic_bench) | 0 failures | 0 of 4134 checks | Icarus |
+| Controller outputs unknown after reset (logic_reset) | 0 | 0 | Icarus |
+| Routing, antenna and local DRC violations of the controller (flow_violations) | 0 | 0 | stock flow |
+| Worst setup or hold slack, slow corner, 5% derate (flow_slack_slow) | at least 0 ns | 0.750 ns | 1.08 V, 125 C |
+| Worst setup or hold slack, fast corner, 5% derate (flow_slack_fast) | at least 0 ns | 0.244 ns | 1.32 V, -40 C |
 
 The wake_supply bench wakes the channel while vdd recovers from its own wake-up step and that of
 fifteen neighbouring channels (30 mA) through a regulator of 0.1 Ohm at DC and 3.2 Ohm above its
@@ -132,12 +162,14 @@ and the drawn amplifier is in `doc/output_amp_layout.png` (written by `make layo
 Two commands do the set-up and the work on a fresh machine with the tools below:
 
     make          # netlists, layout, the channel at tt, figures printed, build/plots/pulse_tt.png
-    make test     # tcltest suite of the measurement procedures and the tester procedure
+    make test     # tcltest suites of the measurements, the tester procedure and the model
 
 `make signoff` runs `signoff run signoff/ilmara.toml`, the whole sign-off over corners and mismatch,
 and `.ci/run` does all of it as CI does, `signoff/output_amp.toml` included. `make layout` draws
 output_amp with Rf and Rg in Magic and writes `build/layout/output_amp.gds`, and `make layout-png`
-writes `doc/output_amp_layout.png`. The targets below run outside CI, and their results are
+writes `doc/output_amp_layout.png`. `make rtl` compiles the controller for the whole-circuit bench
+(`build/rtl/ilmara_control.vvp`), and `make curves` writes the datasheet's wake-up and supply-gain
+plots. The targets below run outside CI, and their results are
 recorded in `doc/design_review.rst`.
 
 | Target | What it runs |
@@ -147,10 +179,13 @@ recorded in `doc/design_review.rst`.
 | make pileup | two full-scale steps 10 us apart, a second pulse 1 us after a first and a 2x overload, at tt, ss_cold and ff_hot |
 | make psrr | supply rejection from vdd to out at 1 kHz to 10 MHz, five corners |
 | make times | CPU and wall time of each bench over its corners and samples |
+| make model-trim | the tester procedure on the model at the five corners, with one transistor pulse at each picked code |
+| make model-linearity | the model's nonlinearity at 50 points over 0.02 to 1 V against the six-point transistor bench, five corners |
 
 The project needs these tools, which the machine provides: xschem, ngspice 45 with the kit's OSDI
-models, Magic, KLayout, tclsh with tcllib, gnuplot, the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict,
+models, Magic, KLayout, tclsh with tcllib, gnuplot, Icarus Verilog (iverilog, vvp), Yosys and
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`,
+and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict,
 and only SIGNOFF PASS is signed off. CI accepts SIGNOFF OPEN while rows stand in
 `signoff/pending`, which CI prints.
 
@@ -183,15 +218,36 @@ and the undershoot is the largest deviation after the pulse first returns throug
 | vref_zout, vref_wake | VREF buffer alone | zout at 1 to 30 MHz, residuals after en |
 | psrr | ac from vdd to out, enabled, code 8 | psrr at 1 kHz, 100 kHz, 1 MHz and 10 MHz |
 | pileup | outside CI: two steps 10 us apart, a second pulse 1 us later, a 2x step | amplitudes, time to return within 5 mV |
+| model | Tcl: fits in place at the corner, then the model in Icarus and the transistor channel at code 8 | tp_ns, gain, amp_err_pct, tp_err_pct, tp_nopair_err_pct |
+| tester_model | Tcl: the same fits, the model at all 16 codes, one transistor pulse at the picked code | code, tp_ns, tp_codeNN_ns, tp_transistor_ns |
+| controller | deck: the controller in Icarus through d_cosim loads code 5 and fires into an inverting charge preamplifier, 2.5 us | code_err, fire_edges, pulse_v, settle_mv, tp_ns |
+| logic | Tcl, no corner: the controller's testbench around the model and its reset test in Icarus | failures, reset_unknowns |
+| flow | Tcl, no corner: the controller through the stock OpenROAD flow, then timing at the slow and fast corners with a 5% derate | violations, slack_slow_ns, slack_fast_ns |
+
+The model and tester_model benches fit the model at their own corner from one ac run of the whole
+transistor channel (node1 over the preamplifier source, node2 over node1, node3 over node2, out
+over node3, each section in place), a DC sweep of the integrators through the channel's input, a
+DC sweep of output_amp with Rf and Rg, and a 2.5 us wake from discharged sleep. Each bench makes
+its own runs and keeps nothing between them. The controller bench drives the channel's logic pins
+from the controller's outputs through dac bridges with 2 ns edges and 1 kOhm, and loads the code
+1 us before the word with fire set, because the pad switches' own charge moves the output for up
+to 0.64 us. The flow bench runs `flow/flow.tcl`, which takes the controller through the stock flow
+of `$FLOW_HOME` (platform ihp-sg13g2, CORNERS = slow fast) into `build/flow` and counts routing,
+antenna and local DRC violations. The 15 global density rules of the KLayout deck are printed
+apart (drc_density), because the unfilled block cannot meet coverage that is measured over chip
+areas and filled at the chip level.
 
 psrr and vref_wake carry no row, so `signoff run` does not run them; `make psrr` and `make times`
 do. The operating point uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the
 operating point at ss_cold often ends on singular matrices at the inner nodes of the rppd model.
 
-The CPU time of each bench over all its corners and samples was taken by `make times` on the
-circuits and benches of commit 4d57ca8, on 8 cores, with output_amp extracted. It is listed below. One
-channel transient of 2 us takes about 15 s of CPU, and the whole `signoff run
-signoff/ilmara.toml` of section 3 took 11.8 minutes of wall time and 92 minutes of CPU.
+The CI run of commit 89d483a (`.ci/run` on a fresh clone, 8 cores) took about 20 minutes of wall
+time: 1003 s for `signoff run signoff/ilmara.toml`, 13 s for `signoff/output_amp.toml`, and the
+rest for the netlists, the layout and the tests. Its processes used 120 minutes of user and
+1 minute of system CPU time in all. The CPU time of each bench below was taken by `make times` on
+the circuits and benches of commit 4d57ca8, which this version keeps, on 8 cores with output_amp
+extracted, and for the benches added since from `signoff sim` at the five corners on the same
+circuits. One channel transient of 2 us takes about 15 s of CPU.
 
 | Bench | Runs | CPU (s) | Wall (s) |
 |---|---|---|---|
@@ -207,18 +263,24 @@ signoff/ilmara.toml` of section 3 took 11.8 minutes of wall time and 92 minutes 
 | noise | 1 | 3 | 3 |
 | injection | 5 | 347 | 90 |
 | diff_ac, ota_dc, vref_zout, vref_wake, psrr | 1, 5, 5, 5, 5 | 36 | 10 |
+| model | 5, fits and two transistor transients each | 307 | 182 |
+| tester_model | 5, fits, 16 model runs and one transistor transient each | 367 | 218 |
+| controller | 5, one 2.5 us transient each | 131 | 79 |
+| logic | 1 | 14 | 14 |
+| flow | 1 | 65 | 60 |
 
 ## 6 Open items
 
 `signoff/pending` lists every row that is not met and every part not built yet, each with its
-reason. Open are the real-number model and its agreement rows, the test-mode controller with its
-bench and flow, the tester procedure on the model, the circuit fault that must move a figure of the
-model, the logic fault and the datasheet. Every other cell than output_amp is still simulated from
+reason. Every binding row of the specification is met at the five corners, and the list holds only
+the stretch goal on output noise. Every other cell than output_amp is still simulated from
 its schematic with estimated wire loads. The integrator's schematic holds the junction of the NMOS
 follower's isolated p-well (the kit's isolbox diode), but not the n-well of its PMOS follower, which
 loads the node between the two followers. That node is driven through about 1 to 2 kOhm, so a well
 of about 150 fF would add a pole above 500 MHz; it is not simulated. The stretch row on output noise
-is missed at ss_hot (1.043 mV rms against 1 mV).
+is missed at ss_hot (1.043 mV rms against 1 mV). The model holds its output at 0 V for the wake
+latency instead of following the transistors' ramp, and the controller block does not meet the
+KLayout deck's global density rules on its own (fill is left to the chip).
 
 Because VREF is a ratio of vdd, the baseline follows a supply that is still settling after the
 chip wakes (0.525 V/V at 1 kHz at tt), so vdd must be within 30 mV of its final value when the

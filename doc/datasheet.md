@@ -1,0 +1,322 @@
+# Ilmara shaper channel, datasheet
+
+## 1 Description
+
+Ilmara is one channel of a pulse-shaping amplifier for the readout chip of a time projection
+chamber, in IHP SG13G2 (sg13_hv MOS, rppd resistors, cap_cmim capacitors). It turns the output of
+a charge-sensitive preamplifier into a quasi-Gaussian CR-(RC)^4 pulse that peaks 180 ns after the
+step, with a conversion gain of 2.0 V/V on a baseline at 16/30 of vdd. A 4-bit code pads every
+capacitor of the shaper, so a production tester can trim the peaking time to within 4% at any
+process corner, supply and temperature. The channel sleeps at below 1 uA between beam spills and
+is ready 2 us after enable. A test-mode controller in the 1.2 V logic domain holds the trim code,
+selects a node for the test bus and fires a test charge into the preamplifier's input.
+
+The signal passes two complex-pole Sallen-Key integrators, a pole-zero-cancelled CR differentiator
+and a non-inverting output amplifier of gain 10, as shown below.
+
+```
+ iref --> bias --(10 uA per block)--> every block
+ vdd ---> bias --(16/30 divider, filter, vref_raw)--> vref_buffer --> vref
+ sclk, sdi, load, rst_n, trim_in[3:0] --> ilmara_control (dvdd) --> trim, tsel, fire
+ en, trim[3:0], tsel[1:0], fire (dvdd) --> level_shifter x8 --> vdd-level controls
+
+          +------------+   +------------+   +----------------+   +----------------+
+ in ----->| integrator |-->| integrator |-->| differentiator |-->|   output_amp   |--> out
+ 0.8 V    | SK, pads   |   | SK, pads   |   | Cd || Rpz, Rd  |   | OTA, Rf, Rg    |   10 pF
+          +------------+   +------------+   +----------------+   +----------------+
+ test_access: Cinj switched by fire from an always-on 16/30 rest divider to ground --> qinj;  tsel --> tbus
+```
+
+Each integrator is a unity-gain Sallen-Key low pass whose buffer is a PMOS follower followed by an
+NMOS follower in an isolated p-well, so that the two gate-source drops cancel and the DC level of
+the signal moves by less than 25 mV per stage. The two pole pairs are damped so that the whole
+pulse undershoots by less than 0.2% of its peak. The differentiator's Rpz Cd of 48.9 us cancels
+the preamplifier's 50 us decay, and its Rd returns the signal to VREF, which removes the
+integrators' DC level. The output amplifier is a folded-cascode OTA with gain-boosted PMOS
+cascodes and a compound PMOS follower output, in a feedback network of 18 and 2 matched 1 kOhm
+rppd units. It is drawn in Magic with a common-centroid input pair (`layout/output_amp.tcl`).
+
+## 2 Pin description
+
+The pins of the channel (`ilmara`) and of its controller (`ilmara_control`) are listed below.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| in | input | 0.8 V baseline, 0 to +0.5 V step | preamplifier output, driven through 1 kOhm |
+| out | output | baseline at vref, +1.0 V pulse | shaped pulse into 10 pF |
+| qinj | output | preamplifier virtual ground | test charge: -Cinj 16/30 vdd on the rising edge of fire |
+| tbus | inout | analog | test bus: 0 open, 1 first integrator, 2 second integrator, 3 differentiator node |
+| iref | input | 10 uA sunk by an external sink | reference current; the channel opens the pin in sleep |
+| en | input | dvdd logic | 1 active, 0 sleep |
+| trim0 to trim3 | input | dvdd logic | padding code, 8 nominal (from ilmara_control) |
+| tsel0, tsel1 | input | dvdd logic | test-bus selection (from ilmara_control) |
+| fire | input | dvdd logic | test charge level (from ilmara_control) |
+| vdd, dvdd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | analog supply, logic supply, ground |
+| sclk, sdi, load, rst_n | input | dvdd logic | serial interface of ilmara_control (section 7) |
+| trim_in[3:0] | input | dvdd logic | trim code from the chip's own storage, used while override is clear |
+
+## 3 Operating conditions
+
+The channel is specified over the conditions below. The five corners of section 4 combine them
+with the process and the spread of the passives.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 3.0 | 3.3 | 3.6 | V |
+| dvdd | 1.08 | 1.2 | 1.32 | V |
+| Ambient temperature | -20 | 27 | 85 | C |
+| iref | | 10 | | uA |
+| Load on out | | 10 | | pF |
+| Preamplifier source resistance | | 1 | | kOhm |
+| Preamplifier decay | | 50 | | us |
+| vdd settled before the VREF bypass ends, 0.6 to 0.9 us after en | | | 30 | mV |
+
+VREF is a ratio of vdd, so the baseline follows the supply (0.52 V/V at 1 kHz, section 9). The
+VREF filter is bypassed for about 0.7 us after en, and a vdd error still present at the end of the
+bypass reaches the baseline about 0.15 times and decays with 1.25 us. With vdd within 30 mV of its
+final value at that moment, the baseline 2 us after en stays within 5 mV. The wake_supply bench
+shows this with the channel and fifteen neighbours waking on a regulator of 0.1 Ohm at DC and
+3.2 Ohm above its loop bandwidth with 1 nF of decoupling: vdd droops by 90 mV and the baseline is
+within 2.4 to 4.6 mV at 2 us.
+
+At 3.6 V the thick-oxide devices see more than the 3.3 V that the process specification rates for
+their lengths. At ff_hot, `make voltages` counts 270 device states with more than 3.3 V across the
+gate oxide (114 enabled and 156 in sleep), none with only the drain-source voltage above it, and 2
+with only a junction above it. Every such device is at least 0.6 um (NMOS) or 0.5 um (PMOS) long.
+Operation above 3.3 V is therefore outside the rating of the oxide, and the supply range of 3.0 to
+3.6 V is kept as specified with that caveat.
+
+## 4 Electrical characteristics
+
+The table below gives every figure at the five corners: tt (3.3 V, 27 C, typical passives), ss_cold
+and ss_hot (3.0 V, -20 and 85 C, high R and C), ff_cold and ff_hot (3.6 V, -20 and 85 C, low R and
+C). Min and max are taken over the corners and typ is tt. Where a bench prints several values at one
+corner (the four other loops), that corner's column gives the worst. The column Run says which view made each
+figure: C is the channel with output_amp from its extracted layout and every other cell from its
+schematic with estimated wire loads, E is output_amp alone from its extracted layout, and M is the
+real-number model against C. The figures come from `signoff run signoff/ilmara.toml` and
+`signoff run signoff/output_amp.toml` at commit 89d483a, and the table was generated from that run's
+values by `scripts/characteristics.tcl`.
+
+| Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Min | Typ | Max | Limit | Run |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Conversion gain, code 8 | V/V | 2.005 | 2.023 | 1.998 | 2.002 | 1.975 | 1.975 | 2.005 | 2.023 | 1.8 to 2.2 | C |
+| Peaking time, code 8 | ns | 180.3 | 212.6 | 220.6 | 145.7 | 151.6 | 145.7 | 180.3 | 220.6 | reported | C |
+| Peaking time, picked code | ns | 180.3 | 181.2 | 180.4 | 177.8 | 179.0 | 177.8 | 180.3 | 181.2 | 172.8 to 187.2 | C |
+| Peaking time on transistors, code picked on the model | ns | 180.3 | 181.2 | 180.4 | 183.1 | 179.0 | 179.0 | 180.3 | 183.1 | 172.8 to 187.2 | C |
+| Tail from 500 ns after the peak | % of peak | 0.078 | 0.0749 | 0.0845 | 0.0668 | 0.0836 | 0.0668 | 0.078 | 0.0845 | 1 max | C |
+| Undershoot after the baseline crossing | % of peak | 0.0789 | 0.134 | 0.164 | 0.089 | 0.0833 | 0.0789 | 0.0789 | 0.164 | 0.2 max | C |
+| Integral nonlinearity, 0 to 1 V out | % of 1 V | 0.0548 | 0.0294 | 0.0469 | 0.0661 | 0.0931 | 0.0294 | 0.0548 | 0.0931 | 0.5 max | C |
+| Integrator step overshoot | % | 0.0384 | 0.0297 | 0.0409 | 0.0378 | 0.0536 | 0.0297 | 0.0384 | 0.0536 | 1 max | C |
+| Output amplifier phase margin, 10 pF | deg | 69.09 | 70.72 | 71.36 | 66.52 | 67.29 | 66.52 | 69.09 | 71.36 | 60 min | E |
+| Other loops, phase margin | deg | 72.79 | 74.55 | 75.99 | 71.38 | 71.32 | 71.32 | 72.79 | 86.38 | 60 min | C |
+| Baseline error 2 us after enable | mV | 0.421 | 0.234 | 0.313 | 0.491 | 0.557 | 0.234 | 0.421 | 0.557 | 5 max | C |
+| Amplitude error 2 us after enable | % | 0.001 | 0.006 | 0.002 | 0.006 | 0.012 | 0.001 | 0.001 | 0.012 | 1 max | C |
+| Baseline error 1 us after enable | mV | 0.358 | 1.868 | 2.226 | 0.929 | 1.057 | 0.358 | 0.358 | 2.226 | 5 (stretch) | C |
+| Amplitude error 1 us after enable | % | 0.06 | 0.408 | 0.502 | 0.012 | 0.006 | 0.006 | 0.06 | 0.502 | 1 (stretch) | C |
+| Baseline error 2 us after enable, supply recovering | mV | 3.817 | 2.389 | 2.481 | 4.555 | 4.574 | 2.389 | 3.817 | 4.574 | 5 max | C |
+| Amplitude error 2 us after enable, supply recovering | % | 0.09 | 0.051 | 0.049 | 0.11 | 0.109 | 0.049 | 0.09 | 0.11 | 1 max | C |
+| Sleep current at 85 C | uA | 0.512 | 0.407 | 0.407 | 0.673 | 0.673 | 0.407 | 0.512 | 0.673 | 2 max | C |
+| Active power | mW | 6.424 | - | - | - | - | 6.424 | 6.424 | 6.424 | 8 max | C |
+| Output noise (.noise estimate) | mV rms | - | - | 1.043 | - | - | 1.043 |  | 1.043 | 1 (stretch) | C |
+| Test charge against -Cinj vref |  | 1.000 | 0.999 | 0.998 | 1.001 | 1.001 | 0.998 | 1.000 | 1.001 | 0.95 to 1.05 | C |
+| Output pulse from the test charge | V | 0.714 | 0.719 | 0.711 | 0.7 | 0.692 | 0.692 | 0.714 | 0.719 | 0.3 min | C |
+| Charge on qinj at wake, fire low | fC | 0 | 0 | 0.0072 | 0 | 0 | 0 | 0 | 0.0072 | 3 max | C |
+| Charge on qinj at sleep entry, fire low | fC | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 max | C |
+| Test bus error, tsel = 3, 1 MOhm | mV | 4.190 | 4.701 | 6.980 | 2.711 | 4.172 | 2.711 | 4.190 | 6.980 | 10 max | C |
+| output_amp gain deviation over the swing | % | 0.0228 | 0.0544 | 0.0436 | 0.023 | 0.0326 | 0.0228 | 0.0228 | 0.0544 | 0.1 max | C |
+| VREF output impedance at 5 MHz | Ohm | 1.247 | 1.259 | 2.094 | 0.906 | 1.437 | 0.906 | 1.247 | 2.094 | 20 max | C |
+| Model against transistors, amplitude | % | 0.435 | 0.403 | 0.511 | 0.405 | 0.502 | 0.403 | 0.435 | 0.511 | 2 max | M |
+| Model against transistors, peaking time | % | 0.0271 | 0.0714 | 0.116 | 0.0703 | 0.0584 | 0.0271 | 0.0271 | 0.116 | 2 max | M |
+
+Mismatch is run at tt with ten fixed seeds, each device drawn on its own. The samples give the
+figures below.
+
+| Parameter | Limit | Ten samples |
+|---|---|---|
+| Tail at the picked code | 1% max | 0.075 to 0.082% |
+| Integral nonlinearity | 0.5% of 1 V max | 0.051 to 0.056% |
+| Baseline error 2 us after a power-up | 5 mV max | 0.41 to 0.43 mV |
+| Output baseline against VREF, 3 sigma about the mean | -120 to 120 mV | -41.4 to 43.7 mV |
+
+At a fixed code 8 and tt process, the peaking time moves from 177.6 ns at -20 C to 184.5 ns at
+85 C, and from 180.6 ns at 3.0 V to 180.1 ns at 3.6 V. The output noise, estimated from .noise at
+ss_hot, is 1.043 mV rms, which misses the stretch goal of 1 mV rms.
+
+A full-scale step (1 V at the output) returns within 5 mV of the baseline 0.45 to 0.65 us after
+the step. A second full-scale step 10 us after the first keeps its amplitude within 0.3%, and a
+second pulse 1 us after the first is within 0.44% of the first after the first's tail is taken
+off. A 2x overload clips at 1.39 to 1.67 V above the baseline and recovers in 0.47 to 0.68 us. These
+figures are from `make pileup` at tt, ss_cold and ff_hot (transistors, output_amp extracted).
+
+## 5 Trim procedure and test pulse
+
+The tester trims each part at its own operating conditions. It pulses every code from 0 to 15,
+measures each pulse's peaking time from the 50% point of the input edge to the peak, and loads the
+code whose peaking time lies nearest 180 ns (on a tie, the lower code). Each code step moves the
+capacitance by 6% of the base value, so the picked code is within 2.6% of 180 ns, and the
+procedure gives 177.8 to 181.2 ns over the five corners on transistors. The pulses can come from
+the preamplifier or from the test charge.
+
+A test pulse is made through the serial register in the sequence below. The test charge is
+-Cinj times the drive's rest level (Cinj = 200 fF, rest level 16/30 of vdd, about 0.35 pC at
+3.3 V), which gives a positive output pulse of about 0.7 V through an inverting preamplifier with
+1 pF of feedback.
+
+1. Load the word with override = 1, the code, tsel and fire = 0.
+2. Wait at least 1 us. The charge of the pad switches moves the output by up to 1.3 V, and it
+   returns within 1 mV of the baseline 0.36 to 0.64 us after the load.
+3. Load the same word with fire = 1. The rising edge of fire puts the test charge on qinj.
+4. Hold fire for at least 2 us while the pulse is read.
+5. Load the word with fire = 0. The falling edge of fire puts the opposite charge on qinj.
+6. Wait at least 250 us before the next rising edge of fire, so that the preamplifier has
+   recovered from the opposite charge.
+
+Only the two edges of fire put a charge on qinj. Waking the channel and putting it to sleep with
+fire low move less than 0.01 fC, because the Cinj drive rests on its own always-on divider
+(7.0 MOhm with 10 pF, 0.47 uA) that holds its level in sleep. A reset of the controller clears
+fire, so a reset while fire is high puts the opposite charge on qinj as step 5 does. A slow change
+of vdd moves the rest level, about 3 fC for 28 mV.
+
+## 6 Serial register map
+
+The controller holds one 8-bit control word, given below. After reset every bit is 0, so override
+and fire are clear and the trim code comes from trim_in.
+
+| Bits | Field | Reset | Function |
+|---|---|---|---|
+| 0 | override | 0 | 1 takes the trim code from bits 4:1, 0 from trim_in |
+| 4:1 | trim | 0 | padding code, 8 nominal |
+| 6:5 | tsel | 0 | test bus: 0 open, 1 first integrator, 2 second integrator, 3 differentiator node |
+| 7 | fire | 0 | test charge level, held until the next load |
+
+## 7 Serial interface timing
+
+A word is shifted in MSB first (bit 7 first) on the rising edges of sclk while load is low. One
+more rising edge of sclk with load high copies the shift register into the control word, and the
+outputs change after that edge. rst_n clears both registers at once, asynchronously. The limits
+below hold at the slow and fast corners of the kit's 1.2 V cells with a 5% derate.
+
+The limits are given below for a 20 ns sclk period, with inputs driven by a sg13g2_buf_4 and
+10 fF on each output. The guaranteed values are those of the timing constraints, and the column
+STA gives the most that either corner needs at the pins after the stock OpenROAD flow (run flow of
+`signoff run signoff/ilmara.toml`).
+
+| Parameter | Min | STA | Unit |
+|---|---|---|---|
+| sclk period | 20 | | ns |
+| sdi setup / hold to the rising edge of sclk | 5 / 5 | 0.42 / 0.12 | ns |
+| load setup / hold to the rising edge of sclk | 5 / 5 | 1.67 / 0.05 | ns |
+| rst_n release, recovery / removal | 5 / 5 | 0.70 / -0.03 | ns |
+| trim, tsel and fire valid after the rising edge of sclk (max) | 15 | 1.65 | ns |
+
+The flow places and routes the controller with no routing, antenna or local DRC violation, and
+its worst slack with a 5% derate is 0.750 ns at the slow corner (1.08 V, 125 C) and 0.244 ns at the
+fast corner (1.32 V, -40 C), both from hold. The KLayout deck's 15 global density rules are not
+met by the unfilled block and are left to the chip's fill. In the whole-circuit bench, fire_h
+inside the channel rises 4.1 to 4.8 ns after the sclk edge that loads the word.
+
+## 8 Real-number model
+
+`model/ilmara.sv` is a timed real-number SystemVerilog model of the channel for Icarus. It holds
+the two integrators as complex pole pairs, the differentiator, the output amplifier's gain and
+closed-loop pole pair, the static transfer of each stage with its limits, the trim law, the wake
+latency with the baseline and amplitude errors after enable, and the test charge on both edges of
+fire. Its parameters are fitted at each corner from one ac run of the transistor channel, DC sweeps
+of the stages and a short wake run, by the `model` and `tester_model` benches.
+
+The model is held against the transistors at code 8 on the pulse bench's step (0.25 V, 5 ns
+edge, 50 us decay) by the model bench at every corner, and the tester procedure is run on both
+views. The agreement is given below (runs model and tester_model, C against M).
+
+| Corner | Peaking time, M / C (ns) | Gain, M / C (V/V) | Amplitude error | Peaking-time error | Without the amplifier's pole pair |
+|---|---|---|---|---|---|
+| tt | 180.27 / 180.32 | 1.996 / 2.005 | 0.43% | 0.03% | -6.80% |
+| ss_cold | 212.48 / 212.63 | 2.015 / 2.023 | 0.40% | 0.07% | -6.12% |
+| ss_hot | 220.38 / 220.63 | 1.988 / 1.998 | 0.51% | 0.12% | -7.24% |
+| ff_cold | 145.83 / 145.73 | 1.994 / 2.002 | 0.40% | 0.07% | -6.56% |
+| ff_hot | 151.69 / 151.60 | 1.965 / 1.975 | 0.50% | 0.06% | -7.78% |
+
+The amplifier's closed-loop pole pair moves the peaking time by 6 to 8%, so a model that treats
+output_amp as a pure gain would miss the 2% row. A 5 ns pole added to the model moves its peaking
+time by 5.12 ns (tests/model.test).
+
+The tester procedure picks the codes below on each view. The peaking time of each picked code is
+given on both views (tester_model prints every code on the model and one transistor pulse at the
+model's pick, and the trim bench prints every code on transistors).
+
+| Corner | Code, C | tp on C / M (ns) | Code, M | tp on M / C (ns) |
+|---|---|---|---|---|
+| tt | 8 | 180.3 / 180.3 | 8 | 180.3 / 180.3 |
+| ss_cold | 4 | 181.2 / 181.4 | 4 | 181.4 / 181.2 |
+| ss_hot | 3 | 180.4 / 180.7 | 3 | 180.7 / 180.4 |
+| ff_cold | 14 | 177.8 / 177.2 | 15 | 182.4 / 183.1 |
+| ff_hot | 13 | 179.0 / 178.4 | 13 | 178.4 / 179.0 |
+
+At ff_cold the two views pick neighbouring codes. A part trimmed with the model's code 15 runs at
+183.1 ns on transistors, 5.3 ns (3.0%) above the 177.8 ns of the transistors' own code 14, and
+still within 4% of 180 ns. At every other corner both views pick the same code.
+
+Records too long for CI run on the model. `make model-linearity` gives an integral nonlinearity
+over 50 points from 0.02 to 1 V of output of 0.019 to 0.063% of 1 V (tt 0.034%), against 0.029 to
+0.093% from the six-point transistor bench at the same corners. The model's static transfers
+come from DC sweeps, so it reads 0.01 to 0.03 points low. Overload and pile-up are run on
+transistors only (section 4). The model holds the output at 0 V for the wake latency (0.57 to
+0.70 us, the time until the transistor output is within 10 mV of its final value) and does not
+follow the transistors' ramp during that time.
+
+## 9 Typical characteristics
+
+The curves below come from transistor runs at tt with output_amp extracted: the pulse at code 8
+(pulse bench), the pulses of all 16 codes (trim bench), the wake-up from a discharged sleep (wake
+bench) and the gain from vdd to out at the five corners (psrr bench, `make curves`). The last
+picture is the drawn output amplifier.
+
+![Output pulse at code 8](pulse_tt.png)
+
+![Output pulses of the 16 codes](trim_tt.png)
+
+![Wake-up from a discharged sleep](wake_tt.png)
+
+![Supply gain from vdd to out](psrr.png)
+
+![output_amp layout](output_amp_layout.png)
+
+The supply gain from vdd to out at code 8 is given below (psrr bench, `make psrr`).
+
+| Frequency | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 1 kHz | -5.6 dB | -5.7 dB | -5.8 dB | -5.6 dB | -5.6 dB |
+| 100 kHz | -7.9 dB | -8.6 dB | -8.8 dB | -7.2 dB | -7.3 dB |
+| 1 MHz | -15.8 dB | -15.4 dB | -15.5 dB | -16.1 dB | -16.1 dB |
+| 10 MHz | -13.6 dB | -15.1 dB | -13.1 dB | -14.0 dB | -12.1 dB |
+
+## 10 Verification and open items
+
+CI builds the netlists, the layout and the controller, runs the tcltest suites of the
+measurements, and then `signoff run` on `signoff/ilmara.toml` and `signoff/output_amp.toml`. The
+first runs every bench of section 4 at the five corners with ten mismatch samples where matching
+matters, the model and tester_model benches, the whole-circuit bench with the controller in
+Icarus through ngspice's d_cosim, the controller's testbench and reset test in Icarus, and the
+stock OpenROAD flow. The second checks output_amp's DRC, LVS and phase margin on its extracted
+layout. Four planted faults are run: two integrator slips (C1 and C2 exchanged, caught by
+function_gain_tt, and a unit resistor drawn short, caught on the model by model_peaking_tt), a
+dropped via in the output amplifier's input pair (caught by LVS), and the controller's shift
+order reversed (caught by logic_bench).
+
+Every binding row of the specification is met at the five corners. The open items are listed
+below.
+
+- Only output_amp with Rf and Rg is drawn and extracted. The other cells are simulated from their
+  schematics with estimated wire loads, and the n-well of the integrators' PMOS follower is not
+  in the schematic (a pole above 500 MHz by estimate).
+- The output noise estimated from .noise at ss_hot is 1.043 mV rms, above the stretch goal of
+  1 mV rms.
+- Operation at 3.6 V stresses gate oxide rated for 3.3 V (section 3).
+- The controller block does not meet the global density rules of the KLayout deck on its own. Fill
+  is left to the chip.
+- The operating point of the supply bench at 85 C and of the injection bench at ss_hot converges
+  only through ngspice's transient fallback. Their figures are taken after the circuit has settled
+  in a transient.
+- The model does not follow the output during the wake latency, and its static transfers are DC
+  curves.
