@@ -4,53 +4,41 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here tester.tcl]
+source [file join $here bench.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "trim: $name is not set"
-        exit 2
-    }
-}
-set folder $env(SIGNOFF_DIR)
+set settings [bench::environment trim {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}]
+set folder [dict get $settings SIGNOFF_DIR]
 set step_time [expr {200e-9 + 2.5e-9}]
 
 # ------------------------------------------------------------------------------
 # Deck: one run, every code, one mismatch draw
 # ------------------------------------------------------------------------------
-set deck [open [file join $folder trim.sp] w]
-puts $deck "* trim: channel pulse at every trim code"
-puts $deck ".include $env(SIGNOFF_HEADER)"
-puts $deck ".include $env(SIGNOFF_NETLIST)"
-puts $deck ".param code=8 amp=0.25 tstep=200n awake=1 ten=0 tsel=0 tfire=1 thold=1"
-puts $deck ".include [file join $root spice ilmara.sp]"
-puts $deck ".include [file join $root benches fixture.sp]"
-puts $deck ".include [file join $root benches preamp_step.sp]"
-puts $deck ".control"
-puts $deck "save v(out)"
+set deck {}
+lappend deck "* trim: channel pulse at every trim code"
+lappend deck ".include [dict get $settings SIGNOFF_HEADER]"
+lappend deck ".include [dict get $settings SIGNOFF_NETLIST]"
+lappend deck ".param code=8 amp=0.25 tstep=200n awake=1 ten=0 tsel=0 tfire=1 thold=1"
+lappend deck ".include [file join $root spice ilmara.sp]"
+lappend deck ".include [file join $root benches fixture.sp]"
+lappend deck ".include [file join $root benches preamp_step.sp]"
+lappend deck ".control"
+lappend deck "save v(out)"
 for {set code 0} {$code < 16} {incr code} {
-    puts $deck "alterparam code=$code"
-    puts $deck "reset"
-    puts $deck "tran 0.5n 1.4u"
-    puts $deck "wrdata code$code.txt v(out)"
-    puts $deck "destroy all"
+    lappend deck "alterparam code=$code"
+    lappend deck "reset"
+    lappend deck "tran 0.5n 1.4u"
+    lappend deck "wrdata code$code.txt v(out)"
+    lappend deck "destroy all"
 }
-puts $deck ".endc"
-puts $deck ".end"
-close $deck
+lappend deck ".endc"
+lappend deck ".end"
 
-cd $folder
-file delete {*}[glob -nocomplain code*.txt]
-if {[catch {exec ngspice -b trim.sp > trim.log 2>@1} message options]} {
-    if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-        puts stderr "trim: ngspice failed to run: $message"
-        exit 1
-    }
-}
-set log [read [set channel [open trim.log]]][close $channel]
-if {[regexp -line {^.*(Error|error:|simulation\(s\) aborted|Timestep too small).*$} $log line]} {
-    puts stderr "trim: ngspice reported: $line"
+file delete {*}[glob -nocomplain -directory $folder code*.txt]
+if {[catch {bench::simulate $folder trim [join $deck \n]} message]} {
+    puts stderr "trim: $message"
     exit 1
 }
+cd $folder
 
 # ------------------------------------------------------------------------------
 # Peaking time of each code

@@ -4,6 +4,7 @@
 # At tt the two fit decks take about 40 s together on one core.
 package provide fit 1.0
 source [file join [file dirname [file normalize [info script]]] .. meas shaper.tcl]
+source [file join [file dirname [file normalize [info script]]] .. meas bench.tcl]
 
 namespace eval fit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -21,29 +22,8 @@ namespace eval fit {
 }
 
 # ------------------------------------------------------------------------------
-# Simulation
+# Run output
 # ------------------------------------------------------------------------------
-
-# Writes a deck in the run folder and runs ngspice on it. Any error voids the
-# fit, so that a missing figure never turns into a default.
-proc fit::simulate {folder name text} {
-    set path [file join $folder $name.sp]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message options]
-    cd $here
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-        error "fit: ngspice failed to run $name: $message"
-    }
-    set log [read [set channel [open [file join $folder $name.log]]]][close $channel]
-    if {[regexp -line {^.*(Error|error:|simulation\(s\) aborted|Timestep too small).*$} $log line]} {
-        error "fit: ngspice reported in $name: $line"
-    }
-    return $log
-}
 
 # name = value lines of a log
 proc fit::printed {log names} {
@@ -485,8 +465,8 @@ proc fit::wake {folder baseline} {
 # Runs both decks in folder and returns every parameter of the model as a dict,
 # with the static transfers under curves.
 proc fit::corner {folder header netlist vdd} {
-    simulate $folder model_channel [channel_deck $header $netlist $vdd]
-    simulate $folder model_amplifier [amplifier_deck $header $netlist]
+    bench::simulate $folder model_channel [channel_deck $header $netlist $vdd]
+    bench::simulate $folder model_amplifier [amplifier_deck $header $netlist]
     return [parameters $folder]
 }
 

@@ -9,18 +9,9 @@ namespace eval runs {
     variable step_time [expr {200e-9 + 2.5e-9}]
 }
 
-# SIGNOFF_* settings of a command bench; a missing one stops the bench.
+# SIGNOFF_* settings that every model bench needs
 proc runs::environment {bench} {
-    global env
-    set settings {}
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            puts stderr "$bench: $name is not set"
-            exit 2
-        }
-        dict set settings $name $env($name)
-    }
-    return $settings
+    return [bench::environment $bench {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}]
 }
 
 # Compiles the model and its step bench into folder.
@@ -68,7 +59,7 @@ wrdata transistor_code@CODE@.txt v(out)
 .endc
 .end
 }]
-    fit::simulate $folder transistor_code$code $text
+    bench::simulate $folder transistor_code$code $text
     return [file join $folder transistor_code$code.txt]
 }
 

@@ -2,6 +2,7 @@
 # model_linearity.tcl: model and transistor nonlinearity per corner
 # ------------------------------------------------------------------------------
 # Reads the tables that make model-linearity leaves and prints both figures.
+package require csv
 set folder [lindex $argv 0]
 
 proc read_rows {path row} {
@@ -14,7 +15,7 @@ proc read_rows {path row} {
     close $channel
     set values {}
     foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] name corner value
+        lassign [csv::split $line] name corner value
         if {$name eq $row} {
             dict set values $corner $value
         }
