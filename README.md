@@ -272,8 +272,8 @@ circuits. One channel transient of 2 us takes about 15 s of CPU.
 ## 6 Open items
 
 `signoff/pending` lists every row that is not met and every part not built yet, each with its
-reason. Every binding row of the specification is met at the five corners, and the list holds only
-the stretch goal on output noise. Every other cell than output_amp is still simulated from
+reason. Every binding row of the specification is met at the five corners, and the list holds the
+stretch goal on output noise and the controller block's global density rules. Every other cell than output_amp is still simulated from
 its schematic with estimated wire loads. The integrator's schematic holds the junction of the NMOS
 follower's isolated p-well (the kit's isolbox diode), but not the n-well of its PMOS follower, which
 loads the node between the two followers. That node is driven through about 1 to 2 kOhm, so a well

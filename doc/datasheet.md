@@ -75,12 +75,12 @@ VREF is a ratio of vdd, so the baseline follows the supply (0.52 V/V at 1 kHz, s
 VREF filter is bypassed for about 0.7 us after en, and a vdd error still present at the end of the
 bypass reaches the baseline about 0.15 times and decays with 1.25 us. With vdd within 30 mV of its
 final value at that moment, the baseline 2 us after en stays within 5 mV. The wake_supply bench
-shows this with the channel and fifteen neighbours waking on a regulator of 0.1 Ohm at DC and
+of the sign-off run (C) shows this with the channel and fifteen neighbours waking on a regulator of 0.1 Ohm at DC and
 3.2 Ohm above its loop bandwidth with 1 nF of decoupling: vdd droops by 90 mV and the baseline is
 within 2.4 to 4.6 mV at 2 us.
 
 At 3.6 V the thick-oxide devices see more than the 3.3 V that the process specification rates for
-their lengths. At ff_hot, `make voltages` counts 270 device states with more than 3.3 V across the
+their lengths. At ff_hot, `make voltages` (operating points of the schematics) counts 270 device states with more than 3.3 V across the
 gate oxide (114 enabled and 156 in sleep), none with only the drain-source voltage above it, and 2
 with only a junction above it. Every such device is at least 0.6 um (NMOS) or 0.5 um (PMOS) long.
 Operation above 3.3 V is therefore outside the rating of the oxide, and the supply range of 3.0 to
@@ -155,7 +155,7 @@ The tester trims each part at its own operating conditions. It pulses every code
 measures each pulse's peaking time from the 50% point of the input edge to the peak, and loads the
 code whose peaking time lies nearest 180 ns (on a tie, the lower code). Each code step moves the
 capacitance by 6% of the base value, so the picked code is within 2.6% of 180 ns, and the
-procedure gives 177.8 to 181.2 ns over the five corners on transistors. The pulses can come from
+procedure gives 177.8 to 181.2 ns over the five corners on transistors (trim bench, C). The pulses can come from
 the preamplifier or from the test charge.
 
 A test pulse is made through the serial register in the sequence below. The test charge is
@@ -165,7 +165,8 @@ A test pulse is made through the serial register in the sequence below. The test
 
 1. Load the word with override = 1, the code, tsel and fire = 0.
 2. Wait at least 1 us. The charge of the pad switches moves the output by up to 1.3 V, and it
-   returns within 1 mV of the baseline 0.36 to 0.64 us after the load.
+   returns within 1 mV of the baseline 0.36 to 0.61 us after a load of code 5 (controller
+   bench, C), and at most 0.64 us over codes 4 to 6 at every corner.
 3. Load the same word with fire = 1. The rising edge of fire puts the test charge on qinj.
 4. Hold fire for at least 2 us while the pulse is read.
 5. Load the word with fire = 0. The falling edge of fire puts the opposite charge on qinj.
@@ -173,7 +174,7 @@ A test pulse is made through the serial register in the sequence below. The test
    recovered from the opposite charge.
 
 Only the two edges of fire put a charge on qinj. Waking the channel and putting it to sleep with
-fire low move less than 0.01 fC, because the Cinj drive rests on its own always-on divider
+fire low move less than 0.01 fC (injection bench, C), because the Cinj drive rests on its own always-on divider
 (7.0 MOhm with 10 pF, 0.47 uA) that holds its level in sleep. A reset of the controller clears
 fire, so a reset while fire is high puts the opposite charge on qinj as step 5 does. A slow change
 of vdd moves the rest level, about 3 fC for 28 mV.
@@ -213,7 +214,7 @@ STA gives the most that either corner needs at the pins after the stock OpenROAD
 The flow places and routes the controller with no routing, antenna or local DRC violation, and
 its worst slack with a 5% derate is 0.750 ns at the slow corner (1.08 V, 125 C) and 0.244 ns at the
 fast corner (1.32 V, -40 C), both from hold. The KLayout deck's 15 global density rules are not
-met by the unfilled block and are left to the chip's fill. In the whole-circuit bench, fire_h
+met by the unfilled block and are left to the chip's fill. In the controller bench (C), fire_h
 inside the channel rises 4.1 to 4.8 ns after the sclk edge that loads the word.
 
 ## 8 Real-number model
