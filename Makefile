@@ -115,22 +115,28 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------------------------
-# Layout of output_amp
+# Layout of the drawn blocks
 # ------------------------------------------------------------------------------
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-GDS     = build/layout/output_amp.gds
+DRAWN   = output_amp
 
-# Magic writes the .mag files into its working folder, so it runs in build/layout
+# Magic writes the .mag files of each block's kit devices into its working
+# folder, so every block is drawn in a folder of its own
 layout:
-	@mkdir -p build/layout
-	rm -f build/layout/*.mag $(GDS)
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../layout/output_amp.tcl < /dev/null > magic.log 2>&1
-	@test -s $(GDS) || { tail -20 build/layout/magic.log; exit 1; }
-	klayout -zz -rd gds=$(GDS) -r layout/extblock.py
+	@for cell in $(DRAWN); do \
+	    rm -rf build/layout/$$cell build/layout/$$cell.gds && mkdir -p build/layout/$$cell; \
+	    ( cd build/layout/$$cell && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	        ../../../layout/$$cell.tcl < /dev/null > magic.log 2>&1 ); \
+	    test -s build/layout/$$cell/$$cell.gds || { tail -20 build/layout/$$cell/magic.log; exit 1; }; \
+	    mv build/layout/$$cell/$$cell.gds build/layout/$$cell.gds; \
+	    klayout -zz -rd gds=build/layout/$$cell.gds -r layout/extblock.py || exit 1; \
+	done
 
 layout-png: layout
-	klayout -zz -rd gds=$(GDS) -rd png=doc/output_amp_layout.png -r layout/png.py
+	@for cell in $(DRAWN); do \
+	    klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/png.py \
+	        || exit 1; \
+	done
 
 # CPU and wall time of each bench over its corners and samples; a missed row
 # does not stop the loop, the verdict is in build/times/BENCH.log
