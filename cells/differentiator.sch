@@ -30,17 +30,10 @@ C {sg13g2_pr/cap_cmim.sym} -300 -500 0 0 {name=CB model=cap_cmim w=84.9e-6 l=84.
 C {lab_pin.sym} -300 -530 0 0 {name=l14 lab=out}
 C {lab_pin.sym} -300 -470 0 0 {name=l15 lab=in}
 T {Cb = Cu/0.06, bottom plate on the driven side} -280 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -300 -380 0 0 {name=CPB model=cparasitic C=108f spiceprefix=X}
-C {lab_pin.sym} -300 -410 0 0 {name=l16 lab=in}
-C {lab_pin.sym} -300 -350 0 0 {name=l17 lab=vss}
-T {1% bottom plate of CB} -280 -405 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 -500 0 0 {name=CU0_0 model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -530 0 0 {name=l18 lab=out}
 C {lab_pin.sym} -100 -470 0 0 {name=l19 lab=pad0}
 T {unit 0.649 pF} -80 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -100 -380 0 0 {name=CPP0 model=cparasitic C=6.5f spiceprefix=X}
-C {lab_pin.sym} -100 -410 0 0 {name=l20 lab=pad0}
-C {lab_pin.sym} -100 -350 0 0 {name=l21 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -140 -200 0 0 {name=MSN0 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 -230 0 0 {name=l22 lab=pad0}
 C {lab_pin.sym} -120 -170 0 0 {name=l23 lab=in}
@@ -58,9 +51,6 @@ C {lab_pin.sym} -20 -470 0 0 {name=l31 lab=pad1}
 C {sg13g2_pr/cap_cmim.sym} 60 -500 0 0 {name=CU1_1 model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 -530 0 0 {name=l32 lab=out}
 C {lab_pin.sym} 60 -470 0 0 {name=l33 lab=pad1}
-C {sg13g2_pr/cap_cpara.sym} 60 -380 0 0 {name=CPP1 model=cparasitic C=13.0f spiceprefix=X}
-C {lab_pin.sym} 60 -410 0 0 {name=l34 lab=pad1}
-C {lab_pin.sym} 60 -350 0 0 {name=l35 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 20 -200 0 0 {name=MSN1 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -230 0 0 {name=l36 lab=pad1}
 C {lab_pin.sym} 40 -170 0 0 {name=l37 lab=in}
@@ -84,9 +74,6 @@ C {lab_pin.sym} 300 -470 0 0 {name=l49 lab=pad2}
 C {sg13g2_pr/cap_cmim.sym} 380 -500 0 0 {name=CU2_3 model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 -530 0 0 {name=l50 lab=out}
 C {lab_pin.sym} 380 -470 0 0 {name=l51 lab=pad2}
-C {sg13g2_pr/cap_cpara.sym} 380 -380 0 0 {name=CPP2 model=cparasitic C=26.0f spiceprefix=X}
-C {lab_pin.sym} 380 -410 0 0 {name=l52 lab=pad2}
-C {lab_pin.sym} 380 -350 0 0 {name=l53 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 -200 0 0 {name=MSN2 l=0.6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -230 0 0 {name=l54 lab=pad2}
 C {lab_pin.sym} 360 -170 0 0 {name=l55 lab=in}
@@ -122,9 +109,6 @@ C {lab_pin.sym} 940 -470 0 0 {name=l75 lab=pad3}
 C {sg13g2_pr/cap_cmim.sym} 1020 -500 0 0 {name=CU3_7 model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -530 0 0 {name=l76 lab=out}
 C {lab_pin.sym} 1020 -470 0 0 {name=l77 lab=pad3}
-C {sg13g2_pr/cap_cpara.sym} 1020 -380 0 0 {name=CPP3 model=cparasitic C=51.9f spiceprefix=X}
-C {lab_pin.sym} 1020 -410 0 0 {name=l78 lab=pad3}
-C {lab_pin.sym} 1020 -350 0 0 {name=l79 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 -200 0 0 {name=MSN3 l=0.6u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 -230 0 0 {name=l80 lab=pad3}
 C {lab_pin.sym} 1000 -170 0 0 {name=l81 lab=in}
