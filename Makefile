@@ -118,7 +118,7 @@ clean:
 # Layout of the drawn blocks
 # ------------------------------------------------------------------------------
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   = output_amp
+DRAWN   = output_amp differentiator
 
 # Magic writes the .mag files of each block's kit devices into its working
 # folder, so every block is drawn in a folder of its own

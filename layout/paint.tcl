@@ -93,3 +93,19 @@ proc pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
+
+# via stack from metal a up to metal b
+proc tower {x y a b} {
+    set pads {0.6 0.6 0.6 0.6 1.2 2.0}
+    for {set m $a} {$m <= $b} {incr m} {
+        set half [expr {[lindex $pads [expr {$m - 1}]] / 2.0}]
+        rect metal$m [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set m $a} {$m < $b} {incr m} {
+        if {$m == 5} {
+            rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        } else {
+            via via$m $x $y
+        }
+    }
+}
