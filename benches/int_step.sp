@@ -37,6 +37,7 @@ vref    vref    0      {vdd * 16 / 30}
 .control
 save v(in) v(out1)
 tran 0.2n 3u 0 0.5n
+wrdata int_step.txt v(out1)
 
 * ------------------------------------------------------------
 * Figures

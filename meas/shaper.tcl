@@ -5,7 +5,7 @@ package provide shaper 1.0
 
 namespace eval shaper {
     namespace export read_wave baseline peak pulse peaking_time tail_pct undershoot_pct best_line_inl \
-        phase_margin
+        phase_margin pole_pair
 }
 
 # ------------------------------------------------------------------------------
@@ -321,4 +321,69 @@ proc shaper::phase_margin {frequencies magnitudes_db phases_deg} {
         error "phase margin: the loop gain never crosses 0 dB"
     }
     return $worst
+}
+
+# ------------------------------------------------------------------------------
+# Pole pair from a step response
+# ------------------------------------------------------------------------------
+
+# Damping d and w0 of 1/(1 + d s/w0 + s^2/w0^2) from the first two moments of
+# the settling error e = 1 - y, with t = 0 at the start of a linear edge that
+# lasts edge seconds. The edge adds edge/2 to the mean delay and edge^2/12 to
+# the variance of the impulse response, and both are taken off. The baseline is
+# the mean over the second half of the record before the step, the final value
+# the mean over the last tenth after it, and e must stay within limit of the
+# step over that tenth. Returns a list: d, w0 in rad/s, the residual.
+proc shaper::pole_pair {wave step_time edge {limit 1e-4}} {
+    set times [dict get $wave t]
+    set values [dict get $wave v]
+    set start [lindex $times 0]
+    set end [lindex $times end]
+    if {$step_time <= $start || $step_time >= $end} {
+        error "pole pair: the step at $step_time lies outside the record"
+    }
+
+    set base [baseline $wave [expr {($start + $step_time) / 2.0}] $step_time]
+    set tail_start [expr {$end - ($end - $step_time) / 10.0}]
+    set final [baseline $wave $tail_start $end]
+    set height [expr {$final - $base}]
+    if {abs($height) < 1e-9} {
+        error "pole pair: no step in the record"
+    }
+
+    # settling error from the step time on
+    set ts [list 0.0]
+    set es [list [expr {1.0 - ([value_at $wave $step_time] - $base) / $height}]]
+    set residual 0.0
+    foreach time $times value $values {
+        if {$time <= $step_time} {
+            continue
+        }
+        set deviation [expr {1.0 - ($value - $base) / $height}]
+        lappend ts [expr {$time - $step_time}]
+        lappend es $deviation
+        if {$time >= $tail_start && abs($deviation) > $residual} {
+            set residual [expr {abs($deviation)}]
+        }
+    }
+    if {$residual > $limit} {
+        error [format "pole pair: the step has not settled, %.3g of it left at the end" $residual]
+    }
+
+    # trapezoidal moments
+    set first 0.0
+    set second 0.0
+    foreach t0 [lrange $ts 0 end-1] t1 [lrange $ts 1 end] e0 [lrange $es 0 end-1] e1 [lrange $es 1 end] {
+        set width [expr {$t1 - $t0}]
+        set first [expr {$first + ($e0 + $e1) / 2.0 * $width}]
+        set second [expr {$second + ($t0 * $e0 + $t1 * $e1) / 2.0 * $width}]
+    }
+
+    set a1 [expr {$first - $edge / 2.0}]
+    set variance [expr {2.0 * $second - $first * $first - $edge * $edge / 12.0}]
+    set a2 [expr {($a1 * $a1 - $variance) / 2.0}]
+    if {$a1 <= 0 || $a2 <= 0} {
+        error "pole pair: the moments fit no pole pair (a1 $a1, a2 $a2)"
+    }
+    list [expr {$a1 / sqrt($a2)}] [expr {1.0 / sqrt($a2)}] $residual
 }
