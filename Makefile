@@ -90,7 +90,7 @@ pileup: $(NETLISTS) layout
 	@mkdir -p build
 	signoff sim $(STUDIES) pileup --corner tt,ss_cold,ff_hot --out build/pileup | tee build/pileup.log
 
-# supply rejection from vdd to out at the five corners
+# supply gain from vdd to out and to out - vref at the five corners
 psrr: $(NETLISTS) layout
 	@mkdir -p build
 	signoff sim $(CONFIG) psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/psrr | tee build/psrr.log
