@@ -183,3 +183,21 @@ corner is named.
   initial outputs.
 - Fix: rst_n starts high and falls at 10 ns in the bench, and the code after reset is checked
   against trim_in (code_reset).
+
+## 19 Bottom-plate estimates refused by LVS
+
+- Symptom: LVS of the drawn differentiator failed before netgen ran, because the schematic held
+  five cparasitic instances (the estimated bottom-plate capacitance of Cd and its pads).
+- Cause: the sign-off command refuses any ideal element in the schematic of a drawn block, and the
+  kit's netgen setup, which ignores cparasitic, is never reached.
+- Fix: the estimates left the schematic once the block was drawn, and the extracted layout now
+  gives the bottom plates (89.5 fF from in to vss against the 108 fF estimated). tau_d of the
+  schematic moved from 42.562 to 42.687 ns at tt.
+
+## 20 Differentiator base above the largest MIM
+
+- Symptom: a single 84.9 um square cap_cmim for the base of Cd would break MIM.g of the kit's
+  KLayout deck (5625 um2 at most), and Magic's generator cuts w and l to 30 um unless its wmax and
+  lmax are raised. Found from the deck and the generator before a run.
+- Cause: the base of Cd is 7208 um2.
+- Fix: the base is drawn as two 42.45 by 84.9 um halves in parallel, which LVS merges by area.
