@@ -120,32 +120,129 @@ C {lab_pin.sym} 1000 -90 0 0 {name=l84 lab=in}
 C {lab_pin.sym} 1000 -30 0 0 {name=l85 lab=pad3}
 C {lab_pin.sym} 960 -60 0 0 {name=l86 lab=t3_b}
 C {lab_pin.sym} 1000 -60 0 0 {name=l87 lab=vdd}
-C {sg13g2_pr/rppd.sym} -300 150 0 0 {name=RPZ0 w=0.5e-6 l=754e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 120 0 0 {name=l88 lab=in}
-C {lab_pin.sym} -300 180 0 0 {name=l89 lab=rpz1}
-T {387.5 kOhm, eight segments spread the body capacitance} -280 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -180 150 0 0 {name=RPZ1 w=0.5e-6 l=754e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -180 120 0 0 {name=l90 lab=rpz1}
-C {lab_pin.sym} -180 180 0 0 {name=l91 lab=rpz2}
-C {sg13g2_pr/rppd.sym} -60 150 0 0 {name=RPZ2 w=0.5e-6 l=754e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -60 120 0 0 {name=l92 lab=rpz2}
-C {lab_pin.sym} -60 180 0 0 {name=l93 lab=rpz3}
-C {sg13g2_pr/rppd.sym} 60 150 0 0 {name=RPZ3 w=0.5e-6 l=754e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 60 120 0 0 {name=l94 lab=rpz3}
-C {lab_pin.sym} 60 180 0 0 {name=l95 lab=rpz4}
-C {sg13g2_pr/rppd.sym} 180 150 0 0 {name=RPZ4 w=0.5e-6 l=754e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 180 120 0 0 {name=l96 lab=rpz4}
-C {lab_pin.sym} 180 180 0 0 {name=l97 lab=rpz5}
-C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=RPZ5 w=0.5e-6 l=754e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 120 0 0 {name=l98 lab=rpz5}
-C {lab_pin.sym} 300 180 0 0 {name=l99 lab=rpz6}
-C {sg13g2_pr/rppd.sym} 420 150 0 0 {name=RPZ6 w=0.5e-6 l=754e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 120 0 0 {name=l100 lab=rpz6}
-C {lab_pin.sym} 420 180 0 0 {name=l101 lab=rpz7}
-C {sg13g2_pr/rppd.sym} 540 150 0 0 {name=RPZ7 w=0.5e-6 l=754e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 540 120 0 0 {name=l102 lab=rpz7}
-C {lab_pin.sym} 540 180 0 0 {name=l103 lab=out}
-C {sg13g2_pr/rppd.sym} -300 350 0 0 {name=RD w=2e-6 l=21.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 320 0 0 {name=l104 lab=out}
-C {lab_pin.sym} -300 380 0 0 {name=l105 lab=vref}
-T {2.75 kOhm, tau_d with Cd} -280 325 0 0 0.2 0.2 {}
+T {Rpz: 40 segments of 77.5 kOhm. The kit lumps the body capacitance of each instance
+at its two ends, so more segments spread it, and at least eight keep it off out.} -300 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 150 0 0 {name=RPZ0 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 120 0 0 {name=l200 lab=in}
+C {lab_pin.sym} -300 180 0 0 {name=l201 lab=rpz1}
+C {sg13g2_pr/rppd.sym} -180 150 0 0 {name=RPZ1 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -180 120 0 0 {name=l202 lab=rpz1}
+C {lab_pin.sym} -180 180 0 0 {name=l203 lab=rpz2}
+C {sg13g2_pr/rppd.sym} -60 150 0 0 {name=RPZ2 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 120 0 0 {name=l204 lab=rpz2}
+C {lab_pin.sym} -60 180 0 0 {name=l205 lab=rpz3}
+C {sg13g2_pr/rppd.sym} 60 150 0 0 {name=RPZ3 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 60 120 0 0 {name=l206 lab=rpz3}
+C {lab_pin.sym} 60 180 0 0 {name=l207 lab=rpz4}
+C {sg13g2_pr/rppd.sym} 180 150 0 0 {name=RPZ4 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 180 120 0 0 {name=l208 lab=rpz4}
+C {lab_pin.sym} 180 180 0 0 {name=l209 lab=rpz5}
+C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=RPZ5 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 120 0 0 {name=l210 lab=rpz5}
+C {lab_pin.sym} 300 180 0 0 {name=l211 lab=rpz6}
+C {sg13g2_pr/rppd.sym} 420 150 0 0 {name=RPZ6 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 120 0 0 {name=l212 lab=rpz6}
+C {lab_pin.sym} 420 180 0 0 {name=l213 lab=rpz7}
+C {sg13g2_pr/rppd.sym} 540 150 0 0 {name=RPZ7 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 120 0 0 {name=l214 lab=rpz7}
+C {lab_pin.sym} 540 180 0 0 {name=l215 lab=rpz8}
+C {sg13g2_pr/rppd.sym} -300 230 0 0 {name=RPZ8 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 200 0 0 {name=l216 lab=rpz8}
+C {lab_pin.sym} -300 260 0 0 {name=l217 lab=rpz9}
+C {sg13g2_pr/rppd.sym} -180 230 0 0 {name=RPZ9 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -180 200 0 0 {name=l218 lab=rpz9}
+C {lab_pin.sym} -180 260 0 0 {name=l219 lab=rpz10}
+C {sg13g2_pr/rppd.sym} -60 230 0 0 {name=RPZ10 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 200 0 0 {name=l220 lab=rpz10}
+C {lab_pin.sym} -60 260 0 0 {name=l221 lab=rpz11}
+C {sg13g2_pr/rppd.sym} 60 230 0 0 {name=RPZ11 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 60 200 0 0 {name=l222 lab=rpz11}
+C {lab_pin.sym} 60 260 0 0 {name=l223 lab=rpz12}
+C {sg13g2_pr/rppd.sym} 180 230 0 0 {name=RPZ12 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 180 200 0 0 {name=l224 lab=rpz12}
+C {lab_pin.sym} 180 260 0 0 {name=l225 lab=rpz13}
+C {sg13g2_pr/rppd.sym} 300 230 0 0 {name=RPZ13 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 200 0 0 {name=l226 lab=rpz13}
+C {lab_pin.sym} 300 260 0 0 {name=l227 lab=rpz14}
+C {sg13g2_pr/rppd.sym} 420 230 0 0 {name=RPZ14 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 200 0 0 {name=l228 lab=rpz14}
+C {lab_pin.sym} 420 260 0 0 {name=l229 lab=rpz15}
+C {sg13g2_pr/rppd.sym} 540 230 0 0 {name=RPZ15 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 200 0 0 {name=l230 lab=rpz15}
+C {lab_pin.sym} 540 260 0 0 {name=l231 lab=rpz16}
+C {sg13g2_pr/rppd.sym} -300 310 0 0 {name=RPZ16 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 280 0 0 {name=l232 lab=rpz16}
+C {lab_pin.sym} -300 340 0 0 {name=l233 lab=rpz17}
+C {sg13g2_pr/rppd.sym} -180 310 0 0 {name=RPZ17 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -180 280 0 0 {name=l234 lab=rpz17}
+C {lab_pin.sym} -180 340 0 0 {name=l235 lab=rpz18}
+C {sg13g2_pr/rppd.sym} -60 310 0 0 {name=RPZ18 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 280 0 0 {name=l236 lab=rpz18}
+C {lab_pin.sym} -60 340 0 0 {name=l237 lab=rpz19}
+C {sg13g2_pr/rppd.sym} 60 310 0 0 {name=RPZ19 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 60 280 0 0 {name=l238 lab=rpz19}
+C {lab_pin.sym} 60 340 0 0 {name=l239 lab=rpz20}
+C {sg13g2_pr/rppd.sym} 180 310 0 0 {name=RPZ20 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 180 280 0 0 {name=l240 lab=rpz20}
+C {lab_pin.sym} 180 340 0 0 {name=l241 lab=rpz21}
+C {sg13g2_pr/rppd.sym} 300 310 0 0 {name=RPZ21 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 280 0 0 {name=l242 lab=rpz21}
+C {lab_pin.sym} 300 340 0 0 {name=l243 lab=rpz22}
+C {sg13g2_pr/rppd.sym} 420 310 0 0 {name=RPZ22 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 280 0 0 {name=l244 lab=rpz22}
+C {lab_pin.sym} 420 340 0 0 {name=l245 lab=rpz23}
+C {sg13g2_pr/rppd.sym} 540 310 0 0 {name=RPZ23 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 280 0 0 {name=l246 lab=rpz23}
+C {lab_pin.sym} 540 340 0 0 {name=l247 lab=rpz24}
+C {sg13g2_pr/rppd.sym} -300 390 0 0 {name=RPZ24 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 360 0 0 {name=l248 lab=rpz24}
+C {lab_pin.sym} -300 420 0 0 {name=l249 lab=rpz25}
+C {sg13g2_pr/rppd.sym} -180 390 0 0 {name=RPZ25 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -180 360 0 0 {name=l250 lab=rpz25}
+C {lab_pin.sym} -180 420 0 0 {name=l251 lab=rpz26}
+C {sg13g2_pr/rppd.sym} -60 390 0 0 {name=RPZ26 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 360 0 0 {name=l252 lab=rpz26}
+C {lab_pin.sym} -60 420 0 0 {name=l253 lab=rpz27}
+C {sg13g2_pr/rppd.sym} 60 390 0 0 {name=RPZ27 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 60 360 0 0 {name=l254 lab=rpz27}
+C {lab_pin.sym} 60 420 0 0 {name=l255 lab=rpz28}
+C {sg13g2_pr/rppd.sym} 180 390 0 0 {name=RPZ28 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 180 360 0 0 {name=l256 lab=rpz28}
+C {lab_pin.sym} 180 420 0 0 {name=l257 lab=rpz29}
+C {sg13g2_pr/rppd.sym} 300 390 0 0 {name=RPZ29 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 360 0 0 {name=l258 lab=rpz29}
+C {lab_pin.sym} 300 420 0 0 {name=l259 lab=rpz30}
+C {sg13g2_pr/rppd.sym} 420 390 0 0 {name=RPZ30 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 360 0 0 {name=l260 lab=rpz30}
+C {lab_pin.sym} 420 420 0 0 {name=l261 lab=rpz31}
+C {sg13g2_pr/rppd.sym} 540 390 0 0 {name=RPZ31 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 360 0 0 {name=l262 lab=rpz31}
+C {lab_pin.sym} 540 420 0 0 {name=l263 lab=rpz32}
+C {sg13g2_pr/rppd.sym} -300 470 0 0 {name=RPZ32 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 440 0 0 {name=l264 lab=rpz32}
+C {lab_pin.sym} -300 500 0 0 {name=l265 lab=rpz33}
+C {sg13g2_pr/rppd.sym} -180 470 0 0 {name=RPZ33 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -180 440 0 0 {name=l266 lab=rpz33}
+C {lab_pin.sym} -180 500 0 0 {name=l267 lab=rpz34}
+C {sg13g2_pr/rppd.sym} -60 470 0 0 {name=RPZ34 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -60 440 0 0 {name=l268 lab=rpz34}
+C {lab_pin.sym} -60 500 0 0 {name=l269 lab=rpz35}
+C {sg13g2_pr/rppd.sym} 60 470 0 0 {name=RPZ35 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 60 440 0 0 {name=l270 lab=rpz35}
+C {lab_pin.sym} 60 500 0 0 {name=l271 lab=rpz36}
+C {sg13g2_pr/rppd.sym} 180 470 0 0 {name=RPZ36 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 180 440 0 0 {name=l272 lab=rpz36}
+C {lab_pin.sym} 180 500 0 0 {name=l273 lab=rpz37}
+C {sg13g2_pr/rppd.sym} 300 470 0 0 {name=RPZ37 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 440 0 0 {name=l274 lab=rpz37}
+C {lab_pin.sym} 300 500 0 0 {name=l275 lab=rpz38}
+C {sg13g2_pr/rppd.sym} 420 470 0 0 {name=RPZ38 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 440 0 0 {name=l276 lab=rpz38}
+C {lab_pin.sym} 420 500 0 0 {name=l277 lab=rpz39}
+C {sg13g2_pr/rppd.sym} 540 470 0 0 {name=RPZ39 w=0.5e-6 l=150.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 440 0 0 {name=l278 lab=rpz39}
+C {lab_pin.sym} 540 500 0 0 {name=l279 lab=out}
+C {sg13g2_pr/rppd.sym} -300 570 0 0 {name=RD w=2e-6 l=21.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 540 0 0 {name=l104 lab=out}
+C {lab_pin.sym} -300 600 0 0 {name=l105 lab=vref}
+T {2.75 kOhm, tau_d with Cd} -280 545 0 0 0.2 0.2 {}

@@ -36,7 +36,7 @@ that covers it.
      - A single rppd puts about 0.9 pF on the differentiator node, so code 8 lands at 188 to
        193 ns with a gain of 1.5 to 1.8 V/V.
      - blocks function_peaking_tt, function_gain_tt
-     - Rpz in eight segments; code 8 centred with every load; gain set by matched units.
+     - Rpz in forty segments; code 8 centred with every load; gain set by matched units.
      - pulse bench at tt; diff_ac bench and row pole_zero
    * - DR-4
      - A model that treats the output amplifier as a pure gain is 2 to 3% off in peaking time,
