@@ -11,7 +11,7 @@ CONFIG   = signoff/ilmara.toml
 PULSE    = build/signoff/ilmara.sim.pulse/spec/pulse/tt
 
 .PHONY: all netlists rtl typical plots curves test signoff voltages crossings pileup psrr layout \
-        layout-png times model-trim model-linearity clean
+        layout-png isolated-well times model-trim model-linearity clean
 
 all: typical
 
@@ -118,10 +118,11 @@ clean:
 # Layout of the drawn blocks
 # ------------------------------------------------------------------------------
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   = output_amp
+DRAWN   = output_amp integrator
 
 # Magic writes the .mag files of each block's kit devices into its working
-# folder, so every block is drawn in a folder of its own
+# folder, so every block is drawn in a folder of its own. The integrator's
+# simulated netlist is Magic's extraction with its isolbox added.
 layout:
 	@for cell in $(DRAWN); do \
 	    rm -rf build/layout/$$cell build/layout/$$cell.gds && mkdir -p build/layout/$$cell; \
@@ -131,6 +132,18 @@ layout:
 	    mv build/layout/$$cell/$$cell.gds build/layout/$$cell.gds; \
 	    klayout -zz -rd gds=build/layout/$$cell.gds -r layout/extblock.py || exit 1; \
 	done
+	rm -f build/layout/integrator_extracted.spice
+	( cd build/layout/integrator && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/extracted.tcl < /dev/null > extracted.log 2>&1 )
+	@test -s build/layout/integrator_extracted.spice || { tail -20 build/layout/integrator/extracted.log; exit 1; }
+
+# Signoff's lvs can't compare an isolbox, so this stands in for it: MNF over
+# the nBuLay, nBuLay and ring on vdd, MNF's body on out in Magic's extraction
+isolated-well: build/xschem/integrator.spice layout
+	@( cd build/layout/integrator && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/isolated_well.tcl < /dev/null > well.log 2>&1 ); status=$$?; \
+	grep "^isolated well" build/layout/integrator/well.log; \
+	test $$status -eq 0 && grep -q "^isolated well: " build/layout/integrator/well.log
 
 layout-png: layout
 	@for cell in $(DRAWN); do \

@@ -75,20 +75,12 @@ C {lab_pin.sym} 40 -630 0 0 {name=l17 lab=mid}
 C {lab_pin.sym} 40 -570 0 0 {name=l18 lab=out}
 T {C1 base 2.120 pF,
 bottom plate on out} 80 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 40 -460 0 0 {name=CP1B model=cparasitic C=2.12e-14 spiceprefix=X}
-C {lab_pin.sym} 40 -490 0 0 {name=l19 lab=out}
-C {lab_pin.sym} 40 -430 0 0 {name=l20 lab=vss}
-T {1% bottom plate} 80 -470 0 0 0.2 0.2 {}
 T {C2/C1 gives d = 1.92 unloaded, because the next stage's
 current in the follower lowers the damping in the channel} 40 -400 0 0 0.2 0.2 {}
 T {bit 0, 1 x 0.127 pF} 400 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -600 0 0 {name=C1T0 model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -630 0 0 {name=l21 lab=mid}
 C {lab_pin.sym} 400 -570 0 0 {name=l22 lab=c1p0}
-C {sg13g2_pr/cap_cpara.sym} 400 -460 0 0 {name=CP1T0 model=cparasitic C=1.272e-15 spiceprefix=X}
-C {lab_pin.sym} 400 -490 0 0 {name=l23 lab=c1p0}
-C {lab_pin.sym} 400 -430 0 0 {name=l24 lab=vss}
-T {1% bottom plate} 440 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -600 0 0 {name=MTN0 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -630 0 1 {name=l25 lab=out}
 C {lab_pin.sym} 780 -570 0 1 {name=l26 lab=c1p0}
@@ -109,10 +101,6 @@ C {lab_pin.sym} 1300 -570 0 0 {name=l34 lab=c1p1}
 C {sg13g2_pr/cap_cmim.sym} 1380 -600 0 0 {name=C1T1b model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
 C {lab_pin.sym} 1380 -630 0 0 {name=l35 lab=mid}
 C {lab_pin.sym} 1380 -570 0 0 {name=l36 lab=c1p1}
-C {sg13g2_pr/cap_cpara.sym} 1300 -460 0 0 {name=CP1T1 model=cparasitic C=2.544e-15 spiceprefix=X}
-C {lab_pin.sym} 1300 -490 0 0 {name=l37 lab=c1p1}
-C {lab_pin.sym} 1300 -430 0 0 {name=l38 lab=vss}
-T {1% bottom plate} 1340 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1740 -600 0 0 {name=MTN1 l=0.6u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1760 -630 0 1 {name=l39 lab=out}
 C {lab_pin.sym} 1760 -570 0 1 {name=l40 lab=c1p1}
@@ -139,10 +127,6 @@ C {lab_pin.sym} 2440 -570 0 0 {name=l52 lab=c1p2}
 C {sg13g2_pr/cap_cmim.sym} 2520 -600 0 0 {name=C1T2d model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 -630 0 0 {name=l53 lab=mid}
 C {lab_pin.sym} 2520 -570 0 0 {name=l54 lab=c1p2}
-C {sg13g2_pr/cap_cpara.sym} 2280 -460 0 0 {name=CP1T2 model=cparasitic C=5.087e-15 spiceprefix=X}
-C {lab_pin.sym} 2280 -490 0 0 {name=l55 lab=c1p2}
-C {lab_pin.sym} 2280 -430 0 0 {name=l56 lab=vss}
-T {1% bottom plate} 2320 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -600 0 0 {name=MTN2 l=0.6u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 -630 0 1 {name=l57 lab=out}
 C {lab_pin.sym} 2900 -570 0 1 {name=l58 lab=c1p2}
@@ -181,10 +165,6 @@ C {lab_pin.sym} 3900 -570 0 0 {name=l78 lab=c1p3}
 C {sg13g2_pr/cap_cmim.sym} 3980 -600 0 0 {name=C1T3h model=cap_cmim w=9.155u l=9.155u m=1 spiceprefix=X}
 C {lab_pin.sym} 3980 -630 0 0 {name=l79 lab=mid}
 C {lab_pin.sym} 3980 -570 0 0 {name=l80 lab=c1p3}
-C {sg13g2_pr/cap_cpara.sym} 3420 -460 0 0 {name=CP1T3 model=cparasitic C=1.017e-14 spiceprefix=X}
-C {lab_pin.sym} 3420 -490 0 0 {name=l81 lab=c1p3}
-C {lab_pin.sym} 3420 -430 0 0 {name=l82 lab=vss}
-T {1% bottom plate} 3460 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4340 -600 0 0 {name=MTN3 l=0.6u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4360 -630 0 1 {name=l83 lab=out}
 C {lab_pin.sym} 4360 -570 0 1 {name=l84 lab=c1p3}
@@ -204,16 +184,12 @@ C2 bank, sum to vss
 C {sg13g2_pr/cap_cmim.sym} 40 -120 0 0 {name=C2B model=cap_cmim w=35.595u l=35.595u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 -150 0 0 {name=l91 lab=sum}
 C {lab_pin.sym} 40 -90 0 0 {name=l92 lab=vss}
-T {C2 base 1.906 pF, bottom plate
-on vss, so no parasitic is drawn} 80 -130 0 0 0.2 0.2 {}
+T {C2 base 1.906 pF,
+bottom plate on vss} 80 -130 0 0 0.2 0.2 {}
 T {bit 0, 1 x 0.114 pF} 400 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -120 0 0 {name=C2T0 model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -150 0 0 {name=l93 lab=sum}
 C {lab_pin.sym} 400 -90 0 0 {name=l94 lab=c2p0}
-C {sg13g2_pr/cap_cpara.sym} 400 20 0 0 {name=CP2T0 model=cparasitic C=1.144e-15 spiceprefix=X}
-C {lab_pin.sym} 400 -10 0 0 {name=l95 lab=c2p0}
-C {lab_pin.sym} 400 50 0 0 {name=l96 lab=vss}
-T {1% bottom plate} 440 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -120 0 0 {name=MSW0 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -150 0 1 {name=l97 lab=c2p0}
 C {lab_pin.sym} 780 -90 0 1 {name=l98 lab=vss}
@@ -227,10 +203,6 @@ C {lab_pin.sym} 1300 -90 0 0 {name=l102 lab=c2p1}
 C {sg13g2_pr/cap_cmim.sym} 1380 -120 0 0 {name=C2T1b model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
 C {lab_pin.sym} 1380 -150 0 0 {name=l103 lab=sum}
 C {lab_pin.sym} 1380 -90 0 0 {name=l104 lab=c2p1}
-C {sg13g2_pr/cap_cpara.sym} 1300 20 0 0 {name=CP2T1 model=cparasitic C=2.288e-15 spiceprefix=X}
-C {lab_pin.sym} 1300 -10 0 0 {name=l105 lab=c2p1}
-C {lab_pin.sym} 1300 50 0 0 {name=l106 lab=vss}
-T {1% bottom plate} 1340 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1740 -120 0 0 {name=MSW1 l=0.6u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1760 -150 0 1 {name=l107 lab=c2p1}
 C {lab_pin.sym} 1760 -90 0 1 {name=l108 lab=vss}
@@ -250,10 +222,6 @@ C {lab_pin.sym} 2440 -90 0 0 {name=l116 lab=c2p2}
 C {sg13g2_pr/cap_cmim.sym} 2520 -120 0 0 {name=C2T2d model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 -150 0 0 {name=l117 lab=sum}
 C {lab_pin.sym} 2520 -90 0 0 {name=l118 lab=c2p2}
-C {sg13g2_pr/cap_cpara.sym} 2280 20 0 0 {name=CP2T2 model=cparasitic C=4.576e-15 spiceprefix=X}
-C {lab_pin.sym} 2280 -10 0 0 {name=l119 lab=c2p2}
-C {lab_pin.sym} 2280 50 0 0 {name=l120 lab=vss}
-T {1% bottom plate} 2320 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -120 0 0 {name=MSW2 l=0.6u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 -150 0 1 {name=l121 lab=c2p2}
 C {lab_pin.sym} 2900 -90 0 1 {name=l122 lab=vss}
@@ -285,10 +253,6 @@ C {lab_pin.sym} 3900 -90 0 0 {name=l138 lab=c2p3}
 C {sg13g2_pr/cap_cmim.sym} 3980 -120 0 0 {name=C2T3h model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
 C {lab_pin.sym} 3980 -150 0 0 {name=l139 lab=sum}
 C {lab_pin.sym} 3980 -90 0 0 {name=l140 lab=c2p3}
-C {sg13g2_pr/cap_cpara.sym} 3420 20 0 0 {name=CP2T3 model=cparasitic C=9.152e-15 spiceprefix=X}
-C {lab_pin.sym} 3420 -10 0 0 {name=l141 lab=c2p3}
-C {lab_pin.sym} 3420 50 0 0 {name=l142 lab=vss}
-T {1% bottom plate} 3460 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4340 -120 0 0 {name=MSW3 l=0.6u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4360 -150 0 1 {name=l143 lab=c2p3}
 C {lab_pin.sym} 4360 -90 0 1 {name=l144 lab=vss}
@@ -318,13 +282,13 @@ C {lab_pin.sym} 680 340 0 0 {name=l157 lab=ps}
 C {lab_pin.sym} 720 340 0 1 {name=l158 lab=out}
 T {isolated p-well, gm 3.4 mS
 keeps the output near 300 Ohm} 800 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 1100 360 0 0 {name=DISO model=isolbox l=16.1u w=18.1u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 1100 360 0 0 {name=DISO model=isolbox l=17.5u w=17.5u spiceprefix=X}
 C {lab_pin.sym} 1100 300 0 0 {name=l159 lab=out}
 C {lab_pin.sym} 1100 360 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 1100 420 0 0 {name=l161 lab=vss}
-T {p-well of MNF as drawn later, an estimate:
-16 x 14 um (224 um2, 60 um of edge), the kit's
-0.97 fF/um2 and 0.44 fF/um at 0 V, 0.15 pF at tt.
+T {p-well of MNF as drawn: ring 17.5 x 17.5 um outside
+and 1.5 um wide, nBuLay 0.4 um inside its edge.
+The model takes l and w as the ring's outer size.
 n ring and nBuLay on vdd} 1140 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 500 0 0 {name=MNS l=2u w=64u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 470 0 1 {name=l162 lab=out}
