@@ -45,12 +45,13 @@ proc top_drop {x y y_plate} {
 set groups {3 {0 0 0 1 0 2 0 3 1 0 1 1 1 2 1 3} 2 {2 0 2 1 2 2 2 3} 1 {3 0 3 1} 0 {3 2}}
 set bank_y 66.0
 
-# name prefix, base size and x, unit size and first column x, pitch, bottom plate net
+# name prefix, base size and x, unit size, x of the first column, pitch
 foreach {bank base base_x unit unit_x pitch} {
     C1 37.545 19.375 9.155 46.0 11.0
     C2 35.595 108.4 8.68 133.75 10.5
 } {
     device ${bank}B cap_cmim 0 $base_x $bank_y w $base l $base wmax 40 lmax 40
+    set base_bottom($bank) [expr {$bank_y - $base / 2.0 - 0.6}]
     set half [expr {$unit / 2.0 + 0.6}]
     set rows {}
     for {set r 0} {$r < 4} {incr r} { lappend rows [expr {$bank_y + ($r - 1.5) * $pitch}] }
@@ -160,16 +161,14 @@ tap_row hvnsd hvnsc 29.0 38.8 87.2
 # Plates to the core
 # ------------------------------------------------------------------------------
 # C1 base: bottom plate on out, top plate on mid
-set c1_bottom [expr {$bank_y - 37.545 / 2.0 - 0.6}]
-rect metal5 1.1 45.3 1.9 [expr {$c1_bottom + 0.1}]
+rect metal5 1.1 45.3 1.9 [expr {$base_bottom(C1) + 0.1}]
 plate_drop 1.5 45.6
-top_drop 10.0 45.7 [expr {$c1_bottom + 2.0}]
+top_drop 10.0 45.7 [expr {$base_bottom(C1) + 2.0}]
 
 # C2 base: bottom plate on vss, top plate on sum
-set c2_bottom [expr {$bank_y - 35.595 / 2.0 - 0.6}]
-rect metal5 96.1 44.6 96.9 [expr {$c2_bottom + 0.1}]
+rect metal5 96.1 44.6 96.9 [expr {$base_bottom(C2) + 0.1}]
 plate_drop 96.5 44.9
-top_drop 92.0 46.0 [expr {$c2_bottom + 2.0}]
+top_drop 92.0 45.7 [expr {$base_bottom(C2) + 2.0}]
 
 # out spine, vss and sum down the sides of the core
 vertical metal3 1.5 3.5 45.05 0.6
@@ -177,7 +176,7 @@ foreach y {3.5 10.8 31.0 39.2} { via via2 1.5 $y }
 vertical metal3 96.5 0.0 44.35 0.6
 stack 96.5 38.0
 stack 96.5 0.0
-vertical metal3 92.0 28.0 44.75 0.6
+vertical metal3 92.0 28.0 44.45 0.6
 via via2 92.0 28.0
 vertical metal3 10.0 26.9 44.45 0.6
 via via2 10.0 26.9
