@@ -38,7 +38,7 @@ proc top_drop {x y y_plate} {
 }
 
 # ------------------------------------------------------------------------------
-# Capacitor banks: base on the left, units in four columns of four rows
+# Capacitor banks: base on the left, units in four columns of four rows or fewer
 # ------------------------------------------------------------------------------
 # column of each unit from the left, rows counted from the bottom
 # k: padding group, c: column, r: row
@@ -111,7 +111,8 @@ foreach {k nf cx drop} {3 8 51.5 46.0 2 4 68.0 68.0 1 2 77.0 79.0 0 1 82.0 86.0}
     vertical metal3 $drop $ysp $ysn 0.6
 }
 
-# C2: NMOS to ground; the strap sits low, where the narrow columns enclose its vias
+# C2: NMOS to ground
+# The strap sits 60 nm low, where the narrow columns enclose its vias.
 set ysw [expr {$ysn - 0.06}]
 foreach {k nf cx drop} {3 8 139.0 133.75 2 4 154.75 154.75 1 2 164.0 165.25 0 1 169.0 172.0} {
     device MSW$k sg13_hv_nmos 0 $cx $ysn w 0.5 l 0.6 nf $nf {*}$mos
@@ -126,8 +127,8 @@ foreach {k nf cx drop} {3 8 139.0 133.75 2 4 154.75 154.75 1 2 164.0 165.25 0 1 
     gate $gate_x($k) $ysn 0.5 [dict get $lane_t $k]
 }
 
-# bottom plates down to the switches; the single unit goes round the group
-# beside it on Metal4
+# bottom plates down to the switches
+# The single unit of group 0 goes round the group below it on Metal4.
 foreach {bank unit pitch x0 yv} {C1 9.155 11.0 46.0 44.0 C2 8.68 10.5 133.75 44.9} {
     set bottom [expr {[lindex $unit_y($bank) 0] - $unit / 2.0 - 0.6}]
     foreach c {0 2 3} {
@@ -146,7 +147,7 @@ foreach {bank unit pitch x0 yv} {C1 9.155 11.0 46.0 44.0 C2 8.68 10.5 133.75 44.
     rect metal3 [expr {$xd - 0.3}] [expr {$ysn - 0.3}] [expr {$xd + 0.3}] [expr {$ysn + 0.3}]
 }
 
-# gate lanes; t3 to t0 reach both banks
+# gate lanes, t3 to t0 across both banks
 foreach {k y} $lane_t { horizontal metal2 $y 41.0 $gate_x($k) }
 foreach {k y} $lane_tb { horizontal metal2 $y 41.0 82.0 }
 
