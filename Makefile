@@ -118,11 +118,14 @@ clean:
 # Layout of the drawn blocks
 # ------------------------------------------------------------------------------
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   = output_amp integrator differentiator
+DRAWN     = output_amp integrator differentiator
+EXTRACTED = output_amp integrator
 
 # Magic writes the .mag files of each block's kit devices into its working
-# folder, so every block is drawn in a folder of its own. The integrator's
-# simulated netlist is Magic's extraction with its isolbox added.
+# folder, so every block is drawn in a folder of its own. The simulated netlists
+# of output_amp and the integrator are the project's own extractions, with the
+# fingers of each device merged (and the integrator's isolbox added), because
+# finger by finger the channel transient took about 39 s of CPU against 28 s.
 layout:
 	@for cell in $(DRAWN); do \
 	    rm -rf build/layout/$$cell build/layout/$$cell.gds && mkdir -p build/layout/$$cell; \
@@ -132,10 +135,12 @@ layout:
 	    mv build/layout/$$cell/$$cell.gds build/layout/$$cell.gds; \
 	    klayout -zz -rd gds=build/layout/$$cell.gds -r layout/extblock.py || exit 1; \
 	done
-	rm -f build/layout/integrator_extracted.spice
-	( cd build/layout/integrator && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../../layout/extracted.tcl < /dev/null > extracted.log 2>&1 )
-	@test -s build/layout/integrator_extracted.spice || { tail -20 build/layout/integrator/extracted.log; exit 1; }
+	@for cell in $(EXTRACTED); do \
+	    rm -f build/layout/$${cell}_extracted.spice; \
+	    ( cd build/layout/$$cell && CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) \
+	        ../../../layout/extracted.tcl < /dev/null > extracted.log 2>&1 ); \
+	    test -s build/layout/$${cell}_extracted.spice || { tail -20 build/layout/$$cell/extracted.log; exit 1; }; \
+	done
 
 # Signoff's lvs can't compare an isolbox, so this stands in for it: MNF over
 # the nBuLay, nBuLay and ring on vdd, MNF's body on out in Magic's extraction

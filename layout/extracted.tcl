@@ -1,21 +1,30 @@
 # ------------------------------------------------------------------------------
-# extracted.tcl: integrator netlist from Magic, with its isolbox added
+# extracted.tcl: netlist of a drawn block from Magic, fingers merged
 # ------------------------------------------------------------------------------
-load integrator
+set cell $env(CELL)
+load $cell
 units microns
 
-# The kit's isolbox takes l and w as the outer size of its n-well ring, with the
-# nBuLay 0.4 um inside that edge, as layout/integrator.tcl draws it.
-select top cell
-select area dnwell
-lassign [select bbox] x1 y1 x2 y2
-set iso_l [expr {$x2 - $x1 + 0.8}]
-set iso_w [expr {$y2 - $y1 + 0.8}]
+# Magic extracts no isolbox, so the integrator's goes in by hand. The kit's
+# isolbox takes l and w as the outer size of its n-well ring, with the nBuLay
+# 0.4 um inside that edge, as layout/integrator.tcl draws it. The n-well of MPF
+# is left without its junction to the substrate: the kit's nearest model,
+# ddnwpsub, is no device that signoff reads, here or in the schematic.
+set added {}
+if {$cell eq "integrator"} {
+    select top cell
+    select area dnwell
+    lassign [select bbox] x1 y1 x2 y2
+    set iso_l [expr {$x2 - $x1 + 0.8}]
+    set iso_w [expr {$y2 - $y1 + 0.8}]
+    lappend added [format "XDISO out vdd vss isolbox l=%.4gu w=%.4gu" $iso_l $iso_w]
+    puts "isolbox l $iso_l w $iso_w"
+}
 
 # Magic leaves the body of a device in a subcell on a net of its own when the
 # p-well around it is isolated, so the cell is extracted flattened
-flatten integrator_flat
-load integrator_flat
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
 # devices and wiring capacitance
@@ -26,25 +35,50 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o integrator_flat.spice
+ext2spice merge conservative
+ext2spice -o ${cell}_flat.spice
 
-# Magic extracts no isolbox, so it goes in by hand. The n-well of MPF is left
-# without its junction to the substrate: the kit's nearest model, ddnwpsub, is
-# no device that signoff reads, in this netlist or in the schematic.
-set added [list [format "XDISO out vdd vss isolbox l=%.4gu w=%.4gu" $iso_l $iso_w]]
-puts "isolbox l $iso_l w $iso_w"
 
-set file [open integrator_flat.spice]
-set lines [split [read $file] \n]
+# Merged fingers come as M=N, which the kit's MOS take as the model's own
+# multiplier. They are written as one device of N fingers instead, as the
+# schematic has them, with the areas and perimeters summed: the kit's model takes
+# given junction areas as the whole device's.
+proc scaled {value factor} {
+    if {![regexp {^([0-9.eE+-]+)([afpnum]?)$} $value -> number suffix]} {
+        error "unexpected value $value in the extraction"
+    }
+    return [format %.6g%s [expr {$number * $factor}] $suffix]
+}
+
+proc fingers {line} {
+    if {![regexp {^(X\S+ \S+ \S+ \S+ \S+ sg13_hv_[np]mos) (.*) M=(\d+)$} $line -> device parameters count]} {
+        return $line
+    }
+    set merged {}
+    foreach parameter $parameters {
+        lassign [split $parameter =] name value
+        if {$name in {ad pd as ps w}} {
+            set value [scaled $value $count]
+        }
+        lappend merged $name=$value
+    }
+    return "$device [join $merged] ng=$count"
+}
+
+set file [open ${cell}_flat.spice]
+set lines {}
+foreach line [split [read $file] \n] {
+    lappend lines [fingers $line]
+}
 close $file
 set end [lsearch -regexp $lines {^\.ends}]
 if {$end < 0} {
-    puts stderr "integrator_flat.spice has no .ends"
+    puts stderr "${cell}_flat.spice has no .ends"
     exit 1
 }
-set file [open ../integrator_extracted.spice w]
-puts $file "* integrator, extracted by Magic with the isolbox added"
+set file [open ../${cell}_extracted.spice w]
+puts $file "* $cell, extracted by Magic"
 set lines [concat [lrange $lines 0 [expr {$end - 1}]] $added [lrange $lines $end end]]
-puts $file [regsub -all -line {^(\.subckt|\.ends) integrator_flat} [join $lines \n] {\1 integrator}]
+puts $file [regsub -all -line "^(\\.subckt|\\.ends) ${cell}_flat" [join $lines \n] "\\1 $cell"]
 close $file
 quit -noprompt

@@ -40,14 +40,17 @@ select clear
 if {$ring ne "vdd"} { lappend failures "the nBuLay and its ring are on '$ring', not vdd" }
 
 # p-well: the body of MNF's twelve fingers, and of no other NMOS, is out
+# (Magic writes merged fingers as one device with M)
 set file [open integrator_flat.spice]
 set bodies {}
 set fingers 0
 foreach line [split [read $file] \n] {
     if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sg13_hv_nmos .* w=(\S+) l=(\S+)} $line -> d g s b w l]} continue
-    if {$b ne "vss"} { lappend bodies $b }
+    set count 1
+    regexp { M=(\d+)$} $line -> count
+    if {$b ne "vss"} { lappend bodies {*}[lrepeat $count $b] }
     if {$w eq "10u" && $l eq "0.6u"} {
-        incr fingers
+        incr fingers $count
         if {$b ne "out"} { lappend failures "an MNF finger has its body on '$b', not out" }
     }
 }

@@ -43,9 +43,6 @@ xtest fire_h fire_hb ts0 ts0_b ts1 ts1_b node1 node2 node3 qinj tbus vdd vss tes
 * Wire loads
 * ------------------------------------------------------------------------------
 xw_in    in       vss cparasitic c=30f
-xw_node1 node1    vss cparasitic c=30f
-xw_node2 node2    vss cparasitic c=30f
-xw_node3 node3    vss cparasitic c=20f
 xw_out   out      vss cparasitic c=50f
 xw_vref  vref     vss cparasitic c=80f
 xw_raw   vref_raw vss cparasitic c=20f

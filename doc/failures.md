@@ -186,13 +186,13 @@ corner is named.
 
 ## 19 Bottom-plate estimates refused by LVS
 
-- Symptom: LVS of the drawn differentiator failed before netgen ran, because the schematic held
-  five cparasitic instances (the estimated bottom-plate capacitance of Cd and its pads).
+- Symptom: LVS of the drawn differentiator and integrator failed before netgen ran, because their
+  schematics held cparasitic instances (the estimated bottom-plate capacitance of the MIMs).
 - Cause: the sign-off command refuses any ideal element in the schematic of a drawn block, and the
   kit's netgen setup, which ignores cparasitic, is never reached.
-- Fix: the estimates left the schematic once the block was drawn, and the extracted layout now
-  gives the bottom plates (89.5 fF from in to vss against the 108 fF estimated). tau_d of the
-  schematic moved from 42.562 to 42.687 ns at tt.
+- Fix: the estimates left both schematics once the blocks were drawn, and the extracted layouts now
+  give the bottom plates (89.5 fF from the differentiator's in to vss against the 108 fF
+  estimated). tau_d of the schematic moved from 42.562 to 42.687 ns at tt.
 
 ## 20 Differentiator base above the largest MIM
 
@@ -201,3 +201,17 @@ corner is named.
   lmax are raised. Found from the deck and the generator before a run.
 - Cause: the base of Cd is 7208 um2.
 - Fix: the base is drawn as two 42.45 by 84.9 um halves in parallel, which LVS merges by area.
+
+## 21 Integrator base capacitors drawn at 30 um
+
+- Symptom: the 37.545 um square base of C1 came out of Magic's generator 30 um square.
+- Cause: the kit's cap_cmim generator limits w and l to 30 um unless wmax and lmax are given.
+- Fix: the integrator's bases are drawn with wmax and lmax of 40 um, and LVS compares their area.
+
+## 22 Body of the isolated NMOS follower on a net of its own
+
+- Symptom: Magic's extraction of the hierarchical integrator put the body of MNF on a net named
+  after the device's own subcell instead of out.
+- Cause: Magic loses the isolated p-well across the cell hierarchy.
+- Fix: `layout/extracted.tcl` flattens the cell before it extracts, and `make isolated-well`
+  fails when any finger of MNF has its body elsewhere than out.
