@@ -400,8 +400,14 @@ tap_row hvpsd hvpsc [expr {$row_y + 8.0}] -34.0 34.0
 foreach x {-23.5 23.5} { stack $x [expr {$row_y + 8.0}] }
 
 # ------------------------------------------------------------------------------
-# Ports
+# Inner nets probed by the stability bench, and ports
 # ------------------------------------------------------------------------------
+tag xl    metal3 -11.7 60.0 -11.3 62.0
+tag xr    metal3 11.3 60.0 11.7 62.0
+tag gl    metal2 -9.0 77.75 -8.0 78.25
+tag gr    metal2 8.0 77.75 9.0 78.25
+tag y     metal3 59.6 44.0 60.0 45.0
+
 pin inp   metal3 -14.7 50.0 -14.3 56.0
 pin inn   metal3 14.3 50.0 14.7 56.0
 pin fb    metal3 -33.7 -25.0 -33.3 -14.0

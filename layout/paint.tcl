@@ -85,6 +85,13 @@ proc stack {x y} {
     via via1 [expr {$x - 0.35}] $y
 }
 
+# net name on metal, no port
+proc tag {name layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    select clear
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name c $layer

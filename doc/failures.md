@@ -215,3 +215,24 @@ corner is named.
 - Cause: Magic loses the isolated p-well across the cell hierarchy.
 - Fix: `layout/extracted.tcl` flattens the cell before it extracts, and `make isolated-well`
   fails when any finger of MNF has its body elsewhere than out.
+
+## 23 Channel transient at 39 s of CPU with three blocks extracted
+
+- Symptom: with the integrators and the differentiator extracted, one 2 us transient of the pulse
+  bench at tt took 39 s of CPU against 17 s with every cell from its schematic.
+- Cause: Magic's extraction gives every finger of a MOS as a device of its own. The two
+  integrators had 102 MOS each instead of 21, and output_amp 154 instead of 33, and the device
+  evaluations dominate the run (14 of 18 s of analysis went to loading the matrix).
+- Fix: the project's own extractions of output_amp and the integrator (`layout/extracted.tcl`)
+  merge the parallel fingers into one device of ng fingers with summed junction areas, as the
+  schematics have them. The transient now takes 17 to 22 s of CPU at tt.
+
+## 24 Stability bench without its probes
+
+- Symptom: the stability bench failed at every corner ("argument out of range for db") once
+  output_amp was simulated from the project's own extraction.
+- Cause: the bench breaks the booster and follower loops at output_amp's inner nets xl, gl, xr,
+  gr and y, which the sign-off command's extraction names after the schematic but Magic names
+  after a device terminal.
+- Fix: the five nets are labelled in `layout/output_amp.tcl`, and the bench gives 72.8 to
+  85.3 deg at tt as before.
