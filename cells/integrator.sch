@@ -70,11 +70,13 @@ T {3.21 kOhm unit} 860 -930 0 0 0.2 0.2 {}
 T {----------------------------------------
 C1 bank, mid to out
 ----------------------------------------} 0 -780 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 40 -600 0 0 {name=C1B model=cap_cmim w=37.545u l=37.545u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 -600 0 0 {name=C1B model=cap_cmim w=36.77u l=36.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 -630 0 0 {name=l17 lab=mid}
 C {lab_pin.sym} 40 -570 0 0 {name=l18 lab=out}
-T {C1 base 2.120 pF,
-bottom plate on out} 80 -610 0 0 0.2 0.2 {}
+T {C1 base 2.034 pF, bottom plate on out.
+C1B and C2B are each cut by 2.8% of their
+bank's total at code 8, which centres f0 with
+the drawn wiring and MIM fringe of the layout} 80 -610 0 0 0.2 0.2 {}
 T {C2/C1 gives d = 1.92 unloaded, because the next stage's
 current in the follower lowers the damping in the channel} 40 -400 0 0 0.2 0.2 {}
 T {bit 0, 1 x 0.127 pF} 400 -700 0 0 0.2 0.2 {}
@@ -181,11 +183,11 @@ T {scaled with the bit} 4440 -480 0 0 0.2 0.2 {}
 T {----------------------------------------
 C2 bank, sum to vss
 ----------------------------------------} 0 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 40 -120 0 0 {name=C2B model=cap_cmim w=35.595u l=35.595u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 -120 0 0 {name=C2B model=cap_cmim w=34.86u l=34.86u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 -150 0 0 {name=l91 lab=sum}
 C {lab_pin.sym} 40 -90 0 0 {name=l92 lab=vss}
-T {C2 base 1.906 pF,
-bottom plate on vss} 80 -130 0 0 0.2 0.2 {}
+T {C2 base 1.828 pF, bottom plate on vss.
+Cut with C1B, so d stays} 80 -130 0 0 0.2 0.2 {}
 T {bit 0, 1 x 0.114 pF} 400 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -120 0 0 {name=C2T0 model=cap_cmim w=8.68u l=8.68u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -150 0 0 {name=l93 lab=sum}
@@ -265,7 +267,7 @@ Buffer
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 340 0 0 {name=MPS l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 310 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 60 370 0 1 {name=l148 lab=ps}
-C {lab_pin.sym} 20 340 0 0 {name=l149 lab=ibias}
+C {lab_pin.sym} 20 340 0 0 {name=l149 lab=ibias_f}
 C {lab_pin.sym} 60 340 0 1 {name=l150 lab=vdd}
 T {4 units of MPD, 40 uA} 140 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 500 0 0 {name=MPF l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -293,7 +295,7 @@ n ring and nBuLay on vdd} 1140 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 500 0 0 {name=MNS l=2u w=64u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 470 0 1 {name=l162 lab=out}
 C {lab_pin.sym} 720 530 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 680 500 0 0 {name=l164 lab=nbias}
+C {lab_pin.sym} 680 500 0 0 {name=l164 lab=nbias_f}
 C {lab_pin.sym} 720 500 0 1 {name=l165 lab=vss}
 T {32 units of MND, 320 uA} 800 480 0 0 0.2 0.2 {}
 T {----------------------------------------
@@ -330,3 +332,60 @@ C {lab_pin.sym} 2120 690 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 2080 660 0 0 {name=l184 lab=en_b}
 C {lab_pin.sym} 2120 660 0 1 {name=l185 lab=vss}
 T {pulls nbias to vss in sleep} 2200 640 0 0 0.2 0.2 {}
+T {----------------------------------------
+Bias filters
+----------------------------------------} 2900 160 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2940 340 0 0 {name=RNF1 w=1u l=32.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2940 310 0 0 {name=l201 lab=nbias}
+C {lab_pin.sym} 2940 370 0 0 {name=l202 lab=nbias_r1}
+C {sg13g2_pr/rppd.sym} 3100 340 0 0 {name=RNF2 w=1u l=32.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3100 310 0 0 {name=l203 lab=nbias_r1}
+C {lab_pin.sym} 3100 370 0 0 {name=l204 lab=nbias_r2}
+C {sg13g2_pr/rppd.sym} 3260 340 0 0 {name=RNF3 w=1u l=32.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3260 310 0 0 {name=l205 lab=nbias_r2}
+C {lab_pin.sym} 3260 370 0 0 {name=l206 lab=nbias_r3}
+C {sg13g2_pr/rppd.sym} 3420 340 0 0 {name=RNF4 w=1u l=32.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3420 310 0 0 {name=l207 lab=nbias_r3}
+C {lab_pin.sym} 3420 370 0 0 {name=l208 lab=nbias_r4}
+C {sg13g2_pr/rppd.sym} 3580 340 0 0 {name=RNF5 w=1u l=32.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3580 310 0 0 {name=l209 lab=nbias_r4}
+C {lab_pin.sym} 3580 370 0 0 {name=l210 lab=nbias_r5}
+C {sg13g2_pr/rppd.sym} 3740 340 0 0 {name=RNF6 w=1u l=32.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3740 310 0 0 {name=l211 lab=nbias_r5}
+C {lab_pin.sym} 3740 370 0 0 {name=l212 lab=nbias_f}
+C {sg13g2_pr/rppd.sym} 2940 660 0 0 {name=RPF1 w=1u l=32.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2940 630 0 0 {name=l213 lab=ibias}
+C {lab_pin.sym} 2940 690 0 0 {name=l214 lab=ibias_r1}
+C {sg13g2_pr/rppd.sym} 3100 660 0 0 {name=RPF2 w=1u l=32.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3100 630 0 0 {name=l215 lab=ibias_r1}
+C {lab_pin.sym} 3100 690 0 0 {name=l216 lab=ibias_r2}
+C {sg13g2_pr/rppd.sym} 3260 660 0 0 {name=RPF3 w=1u l=32.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3260 630 0 0 {name=l217 lab=ibias_r2}
+C {lab_pin.sym} 3260 690 0 0 {name=l218 lab=ibias_r3}
+C {sg13g2_pr/rppd.sym} 3420 660 0 0 {name=RPF4 w=1u l=32.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3420 630 0 0 {name=l219 lab=ibias_r3}
+C {lab_pin.sym} 3420 690 0 0 {name=l220 lab=ibias_r4}
+C {sg13g2_pr/rppd.sym} 3580 660 0 0 {name=RPF5 w=1u l=32.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3580 630 0 0 {name=l221 lab=ibias_r4}
+C {lab_pin.sym} 3580 690 0 0 {name=l222 lab=ibias_r5}
+C {sg13g2_pr/rppd.sym} 3740 660 0 0 {name=RPF6 w=1u l=32.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3740 630 0 0 {name=l223 lab=ibias_r5}
+C {lab_pin.sym} 3740 690 0 0 {name=l224 lab=ibias_f}
+T {50 kOhm in six segments, with CNF a pole near 3 MHz,
+inside the 1 to 10 MHz band that holds half the bias noise} 2940 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3940 340 0 0 {name=CNF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 3940 310 0 0 {name=l225 lab=nbias_f}
+C {lab_pin.sym} 3940 370 0 0 {name=l226 lab=vss}
+T {0.6 pF, about the most the mirror charges
+in time for a 1 us wake-up behind the
+0.35 pF gate of MNS} 3980 320 0 0 0.2 0.2 {}
+T {50 kOhm in six segments, with CPF a pole near 2 MHz} 2940 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3940 660 0 0 {name=CPF model=cap_cmim w=31.62u l=31.62u m=1 spiceprefix=X}
+C {lab_pin.sym} 3940 630 0 0 {name=l227 lab=ibias_f}
+C {lab_pin.sym} 3940 690 0 0 {name=l228 lab=vdd}
+T {1.5 pF slows the MPS gate to match MNS, so the
+follower's two currents rise together at wake-up.
+Bottom plate on vdd holds the gate to vdd in a droop} 3980 640 0 0 0.2 0.2 {}
+T {MPD, MND, MPN and the power-down switches stay on the
+unfiltered side. The filtered gates draw no DC current, so the
+switches pull them off through the resistors in about 0.1 us.} 2940 780 0 0 0.2 0.2 {}

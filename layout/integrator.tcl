@@ -46,9 +46,11 @@ set groups {3 {0 0 0 1 0 2 0 3 1 0 1 1 1 2 1 3} 2 {2 0 2 1 2 2 2 3} 1 {3 0 3 1} 
 set bank_y 66.0
 
 # name prefix, base size and x, unit size, x of the first column, pitch
+# The bases are 2.8% of each bank at code 8 below the sizes without wiring,
+# to centre f0 with the drawn wiring and MIM fringe.
 foreach {bank base base_x unit unit_x pitch} {
-    C1 37.545 19.375 9.155 46.0 11.0
-    C2 35.595 108.4 8.68 133.75 10.5
+    C1 36.77 19.375 9.155 46.0 11.0
+    C2 34.86 108.4 8.68 133.75 10.5
 } {
     device ${bank}B cap_cmim 0 $base_x $bank_y w $base l $base wmax 40 lmax 40
     set base_bottom($bank) [expr {$bank_y - $base / 2.0 - 0.6}]
@@ -190,6 +192,7 @@ device MNS sg13_hv_nmos 0 45.0 3.0 w 2 l 2 nf 32 {*}$mos
 drop [columns 45.0 32 2 s] 3.0 2 0.0
 strap 1.3 83.3 3.5 [columns 45.0 32 2 d]
 foreach f {0 15 31} { gate [expr {45.0 + ($f - 15.5) * 2.38}] 3.0 2 5.2 }
+horizontal metal2 5.2 6.0 81.89
 
 device MND sg13_hv_nmos 0 88.0 3.0 w 2 l 2 nf 1 {*}$mos
 bridge 86.81 3.0 2
@@ -200,7 +203,7 @@ drop 92.49 3.0 1 0.0
 via via1 91.51 3.0
 rect metal2 91.36 2.8 91.66 5.45
 gate 92.0 3.0 1 6.2
-horizontal metal2 5.2 6.0 91.5
+horizontal metal2 5.2 88.0 97.0
 horizontal metal2 6.2 91.8 94.0
 
 # ------------------------------------------------------------------------------
@@ -277,13 +280,15 @@ drop 48.19 17.5 8 11.0
 via via1 46.81 20.0
 horizontal metal2 20.0 46.81 53.0
 gate 47.5 17.5 8 22.6
-horizontal metal2 22.6 36.5 47.7
+horizontal metal2 22.6 40.56 47.7
 horizontal metal2 23.8 40.8 43.0
 
-# nbias down to the NMOS row
-vertical metal3 53.0 5.2 20.0 0.6
+# nbias along Metal3 to MND, clear of the MNS gate lane
+vertical metal3 53.0 8.5 20.0 0.6
 via via2 53.0 20.0
-via via2 53.0 5.2
+horizontal metal3 8.5 53.0 89.0 0.6
+vertical metal3 89.0 5.2 8.5 0.6
+via via2 89.0 5.2
 
 # vdd: ring, this well and the switch well
 horizontal metal2 8.75 15.0 51.0
@@ -351,11 +356,85 @@ stack 56.0 0.0
 vertical metal3 56.0 0.0 7.5
 
 # ------------------------------------------------------------------------------
+# Bias filters under the C2 bank: resistors, CNF, CPF
+# ------------------------------------------------------------------------------
+# columns 0 to 5 from nbias to nbias_f, 6 to 11 from ibias_f back to ibias
+set filter_l 32.05
+set filter_y 18.3
+proc filter_x {j} { expr {98.0 + 2.0 * $j} }
+proc filter_head {side} {
+    expr {$side eq "top" ? $::filter_y + $::filter_l / 2.0 + 0.28 : $::filter_y - $::filter_l / 2.0 - 0.28}
+}
+for {set j 0} {$j < 12} {incr j} {
+    set name [expr {$j < 6 ? "RNF[expr {$j + 1}]" : "RPF[expr {12 - $j}]"}]
+    device $name rppd 0 [filter_x $j] $filter_y w 1 l $filter_l bar 0 guard 0 vias 0
+}
+
+# head pads and links
+proc pad {j side} {
+    set x [filter_x $j]
+    set y [filter_head $side]
+    rect metal1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+foreach {a side} {0 top 2 top 4 top 7 top 9 top 1 bot 3 bot 6 bot 8 bot 10 bot} {
+    set y [filter_head $side]
+    rect metal1 [expr {[filter_x $a] - 0.25}] [expr {$y - 0.25}] [expr {[filter_x [expr {$a + 1}]] + 0.25}] [expr {$y + 0.25}]
+}
+
+# nbias from the MND lane
+pad 0 bot
+via via1 98.0 [filter_head bot]
+vertical metal2 97.0 [filter_head bot] 5.2
+horizontal metal2 [filter_head bot] 97.0 98.0
+
+# nbias_f on Metal4 to the MNS gates and the CNF plate
+pad 5 bot
+tower [filter_x 5] [filter_head bot] 1 4
+horizontal metal4 [filter_head bot] 81.0 165.0
+vertical metal4 81.0 [filter_head bot] 5.2
+tower 81.0 5.2 2 4
+
+# ibias and ibias_f on Metal4 over the switch well
+tower 46.0 22.6 2 4
+vertical metal4 46.0 22.6 30.0
+horizontal metal4 30.0 46.0 [filter_x 11]
+vertical metal4 [filter_x 11] 30.0 [filter_head top]
+pad 11 top
+tower [filter_x 11] [filter_head top] 1 4
+
+tower 36.69 22.6 2 4
+vertical metal4 36.69 22.6 32.4
+horizontal metal4 32.4 36.69 118.0
+vertical metal4 [filter_x 6] 32.4 [filter_head top]
+pad 6 top
+tower [filter_x 6] [filter_head top] 1 4
+
+# CPF: bottom plate on vdd, top plate on ibias_f
+device CPF cap_cmim 0 137.7 20.41 w 31.62 l 31.62 wmax 40 lmax 40
+rect metal6 117.0 31.4 124.0 33.4
+rect via5 117.69 32.09 118.31 32.71
+rect metal5 116.8 31.2 119.2 33.6
+via via4 118.0 32.4
+rect metal4 117.7 32.1 118.3 32.7
+
+tower 86.5 29.0 1 4
+horizontal metal4 29.0 86.5 119.8
+via via4 119.8 29.0
+rect metal5 119.4 28.6 121.5 29.4
+
+# CNF: bottom plate on vss at the switch tap row, top plate on nbias_f
+device CNF cap_cmim 0 165.2 26.2 w 20 l 20
+rect metal5 159.6 36.7 160.4 38.9
+plate_drop 160.0 38.55
+stack 160.0 38.0
+top_drop 165.0 [expr {[filter_head bot] + 1.0}] 18.0
+
+# ------------------------------------------------------------------------------
 # Ports and inner nets
 # ------------------------------------------------------------------------------
 pin in    metal2 55.2 24.65 56.0 25.15
 pin out   metal3 1.2 12.0 1.8 26.0
-pin ibias metal2 36.4 22.35 37.0 22.85
+pin ibias metal2 45.4 22.35 46.0 22.85
 pin en    metal2 42.2 23.55 43.0 24.05
 pin en_b  metal2 93.2 5.95 94.0 6.45
 foreach {k y} $lane_t { pin t$k metal2 41.0 [expr {$y - 0.2}] 41.6 [expr {$y + 0.2}] }
@@ -367,6 +446,8 @@ tag mid   metal3 9.8 30.0 10.2 31.0
 tag sum   metal3 91.8 30.0 92.2 31.0
 tag ps    metal3 20.3 14.0 20.7 15.0
 tag nbias metal3 52.8 10.0 53.2 12.0
+tag nbias_f metal4 140.0 1.8 142.0 2.2
+tag ibias_f metal4 60.0 32.2 62.0 32.6
 
 # ------------------------------------------------------------------------------
 # Output
