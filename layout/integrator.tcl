@@ -8,13 +8,6 @@ cellname delete (UNNAMED)
 
 source [file join [file dirname [info script]] paint.tcl]
 
-# net name on metal, no port
-proc tag {name layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    select clear
-}
-
 # x of the gate contact nearest the centre of a device at cx
 proc middle {cx nf l} {
     expr {$nf % 2 ? $cx : $cx + ($l + 0.38) / 2.0}
