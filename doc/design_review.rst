@@ -658,3 +658,218 @@ at codes 0, 8 and 15 through a behavioural charge preamplifier. Its reset test f
 output bit after reset with sclk, sdi and load unknown. The stock flow routes the controller with no
 routing, antenna or local DRC violation, with a worst slack of 0.750 ns at the slow corner and
 0.244 ns at the fast corner (hold in both) at a 20 ns sclk period and a 5% derate.
+
+12 The signal path drawn
+------------------------
+
+The integrator and the differentiator are drawn in Magic like output_amp, and the channel is
+simulated with all three extracted. The integrator's extracted netlist is the project's own
+(`layout/extracted.tcl`): Magic's devices and capacitance with the fingers of each MOS merged and
+the isolbox added at its drawn size (17.5 by 17.5 um, the nBuLay 16.7 um square). output_amp is
+simulated from the same kind of own extraction, because finger by finger the channel transient
+took twice as long (Design failures, entry 23). The review of the signed-off channel and of the
+plan for this work gave the findings below, and the table names the run that covers each. The
+figures are from the CI run of commit ef9767b (`.ci/run` on a fresh clone) unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Failing case
+     - What was done
+     - Run that covers it
+   * - FR-1
+     - The supply gain to out - vref is -46 dB at 1 kHz but about -19 dB at 100 kHz and -14 dB at
+       1 MHz, almost all of it VREF through its 130 kHz filter.
+     - Printed beside the gain to out; no row and no circuit change in this work. The
+       integrators' bias filters (entry 26) cost about 4 dB between 2 and 5 MHz. A reference
+       that is quiet in the signal band needs its own plan and review.
+     - psrr bench at the five corners (`make psrr`): psrr_*_db and psrr_rel_*_db, table below
+   * - FR-2
+     - The test-charge rest divider (30 rppd bars, 10 pF) is larger than the whole drawn
+       output_amp and draws 0.47 uA of the sleep current.
+     - Not drawn in this work. One rest level per chip or per group of channels goes with the
+       multi-channel floorplan.
+     - injection and supply benches (rows injection_*, sleep_current), CI run
+   * - FR-3
+     - The model's agreement is measured at code 8 and 0.25 V only.
+     - The model was not changed. The tester_model bench compares it with the transistors at the
+       code it picks at each corner, and `make model-linearity` at 50 amplitudes. The latter was
+       not run again for this work.
+     - tester_model bench, row peaking_trimmed_model, CI run
+   * - P4-1
+     - A supply-gain target of -40 dB to out - vref is out of reach of the integrators, because
+       VREF alone gives -19 dB at 100 kHz.
+     - Target withdrawn; the gain is printed (FR-1).
+     - psrr bench, as FR-1
+   * - P4-2
+     - The sign-off command cannot extract an isolbox with Magic, and Magic's deck has no well
+       capacitance.
+     - Own extraction with the isolbox at its drawn size. The sign-off command's LVS stops at the
+       schematic's isolbox, so `integrator:lvs` stands in the pending list as a 'tool:' row, and
+       `make isolated-well` (in CI) stands in: MNF over the nBuLay, the nBuLay and its ring on
+       vdd, the body of all 12 fingers on out, the schematic's isolbox at the drawn size. The
+       comparison of the own netlist with the schematic (pex) covers every other device. The
+       PMOS follower's n-well junction (97 um2, 42 um of edge, about 21 fF on ps) is in neither
+       view, because the command reads no ddnwpsub in either (pending row
+       `integrator_nwell_junction`). The int_step deck run by hand with ngspice at tt, with the
+       kit's ddnwpsub added on ps, moved d from 1.9139 to 1.9115 and f0 from 3.908 to 3.900 MHz.
+     - `signoff run signoff/integrator.toml` (pex), `make isolated-well`, one run by hand
+   * - P4-3
+     - At 25 s of CPU per channel transient CI would take about 32 minutes.
+     - Fingers merged in the own extractions. One pulse transient at tt, run alone: 17 to 22 s
+       of CPU (39 s finger by finger, 17 s with every cell from its schematic).
+     - `make times` (README, section 5) and the CI run's times
+   * - P4-4
+     - Rows that a 2% move of the drawn block cannot fail.
+     - d of the integrator's pole pair from its step into a second integrator, within 2% of the
+       schematic at each corner (`signoff/integrator.toml`, rows d_pair_*), and tau_d of the
+       differentiator at code 8 within 2% of the schematic at tt (`signoff/differentiator.toml`,
+       row tau_d). Each configuration plants a fault that its own checks catch.
+     - `signoff run` on both configurations, CI run
+   * - P4-5
+     - A drain cascode on the NMOS follower needs its gate near vdd at 3.0 V and raises the gain
+       about 3%.
+     - No cascode in this work.
+     - none
+
+The drawn blocks move the channel as given below. d is the integrator's pole pair from its step
+into a second integrator (int_step in `signoff/integrator.toml`, schematic with `--schematic`),
+and tau_d is the differentiator's at code 8 (diff_ac in `signoff/differentiator.toml`). The
+integrator's base capacitors were re-centred on the drawn wiring (Design failures, entry 25), so
+the schematic column is the schematic as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - d, schematic
+     - 1.9216
+     - 1.9206
+     - 1.9229
+     - 1.9219
+     - 1.9240
+   * - d, extracted (rows d_pair_*, within 2%)
+     - 1.9322
+     - 1.9296
+     - 1.9321
+     - 1.9344
+     - 1.9370
+   * - tau_d at code 8, schematic and extracted, ns (row tau_d)
+     - 42.69, 42.66
+     - tt only
+     - tt only
+     - tt only
+     - tt only
+   * - Peaking time at code 8, three blocks extracted, ns
+     - 180.3
+     - 212.3
+     - 220.2
+     - 146.1
+     - 151.9
+   * - Picked code on the transistors and on the model
+     - 8, 8
+     - 4, 4
+     - 3, 3
+     - 14, 14
+     - 13, 13
+   * - Peaking time at the picked code, model and transistors, ns (FR-3)
+     - 180.30, 180.32
+     - 180.42, 180.41
+     - 179.42, 178.98
+     - 178.49, 178.52
+     - 179.56, 179.60
+   * - Supply gain from vdd to out and to out - vref at 1 MHz, dB (FR-1)
+     - -14.1, -12.5
+     - -13.4, -12.0
+     - -13.5, -12.1
+     - -14.8, -13.1
+     - -14.7, -13.0
+
+With the blocks drawn, code 8 at tt peaked at 183.4 ns against 179.6 ns with every cell from its
+schematic (+2.1%). The cause was the wiring and MIM fringe on mid and sum, which lowered f0 by 2.6%
+and moved d by 0.1%. The integrators' bases were cut by 2.8% of each bank, which puts code 8 at
+180.3 ns with the layout and at 176.3 ns with every cell from its schematic (pulse bench at
+tt, `--schematic`). The schematic no longer
+holds any wiring estimate inside a drawn block, because the sign-off command refuses such
+elements in a drawn block's schematic (Design failures, entry 19), so the layout's share of the
+peaking time is about 2%. The d rows bound the layout's effect on the integrator's shape.
+Compared with the signed-off channel, the channel keeps every row: the conversion gain at tt is
+1.995 V/V against 2.005 V/V, the undershoot 0.082 to 0.169% against 0.079 to 0.164%, and
+output_amp's phase margin on the own extraction 65.0 to 70.0 deg against 66.5 to 71.4 deg on the
+command's extraction.
+
+The output noise from .noise at ss_hot is 0.914 mV rms with the integrators' bias filters (the
+second recorded attempt, Design failures, entry 26), so the stretch goal of 1 mV is met. The
+first attempt was the VREF filter of entry 10.
+
+The supply gain from vdd to out and to out - vref is given below (`make psrr` on commit ef9767b,
+three blocks extracted). Nearly all of the gain to out - vref in the signal band comes through
+VREF, as FR-1 found; the integrators' bias filters add about 4 dB near 3 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Frequency
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 1 kHz, dB (out, out - vref)
+     - -5.6, -46.0
+     - -5.7, -45.5
+     - -5.8, -45.8
+     - -5.6, -46.2
+     - -5.6, -46.3
+   * - 100 kHz, dB
+     - -7.9, -19.0
+     - -8.6, -18.3
+     - -8.8, -18.3
+     - -7.2, -20.2
+     - -7.3, -20.1
+   * - 1 MHz, dB
+     - -14.1, -12.5
+     - -13.4, -12.0
+     - -13.5, -12.1
+     - -14.8, -13.1
+     - -14.7, -13.0
+   * - 10 MHz, dB
+     - -13.0, -12.7
+     - -14.5, -14.2
+     - -17.0, -16.5
+     - -10.9, -10.8
+     - -11.5, -11.3
+
+The three drawn blocks are listed below with their sign-off (CI run of commit ef9767b).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Block
+     - Area
+     - Extracted wiring
+     - Verdict
+   * - integrator
+     - 15500 um2
+     - 543 fF
+     - SIGNOFF OPEN: DRC clean, pex matched, rows d_pair_* and overshoot met, fault caught; lvs
+       open on the 'tool:' row of P4-2
+   * - differentiator
+     - 26733 um2
+     - 995 fF
+     - SIGNOFF PASS
+   * - output_amp
+     - 14786 um2
+     - 497 fF
+     - SIGNOFF PASS

@@ -15,8 +15,9 @@ set corners {tt ss_cold ss_hot ff_cold ff_hot}
 # ------------------------------------------------------------------------------
 # Rows of the table: row, parameter, unit, limit, source
 # ------------------------------------------------------------------------------
-# Source: C is the channel with output_amp extracted and the other cells from
-# their schematics, E output_amp alone from its extracted layout, M the model.
+# Source: C is the channel with the integrators, the differentiator and
+# output_amp extracted and the other cells from their schematics, E output_amp
+# alone from its extracted layout, M the model.
 set rows {
     function_gain         "Conversion gain, code 8"                    V/V      "1.8 to 2.2"    C
     peaking_untrimmed     "Peaking time, code 8"                       ns       "reported"      C

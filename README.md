@@ -37,14 +37,16 @@ sheet resistance.
 
 Each leaf cell is an xschem schematic of kit devices in `cells/`, and the top level is the
 hand-written SPICE subcircuit `ilmara` in `spice/ilmara.sp`, which carries the estimated wire loads
-between blocks. output_amp with Rf and Rg is drawn by the Magic script `layout/output_amp.tcl`
-(picture in `doc/output_amp_layout.png`), and the channel is simulated with its extracted layout.
-The cells are listed in the following table.
+between blocks. The signal path is drawn in Magic, one script for each block: the integrator
+(`layout/integrator.tcl`), the differentiator (`layout/differentiator.tcl`) and output_amp with Rf
+and Rg (`layout/output_amp.tcl`), with their pictures in `doc/`. The channel is simulated with all
+three extracted, and the blocks are meant to abut along the signal path, so the nets between them
+carry no estimated load. The cells are listed in the following table.
 
 | Cell | Function | Current at tt |
 |---|---|---|
-| integrator (x2) | unity-gain Sallen-Key low pass, R1 = R2 = 12.8 kOhm, sqrt(C1 C2) = 3.0 pF and d = 1.92 at code 8 by the unloaded formula, PMOS then NMOS source follower with bodies tied to sources, the NMOS in an isolated p-well | 381 uA |
-| differentiator | Cd = 16 pF at code 8 in parallel with Rpz = 3.1 MOhm (eight segments), Rd = 2.75 kOhm to vref | 0 |
+| integrator (x2) | unity-gain Sallen-Key low pass, R1 = R2 = 12.8 kOhm, sqrt(C1 C2) = 3.0 pF and d = 1.92 at code 8 by the unloaded formula, PMOS then NMOS source follower with bodies tied to sources, the NMOS in an isolated p-well, RC filters on the gates of the follower's current source and sink; drawn, R1 and R2 interleaved | 381 uA |
+| differentiator | Cd = 16 pF at code 8 in parallel with Rpz = 3.1 MOhm (forty segments), Rd = 2.75 kOhm to vref; drawn | 0 |
 | output_amp | folded-cascode OTA with gain-boosted PMOS cascodes, compound PMOS follower output, Rf = 18 and Rg = 2 matched 1 kOhm units; drawn, common-centroid input pair | 648 uA |
 | bias | iref mirror with 10 uA to each block, vref_raw as 16/30 of vdd through a 130 kHz filter that is bypassed for 0.7 us after en, iref pin opened in sleep | 42 uA |
 | vref_buffer | feedback buffer with a super source follower, class AB when sinking | 494 uA |
@@ -79,62 +81,63 @@ The ports of `ilmara` are given below.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ilmara.toml` in the CI run of commit 89d483a, whose
-circuits, logic and benches this version keeps. output_amp with Rf and Rg is simulated from its extracted layout
-(capacitance only), and every other cell from its xschem netlist with the kit's junction areas and
-the estimated wire loads. They are the worst case over the five corners (tt, ss_cold and ss_hot at
-3.0 V, ff_cold and ff_hot at 3.6 V, -20 and 85 C) unless a range is given. Each run writes the full
-table to `build/signoff/ilmara/spec/table.md`. The model rows compare the model with the same
-transistor channel, and the logic and flow rows are judged once, with no analog corner. The
-verdict is SIGNOFF PASS, and `signoff run signoff/output_amp.toml` also ends SIGNOFF PASS.
+The figures below come from `signoff run signoff/ilmara.toml` in the CI run of commit ef9767b
+(`.ci/run` on a fresh clone), whose circuits, logic and benches this version keeps. The
+integrators, the differentiator and output_amp with Rf and Rg are simulated from their extracted
+layouts (capacitance only), and every other cell from its xschem netlist with the kit's junction
+areas and the estimated wire loads. They are the worst case over the five corners (tt, ss_cold and
+ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, -20 and 85 C) unless a range is given. Each run
+writes the full table to `build/signoff/ilmara/spec/table.md`. The model rows compare the model
+with the same transistor channel, and the logic and flow rows are judged once, with no analog
+corner. The verdict is SIGNOFF PASS.
 
 The rows are listed in the following table.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
 | Peaking time at code 8, tt (function_peaking_tt) | 171 to 189 ns | 180.3 ns | tt |
-| Conversion gain at code 8, tt (function_gain_tt) | 1.9 to 2.1 V/V | 2.005 V/V | tt |
-| Conversion gain at code 8 (function_gain) | 1.8 to 2.2 V/V | 1.975 to 2.023 V/V | ff_hot |
-| Peaking time after trim (peaking_trimmed) | 172.8 to 187.2 ns | 177.8 to 181.2 ns | ff_cold |
-| Peaking time at code 8, untrimmed spread (reported) | 135 to 225 ns | 145.7 to 220.6 ns | ss_hot |
-| Tail from 500 ns after the peak on (tail) | below 1% | 0.085% | ss_hot |
-| Tail under mismatch, ten samples (tail_mismatch) | below 1% | 0.082% | tt |
-| Single-integrator overshoot (integrator_overshoot) | below 1% | 0.054% | ff_hot |
-| Output amplifier phase margin, extracted (phase_margin) | at least 60 deg | 66.5 deg | ff_cold |
+| Conversion gain at code 8, tt (function_gain_tt) | 1.9 to 2.1 V/V | 1.995 V/V | tt |
+| Conversion gain at code 8 (function_gain) | 1.8 to 2.2 V/V | 1.959 to 2.018 V/V | ff_hot |
+| Peaking time after trim (peaking_trimmed) | 172.8 to 187.2 ns | 178.5 to 180.4 ns | ff_cold |
+| Peaking time at code 8, untrimmed spread (reported) | 135 to 225 ns | 146.1 to 220.2 ns | ss_hot |
+| Tail from 500 ns after the peak on (tail) | below 1% | 0.099% | ff_hot |
+| Tail under mismatch, ten samples (tail_mismatch) | below 1% | 0.084% | tt |
+| Single-integrator overshoot (integrator_overshoot) | below 1% | 0.045% | ff_hot |
+| Output amplifier phase margin, extracted (phase_margin) | at least 60 deg | 65.0 deg | ff_cold |
 | Other loops: boosters, compound follower, VREF (loops_phase_margin) | at least 60 deg | 71.3 deg | ff_hot |
-| Baseline 2 us after enable (wake_baseline) | below 5 mV | 0.56 mV | ff_hot |
-| Amplitude 2 us after enable (wake_amplitude) | below 1% | 0.012% | ff_hot |
-| Sleep current at 85 C (sleep_current) | below 2 uA | 0.673 uA | ff_cold |
+| Baseline 2 us after enable (wake_baseline) | below 5 mV | 0.55 mV | ff_hot |
+| Amplitude 2 us after enable (wake_amplitude) | below 1% | 0.010% | ff_hot |
+| Sleep current at 85 C (sleep_current) | below 2 uA | 0.670 uA | ff_cold |
 | Active power at tt (active_power) | below 8 mW | 6.42 mW | tt |
-| Peak nonlinearity over 0 to 1 V (nonlinearity) | below 0.5% | 0.093% | ff_hot |
-| Output noise from .noise (stretch) | below 1 mV rms | 1.043 mV rms, missed | ss_hot |
-| Baseline 1 us after enable (stretch) | below 5 mV | 2.23 mV | ss_hot |
-| Amplitude 1 us after enable (stretch) | below 1% | 0.502% | ss_hot |
-| Undershoot of the whole pulse (undershoot, own) | below 0.2% | 0.079 to 0.164% | ss_hot |
+| Peak nonlinearity over 0 to 1 V (nonlinearity) | below 0.5% | 0.108% | ff_hot |
+| Output noise from .noise (stretch) | below 1 mV rms | 0.914 mV rms | ss_hot |
+| Baseline 1 us after enable (stretch) | below 5 mV | 2.42 mV | ss_hot |
+| Amplitude 1 us after enable (stretch) | below 1% | 0.365% | ss_hot |
+| Undershoot of the whole pulse (undershoot, own) | below 0.2% | 0.082 to 0.169% | ss_hot |
 | Test charge against Cinj VREF (injection_charge, own) | 0.95 to 1.05 | 0.998 to 1.001 | ss_hot |
-| Test pulse at the output (injection_pulse, own) | at least 0.3 V | 0.692 V | ff_hot |
-| Charge on qinj at wake-up (injection_wake, own) | below 3 fC | 0.007 fC | ss_hot |
+| Test pulse at the output (injection_pulse, own) | at least 0.3 V | 0.686 V | ff_hot |
+| Charge on qinj at wake-up (injection_wake, own) | below 3 fC | 0.58 fC | ss_hot |
 | Charge on qinj at sleep entry (injection_sleep, own) | below 3 fC | 0 fC | every corner |
 | Test bus against the differentiator node (test_bus, own) | below 10 mV | 6.98 mV | ss_hot |
-| Rpz Cd at code 8, tt (pole_zero, own) | 47.5 to 52.5 us | 48.9 us | tt |
-| Baseline 2 us after enable on a recovering vdd (wake_supply_step, own) | below 5 mV | 4.57 mV | ff_hot |
-| Amplitude 2 us after enable on a recovering vdd (wake_supply_amplitude, own) | below 1% | 0.110% | ff_cold |
+| Rpz Cd at code 8, tt (pole_zero, own) | 47.5 to 52.5 us | 49.1 us | tt |
+| Baseline 2 us after enable on a recovering vdd (wake_supply_step, own) | below 5 mV | 4.56 mV | ff_hot |
+| Amplitude 2 us after enable on a recovering vdd (wake_supply_amplitude, own) | below 1% | 0.111% | ff_hot |
 | Start-up under mismatch, baseline at 2 us (wake_mismatch, own) | below 5 mV | 0.43 mV | tt |
-| Nonlinearity under mismatch, ten samples (linearity_mismatch, own) | below 0.5% | 0.056% | tt |
-| Output baseline against VREF, 3 sigma of ten samples (baseline_offset, own) | -120 to 120 mV | -41.4 to 43.7 mV | tt |
+| Nonlinearity under mismatch, ten samples (linearity_mismatch, own) | below 0.5% | 0.066% | tt |
+| Output baseline against VREF, 3 sigma of ten samples (baseline_offset, own) | -120 to 120 mV | -55.8 to 43.7 mV | tt |
 | Peaking time at code 8 over -20 to 85 C, tt (drift_temperature, stretch) | 171 to 189 ns | 177.6 to 184.5 ns | tt, 85 C |
 | Peaking time at code 8 over 3.0 to 3.6 V, tt (drift_supply, stretch) | 171 to 189 ns | 180.1 to 180.6 ns | tt, 3.0 V |
 | Output amplifier gain deviation over its swing, extracted (output_amp_dc_gain, own) | below 0.1% | 0.054% | ss_cold |
 | VREF impedance at 5 MHz (vref_impedance, own) | below 20 Ohm | 2.09 Ohm | ss_hot |
-| Model against transistors, amplitude (model_amplitude) | below 2% | 0.40 to 0.51% | ss_hot |
-| Model against transistors, peaking time (model_peaking) | below 2% | 0.03 to 0.12% | ss_hot |
-| Model peaking time at code 8, tt (model_peaking_tt, own) | 171 to 189 ns | 180.27 ns | tt |
-| Transistor peaking time at the code picked on the model (peaking_trimmed_model, own) | 172.8 to 187.2 ns | 178.97 to 183.09 ns | ff_cold |
+| Model against transistors, amplitude (model_amplitude) | below 2% | 0.47 to 0.59% | ss_hot |
+| Model against transistors, peaking time (model_peaking) | below 2% | 0.01 to 0.12% | ss_hot |
+| Model peaking time at code 8, tt (model_peaking_tt, own) | 171 to 189 ns | 180.30 ns | tt |
+| Transistor peaking time at the code picked on the model (peaking_trimmed_model, own) | 172.8 to 187.2 ns | 178.52 to 180.41 ns | ff_cold |
 | Controller bench: code at the channel against the loaded one (controller_code, own) | 0 | 0 | every corner |
 | Controller bench: rising edges of fire inside the channel (controller_fire, own) | exactly 1 | 1 | every corner |
-| Controller bench: test pulse at the output (controller_pulse, own) | at least 0.3 V | 0.689 V | ff_hot |
-| Controller bench: output against its baseline before fire (controller_settle, own) | below 1 mV | 0.042 mV | ss_cold |
-| Controller bench: peaking time of the loaded code 5, one row per corner (controller_peaking_*, own) | between codes 4 and 6 at each corner | 129.8 to 196.8 ns | every corner |
+| Controller bench: test pulse at the output (controller_pulse, own) | at least 0.3 V | 0.685 V | ff_hot |
+| Controller bench: output against its baseline before fire (controller_settle, own) | below 1 mV | 0.047 mV | ss_cold |
+| Controller bench: peaking time of the loaded code 5, one row per corner (controller_peaking_*, own) | between codes 4 and 6 at each corner | 129.7 to 196.0 ns | every corner |
 | Controller testbench around the model (logic_bench) | 0 failures | 0 of 4134 checks | Icarus |
 | Controller outputs unknown after reset (logic_reset) | 0 | 0 | Icarus |
 | Routing, antenna and local DRC violations of the controller (flow_violations) | 0 | 0 | stock flow |
@@ -148,14 +151,28 @@ loop bandwidth (L/R = 0.5 us) with 1 nF of decoupling: vdd droops by 90 mV and i
 is then about 0.15 times the vdd error left at the end of the bypass, so vdd must be within 30 mV
 of its final value by then.
 
-`signoff run signoff/output_amp.toml` signs off the drawn amplifier on its own: DRC clean, LVS
-matched (56 devices, 10 ports), 14786 um2, 495 fF of extracted wiring, and a phase margin at its
-closed-loop gain of 10 into 10 pF of 69.1, 70.7, 71.4, 66.5 and 67.3 deg at tt, ss_cold, ss_hot,
-ff_cold and ff_hot (at least 60 deg). Its verdict is SIGNOFF PASS.
+Each drawn block has a configuration of its own, whose rows fail when the layout moves the block.
+The table below gives their results in the CI run of commit ef9767b.
 
-The pulse at code 8 and the pulses of all 16 codes at tt, from the pulse and trim benches with
-output_amp extracted, are in `doc/pulse_tt.png` and `doc/trim_tt.png` (written by `make plots`),
-and the drawn amplifier is in `doc/output_amp_layout.png` (written by `make layout-png`).
+| Configuration | Area | Extracted wiring | Block rows | Verdict |
+|---|---|---|---|---|
+| `signoff/output_amp.toml` | 14786 um2 | 497 fF | phase margin at gain 10 into 10 pF, 65.0 to 70.0 deg (at least 60) | SIGNOFF PASS |
+| `signoff/integrator.toml` | 15500 um2 | 543 fF | d of the pole pair from its step into a second integrator, 1.930 to 1.937, each corner within 2% of its schematic value (1.921 to 1.924) | SIGNOFF OPEN: lvs on a 'tool:' row |
+| `signoff/differentiator.toml` | 26733 um2 | 995 fF | tau_d at code 8, tt, 42.66 ns against 42.69 ns on the schematic (within 2%) | SIGNOFF PASS |
+
+The integrator's verdict is OPEN because the sign-off command's LVS stops at the kit's isolbox in
+its schematic (section 6). Its extraction is compared with the schematic device by device (pex),
+and `make isolated-well` checks the isolated p-well. The integrator and output_amp are simulated
+from the project's own extractions (`layout/extracted.tcl`), Magic's devices and capacitance with
+each MOS's fingers merged, and the isolbox added to the integrator at its drawn size (17.5 by
+17.5 um). With the three blocks drawn, code 8 at tt peaks at 180.3 ns, against 176.3 ns with every
+cell from its schematic, because the integrators' base capacitors were re-centred on the drawn
+wiring and MIM fringe (Design failures, entry 25).
+
+The pulse at code 8 and the pulses of all 16 codes at tt are in `doc/pulse_tt.png` and
+`doc/trim_tt.png` (written by `make plots` on commit 4d57ca8, with output_amp alone extracted, and
+not drawn again since), and the three drawn blocks are in `doc/output_amp_layout.png`,
+`doc/integrator_layout.png` and `doc/differentiator_layout.png` (written by `make layout-png`).
 
 ## 4 Use
 
@@ -165,9 +182,12 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
     make test     # tcltest suites of the measurements, the tester procedure and the model
 
 `make signoff` runs `signoff run signoff/ilmara.toml`, the whole sign-off over corners and mismatch,
-and `.ci/run` does all of it as CI does, `signoff/output_amp.toml` included. `make layout` draws
-output_amp with Rf and Rg in Magic and writes `build/layout/output_amp.gds`, and `make layout-png`
-writes `doc/output_amp_layout.png`. `make rtl` compiles the controller for the whole-circuit bench
+and `.ci/run` does all of it as CI does, the configurations of the three drawn blocks included.
+`make layout` draws output_amp, the integrator and the differentiator in Magic
+(`build/layout/CELL.gds`) and writes the project's own extractions of output_amp and the
+integrator (`build/layout/CELL_extracted.spice`, by `layout/extracted.tcl`), and `make layout-png`
+writes the three pictures. `make isolated-well` checks the integrator's isolated p-well in Magic's
+extraction, which the sign-off command's LVS cannot read (section 6). `make rtl` compiles the controller for the whole-circuit bench
 (`build/rtl/ilmara_control.vvp`), and `make curves` writes the datasheet's wake-up and supply-gain
 plots. The targets below run outside CI, and their results are
 recorded in `doc/design_review.rst`.
@@ -177,7 +197,7 @@ recorded in `doc/design_review.rst`.
 | make voltages | every MOS above 3.3 V at ff_hot, enabled and in sleep, by class of stress; fails on one shorter than 0.6 um (NMOS) or 0.5 um (PMOS) |
 | make crossings | the shortest bench of each block at ss_cold, ff at 85 C and 3.0 V, ss MOS with bcs R and C, ff MOS with wcs R and C (`studies/crossings.toml`) |
 | make pileup | two full-scale steps 10 us apart, a second pulse 1 us after a first and a 2x overload, at tt, ss_cold and ff_hot |
-| make psrr | supply rejection from vdd to out at 1 kHz to 10 MHz, five corners |
+| make psrr | supply gain from vdd to out and to out - vref at 1 kHz to 10 MHz, five corners |
 | make times | CPU and wall time of each bench over its corners and samples |
 | make model-trim | the tester procedure on the model at the five corners, with one transistor pulse at each picked code |
 | make model-linearity | the model's nonlinearity at 50 points over 0.02 to 1 V against the six-point transistor bench, five corners |
@@ -204,7 +224,7 @@ and the undershoot is the largest deviation after the pulse first returns throug
 |---|---|---|
 | pulse | deck, code 8, 0.25 V step, 2 us record | gain, tp_ns, tail_pct, undershoot_pct, offset_mv |
 | trim | Tcl tester procedure, 16 codes in one run and one mismatch draw | tp_ns and tail_pct at the picked code, code, tp of every code |
-| int_step | one integrator into a second one, 0.2 V step | overshoot_pct, dc_shift_mv |
+| int_step | one integrator into a second one, 0.2 V step; d and f0 of its pole pair from the moments of the step | overshoot_pct, dc_shift_mv, d_pair, f0_mhz |
 | loop | output_amp loop gain by Tian's method at gain 10 into 10 pF | pm_deg, ugf_mhz, dc_gain_db |
 | stability | both gain boosters (two-point current injection) and the VREF buffer (Tian) | pm_deg, one per loop |
 | wake | power-up from discharged nodes, step 1 and 2 us after en, against a run enabled at the operating point | baseline_err_mv, amp_err_pct, the 1 us figures, vref residuals |
@@ -216,7 +236,7 @@ and the undershoot is the largest deviation after the pulse first returns throug
 | diff_ac | differentiator ac at code 8 | k_inverse, tau_d_ns, rpz_cd_us |
 | ota_dc | output_amp DC transfer over baseline - 0.1 V to + 1.1 V | gain_dev_pct |
 | vref_zout, vref_wake | VREF buffer alone | zout at 1 to 30 MHz, residuals after en |
-| psrr | ac from vdd to out, enabled, code 8 | psrr at 1 kHz, 100 kHz, 1 MHz and 10 MHz |
+| psrr | ac from vdd to out and to out - vref, enabled, code 8 | psrr_* and psrr_rel_* at 1 kHz, 100 kHz, 1 MHz and 10 MHz |
 | pileup | outside CI: two steps 10 us apart, a second pulse 1 us later, a 2x step | amplitudes, time to return within 5 mV |
 | model | Tcl: fits in place at the corner, then the model in Icarus and the transistor channel at code 8 | tp_ns, gain, amp_err_pct, tp_err_pct, tp_nopair_err_pct |
 | tester_model | Tcl: the same fits, the model at all 16 codes, one transistor pulse at the picked code | code, tp_ns, tp_codeNN_ns, tp_transistor_ns |
@@ -241,52 +261,74 @@ psrr and vref_wake carry no row, so `signoff run` does not run them; `make psrr`
 do. The operating point uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the
 operating point at ss_cold often ends on singular matrices at the inner nodes of the rppd model.
 
-The CI run of commit 89d483a (`.ci/run` on a fresh clone, 8 cores) took about 20 minutes of wall
-time: 1003 s for `signoff run signoff/ilmara.toml`, 13 s for `signoff/output_amp.toml`, and the
-rest for the netlists, the layout and the tests. Its processes used 120 minutes of user and
-1 minute of system CPU time in all. The CPU time of each bench below was taken by `make times` on
-the circuits and benches of commit 4d57ca8, which this version keeps, on 8 cores with output_amp
-extracted, and for the benches added since from `signoff sim` at the five corners on the same
-circuits. One channel transient of 2 us takes about 15 s of CPU.
+The CI run of commit ef9767b (`.ci/run` on a fresh clone, 8 cores) took about 26 minutes of wall
+time. The configurations took the wall and CPU times below, and the netlists, the layouts, their
+extractions and the tests the rest. Its processes used 170 minutes of user and 1 minute of system
+CPU time in all. During the first ten minutes of that run another simulation shared the machine.
+
+| Configuration | Wall (s) | CPU, user and system (s) |
+|---|---|---|
+| `signoff/ilmara.toml` | 1466 | 10086 |
+| `signoff/integrator.toml` | 31 | 79 |
+| `signoff/differentiator.toml` | 26 | 37 |
+| `signoff/output_amp.toml` | 19 | 33 |
+
+The CPU time of each bench below was taken by `make times` on commit 1a4ae6b, with the three
+blocks extracted from the same layouts before the integrators' bias filters and re-centring (four
+passive devices more in each integrator), on 8 cores shared with other simulations, so the wall
+times are long. The stability bench, whose probes that commit lacked, and the model,
+tester_model, logic and flow benches were timed by `signoff sim` on commit ef9767b. One pulse
+transient of 2 us at tt, run alone, takes 17 to 22 s of CPU (39 s before the fingers of each MOS
+were merged in the extractions, Design failures, entry 23).
 
 | Bench | Runs | CPU (s) | Wall (s) |
 |---|---|---|---|
-| pulse | 20 (5 corners, 10 samples, 5 drift points) | 336 | 51 |
-| trim | 15 (5 corners, 10 samples), 16 transients each | 3013 | 407 |
-| int_step | 5 | 19 | 4 |
-| loop | 5 | 6 | 2 |
-| stability | 5 | 19 | 5 |
-| wake | 15 (5 corners, 10 samples), 3 transients each | 958 | 130 |
-| wake_supply | 5, 2 transients each | 225 | 47 |
-| supply | 5 at 85 C and 1 at tt | 96 | 19 |
-| linearity | 15 (5 corners, 10 samples) | 706 | 97 |
-| noise | 1 | 3 | 3 |
-| injection | 5 | 347 | 90 |
-| diff_ac, ota_dc, vref_zout, vref_wake, psrr | 1, 5, 5, 5, 5 | 36 | 10 |
-| model | 5, fits and two transistor transients each | 307 | 182 |
-| tester_model | 5, fits, 16 model runs and one transistor transient each | 367 | 218 |
-| controller | 5, one 2.5 us transient each | 131 | 79 |
-| logic | 1 | 14 | 14 |
-| flow | 1 | 65 | 60 |
+| pulse | 20 (5 corners, 10 samples, 5 drift points) | 390 | 62 |
+| trim | 15 (5 corners, 10 samples), 16 transients each | 3074 | 416 |
+| int_step | 5 | 35 | 9 |
+| loop | 5 | 5 | 2 |
+| stability | 5 | 25 | 8 |
+| wake | 15 (5 corners, 10 samples), 3 transients each | 1173 | 163 |
+| wake_supply | 5, 2 transients each | 262 | 57 |
+| supply | 5 at 85 C and 1 at tt | 124 | 28 |
+| linearity | 15 (5 corners, 10 samples) | 1029 | 153 |
+| noise | 1 | 6 | 6 |
+| injection | 5 | 522 | 126 |
+| diff_ac, ota_dc, vref_zout, vref_wake, psrr | 1, 5, 5, 5, 5 | 47 | 19 |
+| model | 5, fits and two transistor transients each | 408 | 91 |
+| tester_model | 5, fits, 16 model runs and one transistor transient each | 576 | 123 |
+| controller | 5, one 2.5 us transient each | 184 | 43 |
+| logic | 1 | 20 | 20 |
+| flow | 1 | 62 | 58 |
 
 ## 6 Open items
 
 `signoff/pending` lists every row that is not met and every part not built yet, each with its
-reason. Every binding row of the specification is met at the five corners, and the list holds the
-stretch goal on output noise and the controller block's global density rules. Every other cell than output_amp is still simulated from
-its schematic with estimated wire loads. The integrator's schematic holds the junction of the NMOS
-follower's isolated p-well (the kit's isolbox diode), but not the n-well of its PMOS follower, which
-loads the node between the two followers. That node is driven through about 1 to 2 kOhm, so a well
-of about 150 fF would add a pole above 500 MHz; it is not simulated. The stretch row on output noise
-is missed at ss_hot (1.043 mV rms against 1 mV). The model holds its output at 0 V for the wake
-latency instead of following the transistors' ramp, and the controller block does not meet the
-KLayout deck's global density rules on its own (fill is left to the chip).
+reason. Every binding row and every stretch row of the specification is met at the five corners.
+The list holds the controller block's global density rules and two items that the sign-off command
+cannot check on the drawn integrator, each with a reason that starts with 'tool:'. Its LVS stops at
+the kit's isolbox in the schematic, so the configuration ends SIGNOFF OPEN, and `make isolated-well`
+(run by CI) stands in: the NMOS follower wholly over the nBuLay, the nBuLay and its ring on vdd,
+the body of all 12 fingers on out, and the schematic's isolbox at the drawn size. The comparison of
+the own extraction with the schematic covers every other device. The junction of the PMOS
+follower's own n-well to the substrate (97 um2 and 42 um of edge, about 21 fF on the node between
+the followers) is in neither view, because the command reads none of the kit's models for it.
+The int_step deck run by hand at tt with the kit's ddnwpsub added moved d of the pole pair by
+-0.13% and f0 by -0.2%. bias, vref_buffer, test_access and the level shifters are still simulated
+from their schematics with estimated wire loads, and the model holds its output at 0 V for the
+wake latency instead of following the transistors' ramp.
+
+Supply rejection in the signal band is set by VREF: a ripple of 10 mV at 1 MHz puts about 2.4 mV
+on the output against VREF (datasheet, section 9), and the integrators' bias filters, which bring
+the output noise below 1 mV, add about 4 dB of it near 3 MHz. A reference that is quiet in the
+signal band goes with the next architecture round.
 
 Because VREF is a ratio of vdd, the baseline follows a supply that is still settling after the
 chip wakes (0.525 V/V at 1 kHz at tt), so vdd must be within 30 mV of its final value when the
 VREF filter's bypass ends (section 3). The test-charge drive rests on its own always-on 16/30
 divider, so a slow vdd change of 28 mV moves about 3 fC onto qinj where it is wired. At 3.6 V the
-devices see more than the 3.3 V that the process specification rates: `make voltages` counts 270
+devices see more than the 3.3 V that the process specification rates: `make voltages` on commit
+4d57ca8, not run again since, counts 270
 device states with more than 3.3 V across the gate oxide at ff_hot (114 enabled, 156 in sleep), none
 with only drain to source above it, and 2 with only a junction above it.
 

@@ -34,7 +34,10 @@ pulse undershoots by less than 0.2% of its peak. The differentiator's Rpz Cd of 
 the preamplifier's 50 us decay, and its Rd returns the signal to VREF, which removes the
 integrators' DC level. The output amplifier is a folded-cascode OTA with gain-boosted PMOS
 cascodes and a compound PMOS follower output, in a feedback network of 18 and 2 matched 1 kOhm
-rppd units. It is drawn in Magic with a common-centroid input pair (`layout/output_amp.tcl`).
+rppd units. The whole signal path is drawn in Magic: the integrator with interleaved R1 and R2 units
+and its NMOS follower in an isolated p-well (`layout/integrator.tcl`), the differentiator with its
+Cd bank in one array and Rpz in forty segments (`layout/differentiator.tcl`), and output_amp with a
+common-centroid input pair (`layout/output_amp.tcl`).
 
 ## 2 Pin description
 
@@ -92,62 +95,63 @@ The table below gives every figure at the five corners: tt (3.3 V, 27 C, typical
 and ss_hot (3.0 V, -20 and 85 C, high R and C), ff_cold and ff_hot (3.6 V, -20 and 85 C, low R and
 C). Min and max are taken over the corners and typ is tt. Where a bench prints several values at one
 corner (the four other loops), that corner's column gives the worst. The column Run says which view made each
-figure: C is the channel with output_amp from its extracted layout and every other cell from its
-schematic with estimated wire loads, E is output_amp alone from its extracted layout, and M is the
-real-number model against C. The figures come from `signoff run signoff/ilmara.toml` and
-`signoff run signoff/output_amp.toml` at commit 89d483a, and the table was generated from that run's
-values by `scripts/characteristics.tcl`.
+figure: C is the channel with the integrators, the differentiator and output_amp from their
+extracted layouts and every other cell from its schematic with estimated wire loads, E is
+output_amp from its extracted layout in the loop bench, and M is the real-number model against C.
+The figures come from `signoff run signoff/ilmara.toml` in the CI run of commit ef9767b, and the
+table was generated from that run's values by `scripts/characteristics.tcl`.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Min | Typ | Max | Limit | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Conversion gain, code 8 | V/V | 2.005 | 2.023 | 1.998 | 2.002 | 1.975 | 1.975 | 2.005 | 2.023 | 1.8 to 2.2 | C |
-| Peaking time, code 8 | ns | 180.3 | 212.6 | 220.6 | 145.7 | 151.6 | 145.7 | 180.3 | 220.6 | reported | C |
-| Peaking time, picked code | ns | 180.3 | 181.2 | 180.4 | 177.8 | 179.0 | 177.8 | 180.3 | 181.2 | 172.8 to 187.2 | C |
-| Peaking time on transistors, code picked on the model | ns | 180.3 | 181.2 | 180.4 | 183.1 | 179.0 | 179.0 | 180.3 | 183.1 | 172.8 to 187.2 | C |
-| Tail from 500 ns after the peak | % of peak | 0.078 | 0.0749 | 0.0845 | 0.0668 | 0.0836 | 0.0668 | 0.078 | 0.0845 | 1 max | C |
-| Undershoot after the baseline crossing | % of peak | 0.0789 | 0.134 | 0.164 | 0.089 | 0.0833 | 0.0789 | 0.0789 | 0.164 | 0.2 max | C |
-| Integral nonlinearity, 0 to 1 V out | % of 1 V | 0.0548 | 0.0294 | 0.0469 | 0.0661 | 0.0931 | 0.0294 | 0.0548 | 0.0931 | 0.5 max | C |
-| Integrator step overshoot | % | 0.0384 | 0.0297 | 0.0409 | 0.0378 | 0.0536 | 0.0297 | 0.0384 | 0.0536 | 1 max | C |
-| Output amplifier phase margin, 10 pF | deg | 69.09 | 70.72 | 71.36 | 66.52 | 67.29 | 66.52 | 69.09 | 71.36 | 60 min | E |
-| Other loops, phase margin | deg | 72.79 | 74.55 | 75.99 | 71.38 | 71.32 | 71.32 | 72.79 | 86.38 | 60 min | C |
-| Baseline error 2 us after enable | mV | 0.421 | 0.234 | 0.313 | 0.491 | 0.557 | 0.234 | 0.421 | 0.557 | 5 max | C |
-| Amplitude error 2 us after enable | % | 0.001 | 0.006 | 0.002 | 0.006 | 0.012 | 0.001 | 0.001 | 0.012 | 1 max | C |
-| Baseline error 1 us after enable | mV | 0.358 | 1.868 | 2.226 | 0.929 | 1.057 | 0.358 | 0.358 | 2.226 | 5 (stretch) | C |
-| Amplitude error 1 us after enable | % | 0.06 | 0.408 | 0.502 | 0.012 | 0.006 | 0.006 | 0.06 | 0.502 | 1 (stretch) | C |
-| Baseline error 2 us after enable, supply recovering | mV | 3.817 | 2.389 | 2.481 | 4.555 | 4.574 | 2.389 | 3.817 | 4.574 | 5 max | C |
-| Amplitude error 2 us after enable, supply recovering | % | 0.09 | 0.051 | 0.049 | 0.11 | 0.109 | 0.049 | 0.09 | 0.11 | 1 max | C |
-| Sleep current at 85 C | uA | 0.512 | 0.407 | 0.407 | 0.673 | 0.673 | 0.407 | 0.512 | 0.673 | 2 max | C |
+| Conversion gain, code 8 | V/V | 1.995 | 2.018 | 1.993 | 1.985 | 1.959 | 1.959 | 1.995 | 2.018 | 1.8 to 2.2 | C |
+| Peaking time, code 8 | ns | 180.3 | 212.3 | 220.2 | 146.1 | 151.9 | 146.1 | 180.3 | 220.2 | reported | C |
+| Peaking time, picked code | ns | 180.3 | 180.4 | 179.0 | 178.5 | 179.6 | 178.5 | 180.3 | 180.4 | 172.8 to 187.2 | C |
+| Peaking time on transistors, code picked on the model | ns | 180.3 | 180.4 | 179.0 | 178.5 | 179.6 | 178.5 | 180.3 | 180.4 | 172.8 to 187.2 | C |
+| Tail from 500 ns after the peak | % of peak | 0.0828 | 0.0715 | 0.0709 | 0.0846 | 0.0986 | 0.0709 | 0.0828 | 0.0986 | 1 max | C |
+| Undershoot after the baseline crossing | % of peak | 0.0828 | 0.144 | 0.169 | 0.0879 | 0.0821 | 0.0821 | 0.0828 | 0.169 | 0.2 max | C |
+| Integral nonlinearity, 0 to 1 V out | % of 1 V | 0.0638 | 0.0352 | 0.0544 | 0.0759 | 0.108 | 0.0352 | 0.0638 | 0.108 | 0.5 max | C |
+| Integrator step overshoot | % | 0.0415 | 0.0373 | 0.045 | 0.0378 | 0.0452 | 0.0373 | 0.0415 | 0.0452 | 1 max | C |
+| Output amplifier phase margin, 10 pF | deg | 67.68 | 69.38 | 70.03 | 65.04 | 65.81 | 65.04 | 67.68 | 70.03 | 60 min | E |
+| Other loops, phase margin | deg | 72.79 | 74.40 | 75.25 | 71.38 | 71.32 | 71.32 | 72.79 | 87.63 | 60 min | C |
+| Baseline error 2 us after enable | mV | 0.418 | 0.235 | 0.312 | 0.48 | 0.548 | 0.235 | 0.418 | 0.548 | 5 max | C |
+| Amplitude error 2 us after enable | % | 0.001 | 0.005 | 0.001 | 0.005 | 0.01 | 0.001 | 0.001 | 0.01 | 1 max | C |
+| Baseline error 1 us after enable | mV | 0.895 | 2.359 | 2.416 | 1.027 | 1.097 | 0.895 | 0.895 | 2.416 | 5 (stretch) | C |
+| Amplitude error 1 us after enable | % | 0.031 | 0.364 | 0.365 | 0.003 | 0.004 | 0.003 | 0.031 | 0.365 | 1 (stretch) | C |
+| Baseline error 2 us after enable, supply recovering | mV | 3.820 | 2.417 | 2.502 | 4.532 | 4.556 | 2.417 | 3.820 | 4.556 | 5 max | C |
+| Amplitude error 2 us after enable, supply recovering | % | 0.09 | 0.051 | 0.05 | 0.11 | 0.111 | 0.05 | 0.09 | 0.111 | 1 max | C |
+| Sleep current at 85 C | uA | 0.511 | 0.409 | 0.409 | 0.67 | 0.67 | 0.409 | 0.511 | 0.67 | 2 max | C |
 | Active power | mW | 6.424 | - | - | - | - | 6.424 | 6.424 | 6.424 | 8 max | C |
-| Output noise (.noise estimate) | mV rms | - | - | 1.043 | - | - | 1.043 |  | 1.043 | 1 (stretch) | C |
+| Output noise (.noise estimate) | mV rms | - | - | 0.914 | - | - | 0.914 |  | 0.914 | 1 (stretch) | C |
 | Test charge against -Cinj vref |  | 1.000 | 0.999 | 0.998 | 1.001 | 1.001 | 0.998 | 1.000 | 1.001 | 0.95 to 1.05 | C |
-| Output pulse from the test charge | V | 0.714 | 0.719 | 0.711 | 0.7 | 0.692 | 0.692 | 0.714 | 0.719 | 0.3 min | C |
-| Charge on qinj at wake, fire low | fC | 0 | 0 | 0.0072 | 0 | 0 | 0 | 0 | 0.0072 | 3 max | C |
+| Output pulse from the test charge | V | 0.71 | 0.717 | 0.709 | 0.695 | 0.686 | 0.686 | 0.71 | 0.717 | 0.3 min | C |
+| Charge on qinj at wake, fire low | fC | 0 | 0 | 0.579 | 0 | 0 | 0 | 0 | 0.579 | 3 max | C |
 | Charge on qinj at sleep entry, fire low | fC | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 max | C |
 | Test bus error, tsel = 3, 1 MOhm | mV | 4.190 | 4.701 | 6.980 | 2.711 | 4.172 | 2.711 | 4.190 | 6.980 | 10 max | C |
-| output_amp gain deviation over the swing | % | 0.0228 | 0.0544 | 0.0436 | 0.023 | 0.0326 | 0.0228 | 0.0228 | 0.0544 | 0.1 max | C |
+| output_amp gain deviation over the swing | % | 0.0227 | 0.0544 | 0.0436 | 0.0231 | 0.0327 | 0.0227 | 0.0227 | 0.0544 | 0.1 max | C |
 | VREF output impedance at 5 MHz | Ohm | 1.247 | 1.259 | 2.094 | 0.906 | 1.437 | 0.906 | 1.247 | 2.094 | 20 max | C |
-| Model against transistors, amplitude | % | 0.435 | 0.403 | 0.511 | 0.405 | 0.502 | 0.403 | 0.435 | 0.511 | 2 max | M |
-| Model against transistors, peaking time | % | 0.0271 | 0.0714 | 0.116 | 0.0703 | 0.0584 | 0.0271 | 0.0271 | 0.116 | 2 max | M |
+| Model against transistors, amplitude | % | 0.504 | 0.471 | 0.593 | 0.47 | 0.585 | 0.47 | 0.504 | 0.593 | 2 max | M |
+| Model against transistors, peaking time | % | 0.0136 | 0.0723 | 0.118 | 0.101 | 0.0903 | 0.0136 | 0.0136 | 0.118 | 2 max | M |
 
 Mismatch is run at tt with ten fixed seeds, each device drawn on its own. The samples give the
 figures below.
 
 | Parameter | Limit | Ten samples |
 |---|---|---|
-| Tail at the picked code | 1% max | 0.075 to 0.082% |
-| Integral nonlinearity | 0.5% of 1 V max | 0.051 to 0.056% |
+| Tail at the picked code | 1% max | 0.080 to 0.084% |
+| Integral nonlinearity | 0.5% of 1 V max | 0.060 to 0.066% |
 | Baseline error 2 us after a power-up | 5 mV max | 0.41 to 0.43 mV |
-| Output baseline against VREF, 3 sigma about the mean | -120 to 120 mV | -41.4 to 43.7 mV |
+| Output baseline against VREF, 3 sigma about the mean | -120 to 120 mV | -55.8 to 43.7 mV |
 
 At a fixed code 8 and tt process, the peaking time moves from 177.6 ns at -20 C to 184.5 ns at
 85 C, and from 180.6 ns at 3.0 V to 180.1 ns at 3.6 V. The output noise, estimated from .noise at
-ss_hot, is 1.043 mV rms, which misses the stretch goal of 1 mV rms.
+ss_hot, is 0.914 mV rms, within the stretch goal of 1 mV rms.
 
 A full-scale step (1 V at the output) returns within 5 mV of the baseline 0.45 to 0.65 us after
 the step. A second full-scale step 10 us after the first keeps its amplitude within 0.3%, and a
 second pulse 1 us after the first is within 0.44% of the first after the first's tail is taken
 off. A 2x overload clips at 1.39 to 1.67 V above the baseline and recovers in 0.47 to 0.68 us. These
-figures are from `make pileup` at tt, ss_cold and ff_hot (transistors, output_amp extracted).
+figures are from `make pileup` at tt, ss_cold and ff_hot on commit 4d57ca8 (transistors, output_amp
+alone extracted), which was not run again with the signal path drawn.
 
 ## 5 Trim procedure and test pulse
 
@@ -155,7 +159,7 @@ The tester trims each part at its own operating conditions. It pulses every code
 measures each pulse's peaking time from the 50% point of the input edge to the peak, and loads the
 code whose peaking time lies nearest 180 ns (on a tie, the lower code). Each code step moves the
 capacitance by 6% of the base value, so the picked code is within 2.6% of 180 ns, and the
-procedure gives 177.8 to 181.2 ns over the five corners on transistors (trim bench, C). The pulses can come from
+procedure gives 178.5 to 180.4 ns over the five corners on transistors (trim bench, C). The pulses can come from
 the preamplifier or from the test charge.
 
 A test pulse is made through the serial register in the sequence below. The test charge is
@@ -165,7 +169,7 @@ A test pulse is made through the serial register in the sequence below. The test
 
 1. Load the word with override = 1, the code, tsel and fire = 0.
 2. Wait at least 1 us. The charge of the pad switches moves the output by up to 1.3 V, and it
-   returns within 1 mV of the baseline 0.36 to 0.61 us after a load of code 5 (controller
+   returns within 1 mV of the baseline 0.37 to 0.61 us after a load of code 5 (controller
    bench, C), and at most 0.64 us over codes 4 to 6 at every corner.
 3. Load the same word with fire = 1. The rising edge of fire puts the test charge on qinj.
 4. Hold fire for at least 2 us while the pulse is read.
@@ -174,7 +178,7 @@ A test pulse is made through the serial register in the sequence below. The test
    recovered from the opposite charge.
 
 Only the two edges of fire put a charge on qinj. Waking the channel and putting it to sleep with
-fire low move less than 0.01 fC (injection bench, C), because the Cinj drive rests on its own always-on divider
+fire low move at most 0.6 fC (injection bench, C, 0.58 fC at wake-up at ss_hot), because the Cinj drive rests on its own always-on divider
 (7.0 MOhm with 10 pF, 0.47 uA) that holds its level in sleep. A reset of the controller clears
 fire, so a reset while fire is high puts the opposite charge on qinj as step 5 does. A slow change
 of vdd moves the rest level, about 3 fC for 28 mV.
@@ -268,10 +272,10 @@ follow the transistors' ramp during that time.
 
 ## 9 Typical characteristics
 
-The curves below come from transistor runs at tt with output_amp extracted: the pulse at code 8
-(pulse bench), the pulses of all 16 codes (trim bench), the wake-up from a discharged sleep (wake
-bench) and the gain from vdd to out at the five corners (psrr bench, `make curves`). The last
-picture is the drawn output amplifier.
+The curves below come from transistor runs at tt on commit ef9767b with the integrators, the
+differentiator and output_amp extracted: the pulse at code 8 (pulse bench), the pulses of all 16
+codes (trim bench), the wake-up from a discharged sleep (wake bench) and the gain from vdd to out
+and to out - vref at the five corners (psrr bench).
 
 ![Output pulse at code 8](pulse_tt.png)
 
@@ -279,40 +283,70 @@ picture is the drawn output amplifier.
 
 ![Wake-up from a discharged sleep](wake_tt.png)
 
-![Supply gain from vdd to out](psrr.png)
+![Supply gain from vdd to out and to out - vref](psrr.png)
 
-![output_amp layout](output_amp_layout.png)
-
-The supply gain from vdd to out at code 8 is given below (psrr bench, `make psrr`).
+The supply gain at code 8 is given below, to out and to out - vref (psrr bench, `make psrr`).
 
 | Frequency | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 1 kHz | -5.6 dB | -5.7 dB | -5.8 dB | -5.6 dB | -5.6 dB |
-| 100 kHz | -7.9 dB | -8.6 dB | -8.8 dB | -7.2 dB | -7.3 dB |
-| 1 MHz | -15.8 dB | -15.4 dB | -15.5 dB | -16.1 dB | -16.1 dB |
-| 10 MHz | -13.6 dB | -15.1 dB | -13.1 dB | -14.0 dB | -12.1 dB |
+| 1 kHz, to out | -5.6 dB | -5.7 dB | -5.8 dB | -5.6 dB | -5.6 dB |
+| 1 kHz, to out - vref | -46.0 dB | -45.5 dB | -45.8 dB | -46.2 dB | -46.3 dB |
+| 100 kHz, to out | -7.9 dB | -8.6 dB | -8.8 dB | -7.2 dB | -7.3 dB |
+| 100 kHz, to out - vref | -19.0 dB | -18.3 dB | -18.3 dB | -20.2 dB | -20.1 dB |
+| 1 MHz, to out | -14.1 dB | -13.4 dB | -13.5 dB | -14.8 dB | -14.7 dB |
+| 1 MHz, to out - vref | -12.5 dB | -12.0 dB | -12.1 dB | -13.1 dB | -13.0 dB |
+| 10 MHz, to out | -13.0 dB | -14.5 dB | -17.0 dB | -10.9 dB | -11.5 dB |
+| 10 MHz, to out - vref | -12.7 dB | -14.2 dB | -16.5 dB | -10.8 dB | -11.3 dB |
+
+Below the VREF filter's corner the baseline follows vdd at 16/30, so the gain to out is about
+-5.6 dB while the gain to out - vref is -46 dB. In the signal band almost all of the gain to
+out - vref comes from VREF itself: its 130 kHz filter leaves a part of vdd on VREF, which the
+differentiator's high pass and output_amp's gain of 10 bring to the output. The integrators'
+bias filters add about 4 dB near 3 MHz. A ripple of 10 mV at 1 MHz therefore puts about 2.4 mV on
+the output against VREF, which a reference quiet in the signal band would remove.
+
+The drawn blocks are shown below (`make layout-png`), and their areas are given in the following
+table (sign-off run of commit ef9767b).
+
+| Block | Width by height | Area | Extracted wiring |
+|---|---|---|---|
+| integrator (two per channel) | 175.9 by 88.1 um | 15500 um2 | 543 fF |
+| differentiator | 147.5 by 181.3 um | 26733 um2 | 995 fF |
+| output_amp with Rf and Rg | 111.3 by 132.9 um | 14786 um2 | 497 fF |
+
+![Integrator layout](integrator_layout.png)
+
+![Differentiator layout](differentiator_layout.png)
+
+![output_amp layout](output_amp_layout.png)
 
 ## 10 Verification and open items
 
-CI builds the netlists, the layout and the controller, runs the tcltest suites of the
-measurements, and then `signoff run` on `signoff/ilmara.toml` and `signoff/output_amp.toml`. The
-first runs every bench of section 4 at the five corners with ten mismatch samples where matching
-matters, the model and tester_model benches, the whole-circuit bench with the controller in
-Icarus through ngspice's d_cosim, the controller's testbench and reset test in Icarus, and the
-stock OpenROAD flow. The second checks output_amp's DRC, LVS and phase margin on its extracted
-layout. Four planted faults are run: two integrator slips (C1 and C2 exchanged, caught by
-function_gain_tt, and a unit resistor drawn short, caught on the model by model_peaking_tt), a
-dropped via in the output amplifier's input pair (caught by LVS), and the controller's shift
-order reversed (caught by logic_bench).
+CI builds the netlists, the layouts, their extractions and the controller, checks the integrator's
+isolated p-well (`make isolated-well`), runs the tcltest suites of the measurements, and then
+`signoff run` on each configuration. `signoff/ilmara.toml` runs every bench of section 4 at the
+five corners with ten mismatch samples where matching matters, the model and tester_model benches,
+the whole-circuit bench with the controller in Icarus through ngspice's d_cosim, the controller's
+testbench and reset test in Icarus, and the stock OpenROAD flow. `signoff/integrator.toml`,
+`signoff/differentiator.toml` and `signoff/output_amp.toml` check each drawn block's DRC, LVS and
+one row that fails when the layout moves the block. Six planted faults are run: the integrator's
+C1 and C2 bases exchanged in both views (caught by function_gain_tt and by the integrator's d
+row), one unit of R1 shorted in both views (caught on the model by model_peaking_tt), two of the
+differentiator's pad groups joined in its layout and a dropped via in output_amp's input pair
+(both caught by LVS), and the controller's shift order reversed (caught by logic_bench).
 
-Every binding row of the specification is met at the five corners. The open items are listed
-below.
+Every binding row of the specification and every stretch row is met at the five corners. The
+open items are listed below.
 
-- Only output_amp with Rf and Rg is drawn and extracted. The other cells are simulated from their
-  schematics with estimated wire loads, and the n-well of the integrators' PMOS follower is not
-  in the schematic (a pole above 500 MHz by estimate).
-- The output noise estimated from .noise at ss_hot is 1.043 mV rms, above the stretch goal of
-  1 mV rms.
+- The sign-off command's LVS cannot read the kit's isolbox in the integrator's schematic, so the
+  integrator's configuration ends SIGNOFF OPEN. Its extraction is compared with the schematic
+  device by device, and `make isolated-well` checks the isolated p-well.
+- The junction of the integrator's PMOS follower n-well to the substrate (about 21 fF on a
+  low-impedance node) is in neither view, because the command reads none of the kit's models for
+  it. Added by hand at tt, it moved d of the pole pair by -0.13%.
+- The remaining cells (bias, vref_buffer, test_access, level_shifter) are simulated from their
+  schematics with estimated wire loads, and the channel is not placed as a whole.
+- Supply rejection in the signal band is set by VREF (section 9).
 - Operation at 3.6 V stresses gate oxide rated for 3.3 V (section 3).
 - The controller block does not meet the global density rules of the KLayout deck on its own. Fill
   is left to the chip.

@@ -204,9 +204,12 @@ corner is named.
 
 ## 21 Integrator base capacitors drawn at 30 um
 
-- Symptom: the 37.545 um square base of C1 came out of Magic's generator 30 um square.
+- Symptom: the 37.545 um square base of C1 came out of Magic's generator 30 um square, and later
+  the 31.62 um filter capacitor CPF too, whose smaller bottom plate then missed its vdd strap and
+  sat on a net of its own.
 - Cause: the kit's cap_cmim generator limits w and l to 30 um unless wmax and lmax are given.
-- Fix: the integrator's bases are drawn with wmax and lmax of 40 um, and LVS compares their area.
+- Fix: every integrator capacitor above 30 um is drawn with wmax and lmax of 40 um, and the
+  comparison with the schematic checks their area.
 
 ## 22 Body of the isolated NMOS follower on a net of its own
 
@@ -236,3 +239,34 @@ corner is named.
   after a device terminal.
 - Fix: the five nets are labelled in `layout/output_amp.tcl`, and the bench gives 72.8 to
   85.3 deg at tt as before.
+
+## 25 Peaking time 2% long with the integrators drawn
+
+- Symptom: with the integrators, the differentiator and output_amp extracted, code 8 at tt
+  peaked at 183.4 ns against 179.6 ns with every cell from its schematic, and the untrimmed
+  peaking time at ss_hot reached 224.0 ns. f0 of one integrator fell by 2.6% (int_step, tt),
+  while d moved by 0.1%.
+- Cause: the drawn wiring and the fringe of the MIM top plates over their bottom plates add about
+  26 fF to C1 (mid to out and to the pad nodes), about 40 fF to C2 (sum to vss and to the pad
+  nodes), and 15 fF from mid to vss, none of which the schematic holds.
+- Fix: both base capacitors were cut by 2.8% of their bank's capacitance at code 8 (C1B from
+  37.545 to 36.77 um, C2B from 35.595 to 34.86 um square), in the schematic and the layout alike,
+  which keeps C2/C1 and so d. Code 8 at tt now peaks at 180.3 ns with all three blocks extracted.
+
+## 26 Output noise, second attempt: bias filters in the integrators
+
+- Symptom: the output noise from .noise at ss_hot was 1.04 mV rms against the stretch goal of
+  1 mV. Half of its power lies between 1 and 10 MHz.
+- Cause: 32% of the noise power came from the second integrator's bias chain (MPN, MND, MPD and
+  the bias block's mirror), mirrored 32 to 1 into the sink MNS and about 4 to 1 into the follower's
+  source MPS, with no filter on either gate. Filtering only the sink raised the noise to 1.2 mV,
+  because the ibias noise partly cancels between the two sources.
+- Fix: an RC low pass on both gates, 50 kOhm with 0.6 pF to vss on nbias and 50 kOhm with 1.5 pF
+  to vdd on ibias. Equal filters (50 kOhm, 1 pF on both) broke the 1 us wake figures at ss_hot
+  (5.9 mV, 1.2%), because the sink's gate then charges from its 5 uA mirror more slowly than the
+  source's, and the second integrator's output jumps to 1.43 V at wake-up. The unequal pair lets
+  both currents rise together. The cost is 1400 um2 of MIM and two 50 kOhm rppd strings in each
+  integrator, about 0.8% of conversion gain, and about 4 dB of supply rejection between 2 and
+  5 MHz (vdd to out at 3 MHz, tt: -12.8 dB before, -8.5 dB after), where the two sources' supply
+  currents no longer cancel. No row covers supply rejection, which goes to its own review
+  (Design review, section 12, FR-1).
