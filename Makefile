@@ -125,7 +125,7 @@ EXTRACTED = output_amp integrator
 # folder, so every block is drawn in a folder of its own. The simulated netlists
 # of output_amp and the integrator are the project's own extractions, with the
 # fingers of each device merged (and the integrator's isolbox added), because
-# finger by finger the channel transient took about 39 s of CPU against 28 s.
+# finger by finger the channel transient took about 39 s of CPU against 17 to 22 s.
 layout:
 	@for cell in $(DRAWN); do \
 	    rm -rf build/layout/$$cell build/layout/$$cell.gds && mkdir -p build/layout/$$cell; \
