@@ -126,21 +126,22 @@ EXTRACTED = output_amp integrator
 # of output_amp and the integrator are the project's own extractions, with the
 # fingers of each device merged (and the integrator's isolbox added), because
 # finger by finger the channel transient took about 39 s of CPU against 17 to 22 s.
-layout:
-	@for cell in $(DRAWN); do \
-	    rm -rf build/layout/$$cell build/layout/$$cell.gds && mkdir -p build/layout/$$cell; \
-	    ( cd build/layout/$$cell && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	        ../../../layout/$$cell.tcl < /dev/null > magic.log 2>&1 ); \
-	    test -s build/layout/$$cell/$$cell.gds || { tail -20 build/layout/$$cell/magic.log; exit 1; }; \
-	    mv build/layout/$$cell/$$cell.gds build/layout/$$cell.gds; \
-	    klayout -zz -rd gds=build/layout/$$cell.gds -r layout/extblock.py || exit 1; \
-	done
-	@for cell in $(EXTRACTED); do \
-	    rm -f build/layout/$${cell}_extracted.spice; \
-	    ( cd build/layout/$$cell && CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) \
-	        ../../../layout/extracted.tcl < /dev/null > extracted.log 2>&1 ); \
-	    test -s build/layout/$${cell}_extracted.spice || { tail -20 build/layout/$$cell/extracted.log; exit 1; }; \
-	done
+layout: $(DRAWN:%=layout-%)
+	@for cell in $(EXTRACTED); do $(MAKE) --no-print-directory extract-$$cell || exit 1; done
+
+layout-%:
+	@rm -rf build/layout/$* build/layout/$*.gds && mkdir -p build/layout/$*
+	@( cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/$*.tcl < /dev/null > magic.log 2>&1 ); \
+	test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
+	@mv build/layout/$*/$*.gds build/layout/$*.gds
+	klayout -zz -rd gds=build/layout/$*.gds -r layout/extblock.py
+
+extract-%:
+	@rm -f build/layout/$*_extracted.spice
+	@( cd build/layout/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/extracted.tcl < /dev/null > extracted.log 2>&1 ); \
+	test -s build/layout/$*_extracted.spice || { tail -20 build/layout/$*/extracted.log; exit 1; }
 
 # Signoff's lvs can't compare an isolbox, so this stands in for it: MNF over
 # the nBuLay, nBuLay and ring on vdd, MNF's body on out in Magic's extraction
