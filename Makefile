@@ -4,7 +4,7 @@
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-CELLS   := integrator differentiator output_amp bias vref_buffer test_access level_shifter
+CELLS   := integrator differentiator output_amp bias vref_buffer test_access rest_divider level_shifter
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG   = signoff/ilmara.toml

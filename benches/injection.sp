@@ -31,16 +31,17 @@ vrlow   rlow   0 0
 vrhigh  rhigh  0 {vdd}
 vrnode  rnode  0 0.8
 vrvg    rqinj  0 0.8
-xrest   rfire rfireb rlow rhigh rlow rhigh rnode rnode rnode rqinj rbus vdd 0 test_access
+xrest   rfire rfireb rlow rhigh rlow rhigh rnode rnode rnode rqinj rbus rrest vdd 0 test_access
+xrdiv   rrest  vdd    0 rest_divider
 rrbus   rbus   0 1meg
 
 .control
-save v(pre) v(rpre) v(out) v(xdut.vref) v(tbus) v(xdut.node1) v(xdut.node2) v(xdut.node3)
+save v(pre) v(rpre) v(out) v(xdut.xch.vref) v(tbus) v(xdut.xch.node1) v(xdut.xch.node2) v(xdut.xch.node3)
 tran 0.5n 4u
 meas tran pre_before avg v(pre) from=200n to=290n
 meas tran pre_high avg v(pre) from=1.5u to=2.0u
 meas tran pre_after avg v(pre) from=3.6u to=3.8u
-meas tran vref_at avg v(xdut.vref) from=200n to=290n
+meas tran vref_at avg v(xdut.xch.vref) from=200n to=290n
 meas tran rep_before avg v(rpre) from=200n to=290n
 meas tran rep_high avg v(rpre) from=1.5u to=2.0u
 meas tran out_before avg v(out) from=200n to=290n
@@ -65,19 +66,19 @@ alterparam tfire=1
 alterparam tsel=1
 reset
 op
-let bus_err_1 = abs(v(tbus) - v(xdut.node1)) * 1e3
+let bus_err_1 = abs(v(tbus) - v(xdut.xch.node1)) * 1e3
 echo "bus_err_1_mv = $&bus_err_1"
 destroy all
 alterparam tsel=2
 reset
 op
-let bus_err_2 = abs(v(tbus) - v(xdut.node2)) * 1e3
+let bus_err_2 = abs(v(tbus) - v(xdut.xch.node2)) * 1e3
 echo "bus_err_2_mv = $&bus_err_2"
 destroy all
 alterparam tsel=3
 reset
 op
-let bus_err_3 = abs(v(tbus) - v(xdut.node3)) * 1e3
+let bus_err_3 = abs(v(tbus) - v(xdut.xch.node3)) * 1e3
 echo "bus_err_3_mv = $&bus_err_3"
 destroy all
 alterparam tsel=0
@@ -120,21 +121,74 @@ echo "q_sleep_fc = $&q_sleep"
 destroy all
 
 * ------------------------------------------------------------------------------
-* Rest level after fire falls, over the tester's 250 us wait
+* Fire held high across sleep entry, wake-up and a controller reset
+* ------------------------------------------------------------------------------
+* The charge is taken 5 us after the edge, and 20 us after it for the reset, when
+* the hold node has recovered, with the charge lost through the preamplifier's
+* 50 MOhm added back.
+alterparam awake=1
+reset
+alter @vfire[pulse] = [ $&dvdd_level $&dvdd_level 0 2n 2n 1 2 ]
+alter @ven[pulse] = [ $&dvdd_level 0 100n 2n 2n 1 2 ]
+save v(pre)
+tran 10n 5.1u
+meas tran pre0 avg v(pre) from=50n to=90n
+meas tran pre1 avg v(pre) from=5u to=5.1u
+meas tran area integ v(pre) from=90n to=5.05u
+let q_sleep_fire = abs(1p * (pre1 - pre0) + (area - pre0 * 4.96u) / 50meg) * 1e15
+echo "q_sleep_fire_fc = $&q_sleep_fire"
+destroy all
+
+alterparam awake=0
+alterparam ten=100n
+reset
+alter @vfire[pulse] = [ $&dvdd_level $&dvdd_level 0 2n 2n 1 2 ]
+save v(pre)
+tran 10n 5.1u
+meas tran pre0 avg v(pre) from=50n to=90n
+meas tran pre1 avg v(pre) from=5u to=5.1u
+meas tran area integ v(pre) from=90n to=5.05u
+let q_wake_fire = abs(1p * (pre1 - pre0) + (area - pre0 * 4.96u) / 50meg) * 1e15
+echo "q_wake_fire_fc = $&q_wake_fire"
+destroy all
+
+* A reset of the controller clears fire: the plate returns to the hold level and
+* puts the opposite of the test charge on qinj, against Cinj from the replica.
+alterparam awake=1
+reset
+alter @vfire[pulse] = [ $&dvdd_level 0 100n 2n 2n 1 2 ]
+save v(pre) v(rpre) v(xdut.xch.xtest.hold)
+tran 10n 20.1u
+meas tran hold0 avg v(xdut.xch.xtest.hold) from=50n to=90n
+meas tran pre0 avg v(pre) from=50n to=90n
+meas tran pre1 avg v(pre) from=20u to=20.1u
+meas tran area integ v(pre) from=90n to=20.05u
+let q_reset = -(1p * (pre1 - pre0) + (area - pre0 * 19.96u) / 50meg) * 1e15
+echo "q_reset_fc = $&q_reset"
+meas tran rep0 avg v(rpre) from=200n to=290n
+meas tran rep1 avg v(rpre) from=9.9u to=10u
+meas tran rep_area integ v(rpre) from=290n to=9.95u
+let cinj_exact = (1p * (rep0 - rep1) + (rep0 * 9.66u - rep_area) / 50meg) * 1e15
+let q_reset_ratio = -q_reset / (cinj_exact * hold0)
+echo "q_reset_ratio = $&q_reset_ratio"
+destroy all
+
+* ------------------------------------------------------------------------------
+* Hold level of the drive after fire falls, over the tester's 250 us wait
 * ------------------------------------------------------------------------------
 * The channel sleeps throughout so that the long run costs little.
 alterparam awake=0
 alterparam ten=1
 reset
-save v(xrest.rest)
+save v(xrest.hold)
 tran 0.5u 262u
-meas tran rest_level avg v(xrest.rest) from=8u to=9.9u
-meas tran rest_low min v(xrest.rest) from=12u to=14u
-meas tran rest_wait avg v(xrest.rest) from=261u to=262u
+meas tran rest_level avg v(xrest.hold) from=8u to=9.9u
+meas tran rest_low min v(xrest.hold) from=12u to=14u
+meas tran rest_wait avg v(xrest.hold) from=261u to=262u
 let rest_droop = (rest_level - rest_low) * 1e3
 echo "rest_droop_mv = $&rest_droop"
 let rest_mark = rest_level - (rest_level - rest_low) / exp(1)
-meas tran rest_back when v(xrest.rest)=rest_mark rise=1 from=12.1u
+meas tran rest_back when v(xrest.hold)=rest_mark rise=1 from=12.1u
 let rest_tau = (rest_back - 12.002u) * 1e6
 echo "rest_tau_us = $&rest_tau"
 let rest_left = (rest_level - rest_wait) / rest_level * 1e6
@@ -142,7 +196,7 @@ echo "rest_left_ppm = $&rest_left"
 destroy all
 
 * ------------------------------------------------------------------------------
-* Supply feed-through and thermal noise of the rest level, as charge at qinj
+* Supply feed-through and thermal noise of the hold level, as charge at qinj
 * ------------------------------------------------------------------------------
 save i(vrvg)
 alter vdd acmag=1
@@ -155,7 +209,7 @@ let e_supply_1m = q_supply_1m * 1m / 1.602e-19
 echo "rest_vdd_e_per_mv_100khz = $&e_supply_100k"
 echo "rest_vdd_e_per_mv_1mhz = $&e_supply_1m"
 delete all
-noise v(xrest.rest) vdd dec 4 1 1g
+noise v(xrest.hold) vdd dec 4 1 1g
 let rest_noise = onoise_total
 let rest_noise_uv = rest_noise * 1e6
 let rest_noise_e = rest_noise * $cinj_kept * 1f / 1.602e-19

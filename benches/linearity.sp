@@ -6,8 +6,8 @@
 
 .control
 op
-let shift1 = (v(xdut.node1) - v(in)) * 1e3
-let shift2 = (v(xdut.node2) - v(xdut.node1)) * 1e3
+let shift1 = (v(xdut.xch.node1) - v(in)) * 1e3
+let shift2 = (v(xdut.xch.node2) - v(xdut.xch.node1)) * 1e3
 echo "dc_shift1_mv = $&shift1"
 echo "dc_shift2_mv = $&shift2"
 destroy all

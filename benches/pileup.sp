@@ -14,7 +14,7 @@ rpre  pre  in 1k
 vqinj qinj 0 0.8
 
 .control
-save v(out) v(xdut.node1) v(xdut.node2)
+save v(out) v(xdut.xch.node1) v(xdut.xch.node2)
 
 * two full-scale steps 10 us apart
 alterparam a1=0.5
@@ -22,27 +22,27 @@ alterparam a2=0.5
 alterparam t2=12u
 reset
 tran 2n 80u
-wrdata pileup_10us.txt v(out) v(xdut.node1) v(xdut.node2)
+wrdata pileup_10us.txt v(out) v(xdut.xch.node1) v(xdut.xch.node2)
 destroy all
 
 * a second full-scale pulse 1 us after the first
 alterparam t2=3u
 reset
 tran 2n 20u
-wrdata pileup_1us.txt v(out) v(xdut.node1) v(xdut.node2)
+wrdata pileup_1us.txt v(out) v(xdut.xch.node1) v(xdut.xch.node2)
 destroy all
 
 * one full-scale step, the reference for both
 alterparam a2=0
 reset
 tran 2n 20u
-wrdata single.txt v(out) v(xdut.node1) v(xdut.node2)
+wrdata single.txt v(out) v(xdut.xch.node1) v(xdut.xch.node2)
 destroy all
 
 * 2x overload step
 alterparam a1=1.0
 reset
 tran 2n 80u
-wrdata overload.txt v(out) v(xdut.node1) v(xdut.node2)
+wrdata overload.txt v(out) v(xdut.xch.node1) v(xdut.xch.node2)
 .endc
 .end

@@ -5,13 +5,13 @@
 .include preamp_step.sp
 
 .control
-save v(out) v(xdut.vref)
+save v(out) v(xdut.xch.vref)
 alter vdd acmag=1
 ac dec 20 100 100meg
 
 * gain to out, and to out - vref (rel)
 let gain_db = db(v(out))
-let gain_rel_db = db(v(out) - v(xdut.vref))
+let gain_rel_db = db(v(out) - v(xdut.xch.vref))
 wrdata psrr.txt gain_db gain_rel_db
 meas ac psrr_1khz_db find gain_db at=1k
 meas ac psrr_100khz_db find gain_db at=100k

@@ -5,8 +5,8 @@
 .include preamp_step.sp
 
 .control
-save v(out) v(in) v(xdut.vref)
+save v(out) v(in) v(xdut.xch.vref)
 tran 0.5n 2u
-wrdata pulse.txt v(out) v(xdut.vref)
+wrdata pulse.txt v(out) v(xdut.xch.vref)
 .endc
 .end

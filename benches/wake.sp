@@ -5,11 +5,11 @@
 .include preamp_step.sp
 
 .control
-save v(out) v(xdut.vref)
+save v(out) v(xdut.xch.vref)
 
 * steady state, enabled at the operating point
 tran 0.5n 2.6u
-wrdata wake_ref.txt v(out) v(xdut.vref)
+wrdata wake_ref.txt v(out) v(xdut.xch.vref)
 destroy all
 
 * discharged sleep: every node starts at 0 V with en low, en rises at 100 ns
@@ -17,12 +17,12 @@ alterparam awake=0
 alterparam tstep=2.1u
 reset
 tran 0.5n 2.6u uic
-wrdata wake_2us.txt v(out) v(xdut.vref)
+wrdata wake_2us.txt v(out) v(xdut.xch.vref)
 destroy all
 
 alterparam tstep=1.1u
 reset
 tran 0.5n 1.6u uic
-wrdata wake_1us.txt v(out) v(xdut.vref)
+wrdata wake_1us.txt v(out) v(xdut.xch.vref)
 .endc
 .end

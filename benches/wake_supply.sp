@@ -23,11 +23,11 @@ vdvdd   dvdd    0     {dvdd}
 .ic v(vdd)={vdd}
 
 .control
-save v(out) v(xdut.vref) v(vdd) v(xdut.xbias.bypass)
+save v(out) v(xdut.xch.vref) v(vdd) v(xdut.xch.xbias.bypass)
 
 * steady state, enabled at the operating point
 tran 0.5n 2.6u
-wrdata wake_ref.txt v(out) v(xdut.vref)
+wrdata wake_ref.txt v(out) v(xdut.xch.vref)
 destroy all
 
 * discharged sleep with the rail at vdd, en rises at 100 ns
@@ -35,12 +35,12 @@ alterparam awake=0
 alterparam tstep=2.1u
 reset
 tran 0.5n 2.6u uic
-wrdata wake_2us.txt v(out) v(xdut.vref)
+wrdata wake_2us.txt v(out) v(xdut.xch.vref)
 meas tran vdd_min_v min v(vdd) from=100n to=1u
-meas tran bypass_end when v(xdut.xbias.bypass)=1.5 fall=1
+meas tran bypass_end when v(xdut.xch.xbias.bypass)=1.5 fall=1
 let bypass_end_us = (bypass_end - 100n) * 1e6
 echo "bypass_end_us = $&bypass_end_us"
-meas tran vdd_at_bypass_end find v(vdd) when v(xdut.xbias.bypass)=1.5 fall=1
+meas tran vdd_at_bypass_end find v(vdd) when v(xdut.xch.xbias.bypass)=1.5 fall=1
 meas tran vdd_at_2us find v(vdd) at=2.1u
 .endc
 .end

@@ -98,15 +98,15 @@ vcrep crep 0 dc 0 ac 1
 xcrep crep 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1
 
 .control
-save v(in) v(xdut.node1) v(xdut.node2) v(xdut.node3) v(out) v(xdut.vref) v(xdut.xtest.drive) i(vcrep)
+save v(in) v(xdut.xch.node1) v(xdut.xch.node2) v(xdut.xch.node3) v(out) v(xdut.xch.vref) v(xdut.xch.xtest.drive) i(vcrep)
 op
 let in_level = v(in)
-let node1_level = v(xdut.node1)
-let node2_level = v(xdut.node2)
-let node3_level = v(xdut.node3)
+let node1_level = v(xdut.xch.node1)
+let node2_level = v(xdut.xch.node2)
+let node3_level = v(xdut.xch.node3)
 let baseline = v(out)
-let vref = v(xdut.vref)
-let rest_level = v(xdut.xtest.drive)
+let vref = v(xdut.xch.vref)
+let rest_level = v(xdut.xch.xtest.drive)
 echo "in_level = $&in_level"
 echo "node1_level = $&node1_level"
 echo "node2_level = $&node2_level"
@@ -119,25 +119,25 @@ destroy all
 alterparam code=8
 reset
 ac dec 40 1k 1g
-wrdata ac_code8.txt v(xdut.node1) v(xdut.node2) v(xdut.node3) v(out) i(vcrep)
+wrdata ac_code8.txt v(xdut.xch.node1) v(xdut.xch.node2) v(xdut.xch.node3) v(out) i(vcrep)
 destroy all
 
 alterparam code=0
 reset
 ac dec 40 1k 1g
-wrdata ac_code0.txt v(xdut.node1) v(xdut.node2) v(xdut.node3) v(out) i(vcrep)
+wrdata ac_code0.txt v(xdut.xch.node1) v(xdut.xch.node2) v(xdut.xch.node3) v(out) i(vcrep)
 destroy all
 
 alterparam code=15
 reset
 ac dec 40 1k 1g
-wrdata ac_code15.txt v(xdut.node1) v(xdut.node2) v(xdut.node3) v(out) i(vcrep)
+wrdata ac_code15.txt v(xdut.xch.node1) v(xdut.xch.node2) v(xdut.xch.node3) v(out) i(vcrep)
 destroy all
 
 alterparam code=8
 reset
 dc vpre @LOW@ @HIGH@ 10m
-wrdata follower.txt v(in) v(xdut.node1) v(xdut.node2)
+wrdata follower.txt v(in) v(xdut.xch.node1) v(xdut.xch.node2)
 destroy all
 
 save v(out)

@@ -59,7 +59,7 @@ proc spice_value {word} {
 
 set subckts {}
 set files [glob [file join $root build xschem *.spice]]
-lappend files [file join $root spice ilmara.sp]
+lappend files [file join $root spice channel.sp] [file join $root spice ilmara.sp]
 foreach file $files {
     set current ""
     foreach line [spice_lines $file] {

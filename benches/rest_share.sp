@@ -1,0 +1,170 @@
+* rest_share: one rest divider shared by sixteen test-charge plates
+.param tfall=3u
+.csparam dvdd_level = {dvdd}
+
+* ------------------------------------------------------------------------------
+* Supplies and logic
+* ------------------------------------------------------------------------------
+vdd    vdd    0 {vdd}
+vdvdd  dvdd   0 {dvdd}
+vfire  fire_s 0 pulse(0 {dvdd} 1u 2n 2n {tfall - 1u} 1)
+vlow   low_s  0 0
+vnode  node   0 {vdd * 16 / 30}
+
+* ------------------------------------------------------------------------------
+* Shared rest level
+* ------------------------------------------------------------------------------
+xrest  rest vdd 0 rest_divider
+cwire  rest 0 50f
+
+* ------------------------------------------------------------------------------
+* Sixteen channels' test access, each qinj into its own virtual ground
+* ------------------------------------------------------------------------------
+* Channel 1 fires in both runs; channels 2 to 16 fire only in the first, where
+* fire_all is tied to fire_s.
+rf1   fire_s fin1 1k
+xls1  fin1 f1 fb1 dvdd vdd 0 level_shifter
+xta1  f1 fb1 0 vdd 0 vdd node node node q1 bus1 rest vdd 0 test_access
+vq1   q1 0 0.8
+rbus1 bus1 0 1meg
+rf2   fire_all fin2 1k
+xls2  fin2 f2 fb2 dvdd vdd 0 level_shifter
+xta2  f2 fb2 0 vdd 0 vdd node node node q2 bus2 rest vdd 0 test_access
+vq2   q2 0 0.8
+rbus2 bus2 0 1meg
+rf3   fire_all fin3 1k
+xls3  fin3 f3 fb3 dvdd vdd 0 level_shifter
+xta3  f3 fb3 0 vdd 0 vdd node node node q3 bus3 rest vdd 0 test_access
+vq3   q3 0 0.8
+rbus3 bus3 0 1meg
+rf4   fire_all fin4 1k
+xls4  fin4 f4 fb4 dvdd vdd 0 level_shifter
+xta4  f4 fb4 0 vdd 0 vdd node node node q4 bus4 rest vdd 0 test_access
+vq4   q4 0 0.8
+rbus4 bus4 0 1meg
+rf5   fire_all fin5 1k
+xls5  fin5 f5 fb5 dvdd vdd 0 level_shifter
+xta5  f5 fb5 0 vdd 0 vdd node node node q5 bus5 rest vdd 0 test_access
+vq5   q5 0 0.8
+rbus5 bus5 0 1meg
+rf6   fire_all fin6 1k
+xls6  fin6 f6 fb6 dvdd vdd 0 level_shifter
+xta6  f6 fb6 0 vdd 0 vdd node node node q6 bus6 rest vdd 0 test_access
+vq6   q6 0 0.8
+rbus6 bus6 0 1meg
+rf7   fire_all fin7 1k
+xls7  fin7 f7 fb7 dvdd vdd 0 level_shifter
+xta7  f7 fb7 0 vdd 0 vdd node node node q7 bus7 rest vdd 0 test_access
+vq7   q7 0 0.8
+rbus7 bus7 0 1meg
+rf8   fire_all fin8 1k
+xls8  fin8 f8 fb8 dvdd vdd 0 level_shifter
+xta8  f8 fb8 0 vdd 0 vdd node node node q8 bus8 rest vdd 0 test_access
+vq8   q8 0 0.8
+rbus8 bus8 0 1meg
+rf9   fire_all fin9 1k
+xls9  fin9 f9 fb9 dvdd vdd 0 level_shifter
+xta9  f9 fb9 0 vdd 0 vdd node node node q9 bus9 rest vdd 0 test_access
+vq9   q9 0 0.8
+rbus9 bus9 0 1meg
+rf10   fire_all fin10 1k
+xls10  fin10 f10 fb10 dvdd vdd 0 level_shifter
+xta10  f10 fb10 0 vdd 0 vdd node node node q10 bus10 rest vdd 0 test_access
+vq10   q10 0 0.8
+rbus10 bus10 0 1meg
+rf11   fire_all fin11 1k
+xls11  fin11 f11 fb11 dvdd vdd 0 level_shifter
+xta11  f11 fb11 0 vdd 0 vdd node node node q11 bus11 rest vdd 0 test_access
+vq11   q11 0 0.8
+rbus11 bus11 0 1meg
+rf12   fire_all fin12 1k
+xls12  fin12 f12 fb12 dvdd vdd 0 level_shifter
+xta12  f12 fb12 0 vdd 0 vdd node node node q12 bus12 rest vdd 0 test_access
+vq12   q12 0 0.8
+rbus12 bus12 0 1meg
+rf13   fire_all fin13 1k
+xls13  fin13 f13 fb13 dvdd vdd 0 level_shifter
+xta13  f13 fb13 0 vdd 0 vdd node node node q13 bus13 rest vdd 0 test_access
+vq13   q13 0 0.8
+rbus13 bus13 0 1meg
+rf14   fire_all fin14 1k
+xls14  fin14 f14 fb14 dvdd vdd 0 level_shifter
+xta14  f14 fb14 0 vdd 0 vdd node node node q14 bus14 rest vdd 0 test_access
+vq14   q14 0 0.8
+rbus14 bus14 0 1meg
+rf15   fire_all fin15 1k
+xls15  fin15 f15 fb15 dvdd vdd 0 level_shifter
+xta15  f15 fb15 0 vdd 0 vdd node node node q15 bus15 rest vdd 0 test_access
+vq15   q15 0 0.8
+rbus15 bus15 0 1meg
+rf16   fire_all fin16 1k
+xls16  fin16 f16 fb16 dvdd vdd 0 level_shifter
+xta16  f16 fb16 0 vdd 0 vdd node node node q16 bus16 rest vdd 0 test_access
+vq16   q16 0 0.8
+rbus16 bus16 0 1meg
+rall   fire_s fire_all 1m
+rlow   fire_all low_s 1meg
+
+.control
+* ------------------------------------------------------------------------------
+* All sixteen plates return at once: recovery of every hold level
+* ------------------------------------------------------------------------------
+save v(rest) v(xta1.hold) v(xta16.hold)
+tran 200n 253.1u
+meas tran hold_level avg v(xta1.hold) from=0.5u to=0.9u
+meas tran rest_level avg v(rest) from=0.5u to=0.9u
+meas tran hold_low min v(xta1.hold) from=3u to=4u
+meas tran rest_low min v(rest) from=3u to=263u
+let droop_hold = (hold_level - hold_low) * 1e3
+let droop_rest = (rest_level - rest_low) * 1e3
+echo "hold_droop_mv = $&droop_hold"
+echo "rest_droop_mv = $&droop_rest"
+let band = hold_level * 0.999
+meas tran back1 when v(xta1.hold)=band cross=last
+meas tran back16 when v(xta16.hold)=band cross=last
+let back = back1
+if back16 > back
+  let back = back16
+end
+let back = (back - 3u) * 1e6
+echo "recovery_us = $&back"
+meas tran hold_wait find v(xta1.hold) at=253u
+let left = (hold_level - hold_wait) / hold_level * 1e6
+echo "left_at_wait_ppm = $&left"
+destroy all
+
+* ------------------------------------------------------------------------------
+* Channel 1 fires, fifteen plates at rest: charge on every other qinj
+* ------------------------------------------------------------------------------
+* Each charge is taken over the 500 ns after an edge of fire, the window of
+* the shaped pulse, and over 20 us after the falling edge for the record.
+reset
+alter @rall[resistance] = 1e9
+save i(vq1) i(vq2) i(vq3) i(vq4) i(vq5) i(vq6) i(vq7) i(vq8) i(vq9) i(vq10) i(vq11)
++ i(vq12) i(vq13) i(vq14) i(vq15) i(vq16)
+tran 10n 23.5u
+meas tran q_test integ i(vq1) from=0.99u to=1.5u
+let q_test_fc = abs(q_test) * 1e15
+echo "q_test_fc = $&q_test_fc"
+let worst_fast = 0
+let worst_slow = 0
+foreach k 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  meas tran q_rise integ i(vq$k) from=0.99u to=1.5u
+  meas tran q_fall integ i(vq$k) from=2.99u to=3.5u
+  meas tran q_slow integ i(vq$k) from=2.99u to=23u
+  let fast = abs(q_rise) / abs(q_test) * 100
+  if abs(q_fall) > abs(q_rise)
+    let fast = abs(q_fall) / abs(q_test) * 100
+  end
+  let slow = abs(q_slow) / abs(q_test) * 100
+  if fast > worst_fast
+    let worst_fast = fast
+  end
+  if slow > worst_slow
+    let worst_slow = slow
+  end
+end
+echo "crosstalk_pct = $&worst_fast"
+echo "crosstalk_slow_pct = $&worst_slow"
+.endc
+.end
