@@ -71,18 +71,20 @@ C {lab_pin.sym} 1280 -900 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 1320 -870 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 1320 -900 0 0 {name=l24 lab=vdd}
 T {100 uA tail} 1345 -960 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -680 0 0 {name=mp_in l=0.5u w=120u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -680 0 0 {name=mp_in1 l=0.5u w=60u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -710 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} -20 -680 0 0 {name=l26 lab=in}
 C {lab_pin.sym} 20 -650 0 0 {name=l27 lab=mirror}
 C {lab_pin.sym} 20 -680 0 0 {name=l28 lab=tail}
-T {120 um for gm and low noise, well tied to tail} 45 -740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 -680 0 0 {name=mp_inn l=0.5u w=120u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {120 um for gm and low noise, well tied to tail
+unit 1 of 2 in the common centroid} 45 -740 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -680 0 0 {name=mp_inn1 l=0.5u w=60u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -710 0 0 {name=l29 lab=tail}
 C {lab_pin.sym} 240 -680 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 280 -650 0 0 {name=l31 lab=drive}
 C {lab_pin.sym} 280 -680 0 0 {name=l32 lab=tail}
-T {matched to mp_in} 305 -740 0 0 0.18 0.18 {}
+T {matched to mp_in
+unit 1 of 2 in the common centroid} 305 -740 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -680 0 0 {name=mn_mirror l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -710 0 0 {name=l33 lab=mirror}
 C {lab_pin.sym} 500 -680 0 0 {name=l34 lab=mirror}
@@ -135,3 +137,15 @@ C {lab_pin.sym} 1020 -460 0 0 {name=l64 lab=ibias}
 C {lab_pin.sym} 1060 -430 0 0 {name=l65 lab=out}
 C {lab_pin.sym} 1060 -460 0 0 {name=l66 lab=vdd}
 T {280 uA into out} 1085 -520 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=mp_in2 l=0.5u w=60u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -270 0 0 {name=l67 lab=tail}
+C {lab_pin.sym} -20 -240 0 0 {name=l68 lab=in}
+C {lab_pin.sym} 20 -210 0 0 {name=l69 lab=mirror}
+C {lab_pin.sym} 20 -240 0 0 {name=l70 lab=tail}
+T {unit 2 of mp_in} 45 -300 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -240 0 0 {name=mp_inn2 l=0.5u w=60u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -270 0 0 {name=l71 lab=tail}
+C {lab_pin.sym} 240 -240 0 0 {name=l72 lab=inn}
+C {lab_pin.sym} 280 -210 0 0 {name=l73 lab=drive}
+C {lab_pin.sym} 280 -240 0 0 {name=l74 lab=tail}
+T {unit 2 of mp_inn} 305 -300 0 0 0.18 0.18 {}
