@@ -17,8 +17,8 @@ rin      src      in       1k
 xdut     in t3 t3_b dvdd vdd 0 level_shifter
 
 * ---- load: the bit-3 pad switches on trim3 in the channel --------------------
-* The gates are drawn as the switches themselves, with channel and pad held at
-* the preamplifier's 0.8 V baseline (ground for the C2 switches), as in the
+* The load is the switches themselves as kit devices, with channel and pad held
+* at the preamplifier's 0.8 V baseline (ground for the C2 switches), as in the
 * channel at rest. Signoff judges no row whose bench holds a cell without its
 * layout, so the integrators and the differentiator are not instantiated.
 vbase    base     0        0.8
