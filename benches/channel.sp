@@ -36,5 +36,10 @@ rfire  fire_s  fire  1k
 * ------------------------------------------------------------------------------
 xdut in out qinj tbus iref en trim0 trim1 trim2 trim3 tsel0 tsel1 fire vdd dvdd 0 ilmara
 cload out  0 10p
+
+* The plate drive's break-before-make pair is a loop of two NOR gates, which
+* source stepping can flip while vdd ramps: the nodesets start the operating
+* point from its state with fire low.
+.nodeset v(xdut.xch.xtest.conn)={vdd} v(xdut.xch.xtest.dis)=0
 rbus  tbus 0 1meg
 cbus  tbus 0 1p

@@ -33,6 +33,7 @@ vrnode  rnode  0 0.8
 vrvg    rqinj  0 0.8
 xrest   rfire rfireb rlow rhigh rlow rhigh rnode rnode rnode rqinj rbus rrest vdd 0 test_access
 xrdiv   rrest  vdd    0 rest_divider
+.nodeset v(xrest.conn)={vdd} v(xrest.dis)=0
 rrbus   rbus   0 1meg
 
 .control
