@@ -203,22 +203,6 @@ C {sg13g2_pr/cap_cmim.sym} 1300 -20 0 0 {name=c_ref model=cap_cmim w=13u l=13u m
 C {lab_pin.sym} 1300 -50 0 0 {name=l101 lab=vref_string}
 C {lab_pin.sym} 1300 10 0 0 {name=l102 lab=vss}
 T {0.25 pF, holds the string against the bypass edge} 1345 -80 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=r_filt1 w=0.5u l=500u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 170 0 0 {name=l103 lab=vref_string}
-C {lab_pin.sym} 0 230 0 0 {name=l104 lab=rf1}
-T {260 kOhm unit, four make the 1.04 MOhm filter} 45 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 260 200 0 0 {name=r_filt2 w=0.5u l=500u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 170 0 0 {name=l105 lab=rf1}
-C {lab_pin.sym} 260 230 0 0 {name=l106 lab=rf2}
-T {260 kOhm unit, four make the 1.04 MOhm filter} 305 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=r_filt3 w=0.5u l=500u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 170 0 0 {name=l107 lab=rf2}
-C {lab_pin.sym} 520 230 0 0 {name=l108 lab=rf3}
-T {260 kOhm unit, four make the 1.04 MOhm filter} 565 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 780 200 0 0 {name=r_filt4 w=0.5u l=500u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 170 0 0 {name=l109 lab=rf3}
-C {lab_pin.sym} 780 230 0 0 {name=l110 lab=vref_raw}
-T {260 kOhm unit, four make the 1.04 MOhm filter} 825 140 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=c_filt model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 170 0 0 {name=l111 lab=vref_raw}
 C {lab_pin.sym} 1040 230 0 0 {name=l112 lab=vss}
@@ -235,10 +219,6 @@ C {lab_pin.sym} -20 420 0 0 {name=l118 lab=bypass_b}
 C {lab_pin.sym} 20 450 0 0 {name=l119 lab=vref_raw}
 C {lab_pin.sym} 20 420 0 0 {name=l120 lab=vdd}
 T {bypass, twice the NMOS width to balance injection} 45 360 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 260 420 0 0 {name=r_delay w=0.5u l=850u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 390 0 0 {name=l121 lab=en}
-C {lab_pin.sym} 260 450 0 0 {name=l122 lab=delay}
-T {440 kOhm, bypass opens about 0.72 us after en} 305 360 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 520 420 0 0 {name=c_delay model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 390 0 0 {name=l123 lab=delay}
 C {lab_pin.sym} 520 450 0 0 {name=l124 lab=vss}
@@ -362,3 +342,181 @@ C {sg13g2_pr/rppd.sym} 260 1840 0 0 {name=r_up14 w=1u l=19.1u model=rppd body=vs
 C {lab_pin.sym} 260 1810 0 0 {name=l343 lab=ru13}
 C {lab_pin.sym} 260 1870 0 0 {name=l344 lab=vref_string}
 T {matched 5 kOhm unit} 305 1780 0 0 0.18 0.18 {}
+T {VREF filter, four 260 kOhm units, each folded into ten 50 um segments} 0 2000 0 0 0.25 0.25 {}
+T {r_filt1: 260 kOhm unit, four make the 1.04 MOhm filter} 1550 2080 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 2140 0 0 {name=r_filt1_1 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2110 0 0 {name=l401 lab=vref_string}
+C {lab_pin.sym} 0 2170 0 0 {name=l402 lab=rf1_1}
+C {sg13g2_pr/rppd.sym} 150 2140 0 0 {name=r_filt1_2 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 2110 0 0 {name=l403 lab=rf1_1}
+C {lab_pin.sym} 150 2170 0 0 {name=l404 lab=rf1_2}
+C {sg13g2_pr/rppd.sym} 300 2140 0 0 {name=r_filt1_3 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 2110 0 0 {name=l405 lab=rf1_2}
+C {lab_pin.sym} 300 2170 0 0 {name=l406 lab=rf1_3}
+C {sg13g2_pr/rppd.sym} 450 2140 0 0 {name=r_filt1_4 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 2110 0 0 {name=l407 lab=rf1_3}
+C {lab_pin.sym} 450 2170 0 0 {name=l408 lab=rf1_4}
+C {sg13g2_pr/rppd.sym} 600 2140 0 0 {name=r_filt1_5 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 2110 0 0 {name=l409 lab=rf1_4}
+C {lab_pin.sym} 600 2170 0 0 {name=l410 lab=rf1_5}
+C {sg13g2_pr/rppd.sym} 750 2140 0 0 {name=r_filt1_6 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 2110 0 0 {name=l411 lab=rf1_5}
+C {lab_pin.sym} 750 2170 0 0 {name=l412 lab=rf1_6}
+C {sg13g2_pr/rppd.sym} 900 2140 0 0 {name=r_filt1_7 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 2110 0 0 {name=l413 lab=rf1_6}
+C {lab_pin.sym} 900 2170 0 0 {name=l414 lab=rf1_7}
+C {sg13g2_pr/rppd.sym} 1050 2140 0 0 {name=r_filt1_8 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1050 2110 0 0 {name=l415 lab=rf1_7}
+C {lab_pin.sym} 1050 2170 0 0 {name=l416 lab=rf1_8}
+C {sg13g2_pr/rppd.sym} 1200 2140 0 0 {name=r_filt1_9 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2110 0 0 {name=l417 lab=rf1_8}
+C {lab_pin.sym} 1200 2170 0 0 {name=l418 lab=rf1_9}
+C {sg13g2_pr/rppd.sym} 1350 2140 0 0 {name=r_filt1_10 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1350 2110 0 0 {name=l419 lab=rf1_9}
+C {lab_pin.sym} 1350 2170 0 0 {name=l420 lab=rf1}
+T {r_filt2: 260 kOhm unit, four make the 1.04 MOhm filter} 1550 2300 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 2360 0 0 {name=r_filt2_1 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2330 0 0 {name=l421 lab=rf1}
+C {lab_pin.sym} 0 2390 0 0 {name=l422 lab=rf2_1}
+C {sg13g2_pr/rppd.sym} 150 2360 0 0 {name=r_filt2_2 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 2330 0 0 {name=l423 lab=rf2_1}
+C {lab_pin.sym} 150 2390 0 0 {name=l424 lab=rf2_2}
+C {sg13g2_pr/rppd.sym} 300 2360 0 0 {name=r_filt2_3 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 2330 0 0 {name=l425 lab=rf2_2}
+C {lab_pin.sym} 300 2390 0 0 {name=l426 lab=rf2_3}
+C {sg13g2_pr/rppd.sym} 450 2360 0 0 {name=r_filt2_4 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 2330 0 0 {name=l427 lab=rf2_3}
+C {lab_pin.sym} 450 2390 0 0 {name=l428 lab=rf2_4}
+C {sg13g2_pr/rppd.sym} 600 2360 0 0 {name=r_filt2_5 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 2330 0 0 {name=l429 lab=rf2_4}
+C {lab_pin.sym} 600 2390 0 0 {name=l430 lab=rf2_5}
+C {sg13g2_pr/rppd.sym} 750 2360 0 0 {name=r_filt2_6 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 2330 0 0 {name=l431 lab=rf2_5}
+C {lab_pin.sym} 750 2390 0 0 {name=l432 lab=rf2_6}
+C {sg13g2_pr/rppd.sym} 900 2360 0 0 {name=r_filt2_7 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 2330 0 0 {name=l433 lab=rf2_6}
+C {lab_pin.sym} 900 2390 0 0 {name=l434 lab=rf2_7}
+C {sg13g2_pr/rppd.sym} 1050 2360 0 0 {name=r_filt2_8 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1050 2330 0 0 {name=l435 lab=rf2_7}
+C {lab_pin.sym} 1050 2390 0 0 {name=l436 lab=rf2_8}
+C {sg13g2_pr/rppd.sym} 1200 2360 0 0 {name=r_filt2_9 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2330 0 0 {name=l437 lab=rf2_8}
+C {lab_pin.sym} 1200 2390 0 0 {name=l438 lab=rf2_9}
+C {sg13g2_pr/rppd.sym} 1350 2360 0 0 {name=r_filt2_10 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1350 2330 0 0 {name=l439 lab=rf2_9}
+C {lab_pin.sym} 1350 2390 0 0 {name=l440 lab=rf2}
+T {r_filt3: 260 kOhm unit, four make the 1.04 MOhm filter} 1550 2520 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 2580 0 0 {name=r_filt3_1 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2550 0 0 {name=l441 lab=rf2}
+C {lab_pin.sym} 0 2610 0 0 {name=l442 lab=rf3_1}
+C {sg13g2_pr/rppd.sym} 150 2580 0 0 {name=r_filt3_2 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 2550 0 0 {name=l443 lab=rf3_1}
+C {lab_pin.sym} 150 2610 0 0 {name=l444 lab=rf3_2}
+C {sg13g2_pr/rppd.sym} 300 2580 0 0 {name=r_filt3_3 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 2550 0 0 {name=l445 lab=rf3_2}
+C {lab_pin.sym} 300 2610 0 0 {name=l446 lab=rf3_3}
+C {sg13g2_pr/rppd.sym} 450 2580 0 0 {name=r_filt3_4 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 2550 0 0 {name=l447 lab=rf3_3}
+C {lab_pin.sym} 450 2610 0 0 {name=l448 lab=rf3_4}
+C {sg13g2_pr/rppd.sym} 600 2580 0 0 {name=r_filt3_5 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 2550 0 0 {name=l449 lab=rf3_4}
+C {lab_pin.sym} 600 2610 0 0 {name=l450 lab=rf3_5}
+C {sg13g2_pr/rppd.sym} 750 2580 0 0 {name=r_filt3_6 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 2550 0 0 {name=l451 lab=rf3_5}
+C {lab_pin.sym} 750 2610 0 0 {name=l452 lab=rf3_6}
+C {sg13g2_pr/rppd.sym} 900 2580 0 0 {name=r_filt3_7 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 2550 0 0 {name=l453 lab=rf3_6}
+C {lab_pin.sym} 900 2610 0 0 {name=l454 lab=rf3_7}
+C {sg13g2_pr/rppd.sym} 1050 2580 0 0 {name=r_filt3_8 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1050 2550 0 0 {name=l455 lab=rf3_7}
+C {lab_pin.sym} 1050 2610 0 0 {name=l456 lab=rf3_8}
+C {sg13g2_pr/rppd.sym} 1200 2580 0 0 {name=r_filt3_9 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2550 0 0 {name=l457 lab=rf3_8}
+C {lab_pin.sym} 1200 2610 0 0 {name=l458 lab=rf3_9}
+C {sg13g2_pr/rppd.sym} 1350 2580 0 0 {name=r_filt3_10 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1350 2550 0 0 {name=l459 lab=rf3_9}
+C {lab_pin.sym} 1350 2610 0 0 {name=l460 lab=rf3}
+T {r_filt4: 260 kOhm unit, four make the 1.04 MOhm filter} 1550 2740 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 2800 0 0 {name=r_filt4_1 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2770 0 0 {name=l461 lab=rf3}
+C {lab_pin.sym} 0 2830 0 0 {name=l462 lab=rf4_1}
+C {sg13g2_pr/rppd.sym} 150 2800 0 0 {name=r_filt4_2 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 2770 0 0 {name=l463 lab=rf4_1}
+C {lab_pin.sym} 150 2830 0 0 {name=l464 lab=rf4_2}
+C {sg13g2_pr/rppd.sym} 300 2800 0 0 {name=r_filt4_3 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 2770 0 0 {name=l465 lab=rf4_2}
+C {lab_pin.sym} 300 2830 0 0 {name=l466 lab=rf4_3}
+C {sg13g2_pr/rppd.sym} 450 2800 0 0 {name=r_filt4_4 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 2770 0 0 {name=l467 lab=rf4_3}
+C {lab_pin.sym} 450 2830 0 0 {name=l468 lab=rf4_4}
+C {sg13g2_pr/rppd.sym} 600 2800 0 0 {name=r_filt4_5 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 2770 0 0 {name=l469 lab=rf4_4}
+C {lab_pin.sym} 600 2830 0 0 {name=l470 lab=rf4_5}
+C {sg13g2_pr/rppd.sym} 750 2800 0 0 {name=r_filt4_6 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 2770 0 0 {name=l471 lab=rf4_5}
+C {lab_pin.sym} 750 2830 0 0 {name=l472 lab=rf4_6}
+C {sg13g2_pr/rppd.sym} 900 2800 0 0 {name=r_filt4_7 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 2770 0 0 {name=l473 lab=rf4_6}
+C {lab_pin.sym} 900 2830 0 0 {name=l474 lab=rf4_7}
+C {sg13g2_pr/rppd.sym} 1050 2800 0 0 {name=r_filt4_8 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1050 2770 0 0 {name=l475 lab=rf4_7}
+C {lab_pin.sym} 1050 2830 0 0 {name=l476 lab=rf4_8}
+C {sg13g2_pr/rppd.sym} 1200 2800 0 0 {name=r_filt4_9 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2770 0 0 {name=l477 lab=rf4_8}
+C {lab_pin.sym} 1200 2830 0 0 {name=l478 lab=rf4_9}
+C {sg13g2_pr/rppd.sym} 1350 2800 0 0 {name=r_filt4_10 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1350 2770 0 0 {name=l479 lab=rf4_9}
+C {lab_pin.sym} 1350 2830 0 0 {name=l480 lab=vref_raw}
+T {One-shot resistor, folded into seventeen 50 um segments} 0 2960 0 0 0.25 0.25 {}
+T {r_delay: 440 kOhm, bypass opens about 0.72 us after en} 1550 3040 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 3100 0 0 {name=r_delay1 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3070 0 0 {name=l481 lab=en}
+C {lab_pin.sym} 0 3130 0 0 {name=l482 lab=rd1}
+C {sg13g2_pr/rppd.sym} 150 3100 0 0 {name=r_delay2 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 3070 0 0 {name=l483 lab=rd1}
+C {lab_pin.sym} 150 3130 0 0 {name=l484 lab=rd2}
+C {sg13g2_pr/rppd.sym} 300 3100 0 0 {name=r_delay3 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 3070 0 0 {name=l485 lab=rd2}
+C {lab_pin.sym} 300 3130 0 0 {name=l486 lab=rd3}
+C {sg13g2_pr/rppd.sym} 450 3100 0 0 {name=r_delay4 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 3070 0 0 {name=l487 lab=rd3}
+C {lab_pin.sym} 450 3130 0 0 {name=l488 lab=rd4}
+C {sg13g2_pr/rppd.sym} 600 3100 0 0 {name=r_delay5 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 3070 0 0 {name=l489 lab=rd4}
+C {lab_pin.sym} 600 3130 0 0 {name=l490 lab=rd5}
+C {sg13g2_pr/rppd.sym} 750 3100 0 0 {name=r_delay6 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 3070 0 0 {name=l491 lab=rd5}
+C {lab_pin.sym} 750 3130 0 0 {name=l492 lab=rd6}
+C {sg13g2_pr/rppd.sym} 900 3100 0 0 {name=r_delay7 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 3070 0 0 {name=l493 lab=rd6}
+C {lab_pin.sym} 900 3130 0 0 {name=l494 lab=rd7}
+C {sg13g2_pr/rppd.sym} 1050 3100 0 0 {name=r_delay8 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1050 3070 0 0 {name=l495 lab=rd7}
+C {lab_pin.sym} 1050 3130 0 0 {name=l496 lab=rd8}
+C {sg13g2_pr/rppd.sym} 1200 3100 0 0 {name=r_delay9 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 3070 0 0 {name=l497 lab=rd8}
+C {lab_pin.sym} 1200 3130 0 0 {name=l498 lab=rd9}
+C {sg13g2_pr/rppd.sym} 1350 3100 0 0 {name=r_delay10 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1350 3070 0 0 {name=l499 lab=rd9}
+C {lab_pin.sym} 1350 3130 0 0 {name=l500 lab=rd10}
+C {sg13g2_pr/rppd.sym} 0 3320 0 0 {name=r_delay11 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3290 0 0 {name=l501 lab=rd10}
+C {lab_pin.sym} 0 3350 0 0 {name=l502 lab=rd11}
+C {sg13g2_pr/rppd.sym} 150 3320 0 0 {name=r_delay12 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 3290 0 0 {name=l503 lab=rd11}
+C {lab_pin.sym} 150 3350 0 0 {name=l504 lab=rd12}
+C {sg13g2_pr/rppd.sym} 300 3320 0 0 {name=r_delay13 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 3290 0 0 {name=l505 lab=rd12}
+C {lab_pin.sym} 300 3350 0 0 {name=l506 lab=rd13}
+C {sg13g2_pr/rppd.sym} 450 3320 0 0 {name=r_delay14 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 3290 0 0 {name=l507 lab=rd13}
+C {lab_pin.sym} 450 3350 0 0 {name=l508 lab=rd14}
+C {sg13g2_pr/rppd.sym} 600 3320 0 0 {name=r_delay15 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 3290 0 0 {name=l509 lab=rd14}
+C {lab_pin.sym} 600 3350 0 0 {name=l510 lab=rd15}
+C {sg13g2_pr/rppd.sym} 750 3320 0 0 {name=r_delay16 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 3290 0 0 {name=l511 lab=rd15}
+C {lab_pin.sym} 750 3350 0 0 {name=l512 lab=rd16}
+C {sg13g2_pr/rppd.sym} 900 3320 0 0 {name=r_delay17 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 3290 0 0 {name=l513 lab=rd16}
+C {lab_pin.sym} 900 3350 0 0 {name=l514 lab=delay}
