@@ -93,16 +93,21 @@ destroy all
 * Wake from the settled sleep state with fire low
 * ------------------------------------------------------------------------------
 * The operating point is taken with en low, as on a power-pulsed chip between
-* spills, so the always-on rest divider already holds its value.
+* spills, so the always-on rest divider already holds its value. Where that
+* operating point only converges through ngspice's transient fallback (ss_hot),
+* the hold node and the preamplifier are still settling from it, so en rises
+* 20 us later. The charge taken by the preamplifier's 50 MOhm, from pre to the
+* 0.8 V virtual ground, is added back.
 alterparam tsel=0
 alterparam awake=0
-alterparam ten=100n
+alterparam ten=20u
 reset
 save v(pre)
-tran 5n 2.5u
-meas tran pre_sleep avg v(pre) from=50n to=90n
-meas tran pre_awake avg v(pre) from=2.3u to=2.5u
-let q_wake = abs(pre_awake - pre_sleep) * 1p * 1e15
+tran 20n 22.5u
+meas tran pre0 avg v(pre) from=19.95u to=19.99u
+meas tran pre1 avg v(pre) from=22.3u to=22.5u
+meas tran area integ v(pre) from=19.99u to=22.4u
+let q_wake = abs(1p * (pre1 - pre0) + (area - 0.8 * 2.41u) / 50meg) * 1e15
 echo "q_wake_fc = $&q_wake"
 destroy all
 
@@ -125,8 +130,8 @@ destroy all
 * Fire held high across sleep entry, wake-up and a controller reset
 * ------------------------------------------------------------------------------
 * The charge is taken 5 us after the edge, and 20 us after it for the reset, when
-* the hold node has recovered, with the charge lost through the preamplifier's
-* 50 MOhm added back.
+* the hold node has recovered, with the charge that the preamplifier's 50 MOhm
+* takes to the 0.8 V virtual ground added back.
 alterparam awake=1
 reset
 alter @vfire[pulse] = [ $&dvdd_level $&dvdd_level 0 2n 2n 1 2 ]
@@ -136,20 +141,20 @@ tran 10n 5.1u
 meas tran pre0 avg v(pre) from=50n to=90n
 meas tran pre1 avg v(pre) from=5u to=5.1u
 meas tran area integ v(pre) from=90n to=5.05u
-let q_sleep_fire = abs(1p * (pre1 - pre0) + (area - pre0 * 4.96u) / 50meg) * 1e15
+let q_sleep_fire = abs(1p * (pre1 - pre0) + (area - 0.8 * 4.96u) / 50meg) * 1e15
 echo "q_sleep_fire_fc = $&q_sleep_fire"
 destroy all
 
 alterparam awake=0
-alterparam ten=100n
+alterparam ten=20u
 reset
 alter @vfire[pulse] = [ $&dvdd_level $&dvdd_level 0 2n 2n 1 2 ]
 save v(pre)
-tran 10n 5.1u
-meas tran pre0 avg v(pre) from=50n to=90n
-meas tran pre1 avg v(pre) from=5u to=5.1u
-meas tran area integ v(pre) from=90n to=5.05u
-let q_wake_fire = abs(1p * (pre1 - pre0) + (area - pre0 * 4.96u) / 50meg) * 1e15
+tran 20n 25.1u
+meas tran pre0 avg v(pre) from=19.95u to=19.99u
+meas tran pre1 avg v(pre) from=25u to=25.1u
+meas tran area integ v(pre) from=19.99u to=25.05u
+let q_wake_fire = abs(1p * (pre1 - pre0) + (area - 0.8 * 5.06u) / 50meg) * 1e15
 echo "q_wake_fire_fc = $&q_wake_fire"
 destroy all
 
@@ -164,12 +169,12 @@ meas tran hold0 avg v(xdut.xch.xtest.hold) from=50n to=90n
 meas tran pre0 avg v(pre) from=50n to=90n
 meas tran pre1 avg v(pre) from=20u to=20.1u
 meas tran area integ v(pre) from=90n to=20.05u
-let q_reset = -(1p * (pre1 - pre0) + (area - pre0 * 19.96u) / 50meg) * 1e15
+let q_reset = -(1p * (pre1 - pre0) + (area - 0.8 * 19.96u) / 50meg) * 1e15
 echo "q_reset_fc = $&q_reset"
 meas tran rep0 avg v(rpre) from=200n to=290n
 meas tran rep1 avg v(rpre) from=9.9u to=10u
 meas tran rep_area integ v(rpre) from=290n to=9.95u
-let cinj_exact = (1p * (rep0 - rep1) + (rep0 * 9.66u - rep_area) / 50meg) * 1e15
+let cinj_exact = (1p * (rep0 - rep1) + (0.8 * 9.66u - rep_area) / 50meg) * 1e15
 let q_reset_ratio = -q_reset / (cinj_exact * hold0)
 echo "q_reset_ratio = $&q_reset_ratio"
 destroy all

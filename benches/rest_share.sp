@@ -114,7 +114,7 @@ tran 200n 253.1u
 meas tran hold_level avg v(xta1.hold) from=0.5u to=0.9u
 meas tran rest_level avg v(rest) from=0.5u to=0.9u
 meas tran hold_low min v(xta1.hold) from=3u to=4u
-meas tran rest_low min v(rest) from=3u to=263u
+meas tran rest_low min v(rest) from=3u to=253u
 let droop_hold = (hold_level - hold_low) * 1e3
 let droop_rest = (rest_level - rest_low) * 1e3
 echo "hold_droop_mv = $&droop_hold"

@@ -15,9 +15,8 @@ set corners {tt ss_cold ss_hot ff_cold ff_hot}
 # ------------------------------------------------------------------------------
 # Rows of the table: row, parameter, unit, limit, source
 # ------------------------------------------------------------------------------
-# Source: C is the channel with the integrators, the differentiator and
-# output_amp extracted and the other cells from their schematics, E output_amp
-# alone from its extracted layout, M the model.
+# Source: C is the channel with every block extracted and estimated wire loads
+# between the blocks, E output_amp alone from its extracted layout, M the model.
 set rows {
     function_gain         "Conversion gain, code 8"                    V/V      "1.8 to 2.2"    C
     peaking_untrimmed     "Peaking time, code 8"                       ns       "reported"      C
@@ -42,6 +41,11 @@ set rows {
     injection_pulse       "Output pulse from the test charge"          V        "0.3 min"       C
     injection_wake        "Charge on qinj at wake, fire low"           fC       "3 max"         C
     injection_sleep       "Charge on qinj at sleep entry, fire low"    fC       "3 max"         C
+    injection_sleep_fire  "Charge on qinj at sleep entry, fire high"   fC       "3 max"         C
+    injection_wake_fire   "Charge on qinj at wake, fire high"          fC       "3 max"         C
+    injection_reset       "Charge on qinj at a reset with fire high, against the test charge" "" "-1.05 to -0.95" C
+    rest_recovery         "Hold levels within 0.1% after sixteen plates return" us "200 max"   C
+    rest_crosstalk        "Charge on a resting channel's qinj within 500 ns" "% of test charge" "0.1 max" C
     test_bus              "Test bus error, tsel = 3, 1 MOhm"           mV       "10 max"        C
     output_amp_dc_gain    "output_amp gain deviation over the swing"   %        "0.1 max"       C
     vref_impedance        "VREF output impedance at 5 MHz"             Ohm      "20 max"        C

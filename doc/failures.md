@@ -270,3 +270,64 @@ corner is named.
   5 MHz (vdd to out at 3 MHz, tt: -12.8 dB before, -8.5 dB after), where the two sources' supply
   currents no longer cancel. No row covers supply rejection, which goes to its own review
   (Design review, section 12, FR-1).
+
+## 27 Shared rest level too slow for sixteen plates
+
+- Symptom: with the rest divider of the single channel (7.0 MOhm, 10 pF) shared by sixteen
+  channels, each through its own 3 MOhm and 0.7 pF, the hold levels came back within 0.1% only
+  217 us after all sixteen plates returned at once (an RC calculation), close to the tester's
+  250 us wait. A first cell of 60 segments (4.7 MOhm, 5 pF) took 174 us in rest_share at tt.
+- Cause: the sixteen plates take 16 times 0.2 pF times 1.76 V, 5.6 pC, which all comes through the
+  divider's source resistance. The rppd segments are about 85 kOhm rather than the 78 kOhm of the
+  sheet resistance alone, and the substrate capacitance of each hold resistor adds to its hold node.
+- Fix: the divider has 45 segments, 24 below the tap and 21 above it (0.95 MOhm source, 0.86 uA),
+  and 5 pF. rest_share at tt: 134 us. The lone channel's sleep current grows by about 0.4 uA.
+
+## 28 Hold level drained by the plate drive
+
+- Symptom: in rest_share at tt each hold node fell by 1.09 V when its plate returned, against
+  0.39 V for the charge that the plate takes, and sixteen plates took 215 us to recover.
+- Cause: the level shifter's outputs do not switch together, because one side of its latch is
+  pulled up by a 0.5/1 um PMOS. MINJN (on fire_b) and MDIS (on fire) conducted at the same time at
+  both edges of fire and drained the hold node into vss through the drive. On the 10 pF rest node
+  of the single channel the same current had cost about 15 mV.
+- Fix: a break-before-make pair in test_access. conn is the NOR of fire and dis and dis the NOR of
+  fire_b and conn, each through two inverters, and each NOR takes the far end of the other chain,
+  so neither switch closes before the other has opened. The hold node now falls by 394 mV, the
+  test charge is unchanged (q_ratio 0.99994 at tt) and sixteen plates recover in 134 us.
+
+## 29 Operating point lost with the break-before-make pair
+
+- Symptom: the injection bench at tt failed with 'Transient op failed, timestep too small' in every
+  run with the channel enabled, fire high or low. The same deck without the drive's NOR pair
+  converged, and so did a plain op of it after source stepping.
+- Cause: the two NOR gates and their inverters form a loop that is a latch for as long as fire and
+  fire_b are not complementary, which they are not while source stepping ramps vdd. Newton lost
+  the state there, and the fallback transient stopped at the integrator's isolbox diode.
+- Fix: the channel benches give the pair its state with fire low as a nodeset (conn at vdd, dis at
+  0 V). It is a starting point only: the runs with fire held high converge to fire's state.
+
+## 30 VREF buffer loop 2 degrees low after extraction
+
+- Symptom: the extracted vref_buffer's phase margin was 2.0 to 2.2 deg below the schematic's at
+  every corner, most of the 3 deg that its block row allows.
+- Cause: the drains of the even-finger devices were drawn on the outer columns, while the kit's
+  model puts them on the inner ones for an even number of fingers. The mirror and drive nodes
+  carried the larger junctions.
+- Fix: drains on the inner columns of every even-finger device. The gap is now 0.8 to 1.1 deg.
+
+## 31 Level shifter's falling edge 17% slow
+
+- Symptom: the extracted level shifter's delay from a falling dvdd edge at ss_cold was 17% above
+  the schematic's, against 20% allowed.
+- Cause: about 6 fF of wiring on nb, which only the weak latch PMOS (0.5/1 um) charges.
+- Fix: the columns were reordered so that each output inverter sits beside the node that drives
+  it. nb carries about 3.8 fF, and the delay is 10.7% above the schematic.
+
+## 32 Well enclosure of the n-taps in the first bias and vref_buffer layouts
+
+- Symptom: DRC NW.e1 on the n-well taps of both blocks, and LU.a on the upper row of the
+  vref_buffer's input pair.
+- Cause: the n-well enclosed the taps by 0.60 um against 0.62 um, and the upper row of the pair
+  lay more than 20 um from a well tie.
+- Fix: wells widened to 0.7 um around the taps, and a tap row above the pair.
