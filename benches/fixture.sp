@@ -2,7 +2,7 @@
 * fixture.sp: channel under test on ideal supplies
 * ------------------------------------------------------------------------------
 * The including deck drives in and qinj, and sets the parameters that
-* channel.sp lists.
+* dut.sp lists.
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -10,4 +10,4 @@
 vdd   vdd  0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
-.include channel.sp
+.include dut.sp

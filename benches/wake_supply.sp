@@ -18,7 +18,7 @@ cdec    vdd     0     1n
 ineigh  vdd     0     pwl(0 {ineighbours * awake} {ten} {ineighbours * awake} {ten + 50n} {ineighbours})
 vdvdd   dvdd    0     {dvdd}
 
-.include channel.sp
+.include dut.sp
 .include preamp_step.sp
 .ic v(vdd)={vdd}
 

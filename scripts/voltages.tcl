@@ -59,8 +59,8 @@ proc spice_value {word} {
 
 set subckts {}
 set files [glob [file join $root build xschem *.spice]]
-lappend files [file join $root spice channel.sp] [file join $root spice ilmara.sp]
-foreach file $files {
+lappend files [file join $root spice ilmara.sp]
+foreach file [concat $files [list [file join $root spice channel.sp]]] {
     set current ""
     foreach line [spice_lines $file] {
         set words [regexp -all -inline {\S+} [string tolower $line]]

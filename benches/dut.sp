@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* channel.sp: channel under test with its sources and load, supplies apart
+* dut.sp: channel under test with its sources and load, supplies apart
 * ------------------------------------------------------------------------------
 * The including deck supplies vdd and dvdd, drives in and qinj, and sets code
 * (trim), awake (1: enabled at the operating point), ten (time at which en
