@@ -105,14 +105,23 @@ rbus16 bus16 0 1meg
 rall   fire_s fire_all 1m
 rlow   fire_all low_s 1meg
 
+* Each plate drive's break-before-make pair starts from its state with fire low
+.nodeset v(xta1.conn)={vdd} v(xta1.dis)=0 v(xta2.conn)={vdd} v(xta2.dis)=0
++ v(xta3.conn)={vdd} v(xta3.dis)=0 v(xta4.conn)={vdd} v(xta4.dis)=0 v(xta5.conn)={vdd}
++ v(xta5.dis)=0 v(xta6.conn)={vdd} v(xta6.dis)=0 v(xta7.conn)={vdd} v(xta7.dis)=0
++ v(xta8.conn)={vdd} v(xta8.dis)=0 v(xta9.conn)={vdd} v(xta9.dis)=0 v(xta10.conn)={vdd}
++ v(xta10.dis)=0 v(xta11.conn)={vdd} v(xta11.dis)=0 v(xta12.conn)={vdd} v(xta12.dis)=0
++ v(xta13.conn)={vdd} v(xta13.dis)=0 v(xta14.conn)={vdd} v(xta14.dis)=0
++ v(xta15.conn)={vdd} v(xta15.dis)=0 v(xta16.conn)={vdd} v(xta16.dis)=0
+
 .control
 * ------------------------------------------------------------------------------
 * All sixteen plates return at once: recovery of every hold level
 * ------------------------------------------------------------------------------
 save v(rest) v(xta1.hold) v(xta16.hold)
-tran 200n 253.1u
-meas tran hold_level avg v(xta1.hold) from=0.5u to=0.9u
-meas tran rest_level avg v(rest) from=0.5u to=0.9u
+tran 500n 253.1u
+meas tran hold_level find v(xta1.hold) at=0.9u
+meas tran rest_level find v(rest) at=0.9u
 meas tran hold_low min v(xta1.hold) from=3u to=4u
 meas tran rest_low min v(rest) from=3u to=253u
 let droop_hold = (hold_level - hold_low) * 1e3
@@ -142,7 +151,7 @@ reset
 alter @rall[resistance] = 1e9
 save i(vq1) i(vq2) i(vq3) i(vq4) i(vq5) i(vq6) i(vq7) i(vq8) i(vq9) i(vq10) i(vq11)
 + i(vq12) i(vq13) i(vq14) i(vq15) i(vq16)
-tran 10n 23.5u
+tran 20n 23.5u
 meas tran q_test integ i(vq1) from=0.99u to=1.5u
 let q_test_fc = abs(q_test) * 1e15
 echo "q_test_fc = $&q_test_fc"

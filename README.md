@@ -27,7 +27,8 @@ differentiator and a non-inverting output amplifier of gain 10, as shown below.
  in ----->| integrator |-->| integrator |-->| differentiator |-->|   output_amp   |--> out
  0.8 V    | SK, pads   |   | SK, pads   |   | Cd || Rpz, Rd  |   | OTA, Rf, Rg    |   10 pF
           +------------+   +------------+   +----------------+   +----------------+
- test_access: Cinj switched by fire from an always-on 16/30 rest divider to ground --> qinj;  tsel --> tbus
+ test_access: Cinj switched by fire from a hold node to ground --> qinj;  tsel --> tbus
+ rest_divider (always on, one per array) --(16/30 of vdd)--> rest --> each channel's hold node
 ```
 
 The baseline VREF is 16/30 of vdd (1.60 V at 3.0 V, 1.76 V at 3.3 V, 1.92 V at 3.6 V), a ratio of
@@ -35,22 +36,23 @@ matched rppd units, so that the output window follows the supply. The output's l
 3.0 V runs from about 1.45 to 2.75 V, which leaves no room for a reference that moves with the
 sheet resistance.
 
-Each leaf cell is an xschem schematic of kit devices in `cells/`, and the top level is the
-hand-written SPICE subcircuit `ilmara` in `spice/ilmara.sp`, which carries the estimated wire loads
-between blocks. The signal path is drawn in Magic, one script for each block: the integrator
-(`layout/integrator.tcl`), the differentiator (`layout/differentiator.tcl`) and output_amp with Rf
-and Rg (`layout/output_amp.tcl`), with their pictures in `doc/`. The channel is simulated with all
-three extracted, and the blocks are meant to abut along the signal path, so the nets between them
-carry no estimated load. The cells are listed in the following table.
+Each leaf cell is an xschem schematic of kit devices in `cells/`. The channel is the hand-written
+SPICE subcircuit `channel` in `spice/channel.sp`, which holds every block but the test-charge rest
+divider and carries the estimated wire loads between blocks, and takes the rest level on its port
+`rest`. The top level `ilmara` in `spice/ilmara.sp` holds one channel and one `rest_divider`, and
+an array of channels shares one divider through `rest`. Every block is drawn in Magic, one script
+for each in `layout/`, with its picture in `doc/`, and the channel is simulated with every block
+extracted. The cells are listed in the following table.
 
 | Cell | Function | Current at tt |
 |---|---|---|
-| integrator (x2) | unity-gain Sallen-Key low pass, R1 = R2 = 12.8 kOhm, sqrt(C1 C2) = 3.0 pF and d = 1.92 at code 8 by the unloaded formula, PMOS then NMOS source follower with bodies tied to sources, the NMOS in an isolated p-well, RC filters on the gates of the follower's current source and sink; drawn, R1 and R2 interleaved | 381 uA |
-| differentiator | Cd = 16 pF at code 8 in parallel with Rpz = 3.1 MOhm (forty segments), Rd = 2.75 kOhm to vref; drawn | 0 |
-| output_amp | folded-cascode OTA with gain-boosted PMOS cascodes, compound PMOS follower output, Rf = 18 and Rg = 2 matched 1 kOhm units; drawn, common-centroid input pair | 648 uA |
-| bias | iref mirror with 10 uA to each block, vref_raw as 16/30 of vdd through a 130 kHz filter that is bypassed for 0.7 us after en, iref pin opened in sleep | 42 uA |
-| vref_buffer | feedback buffer with a super source follower, class AB when sinking | 494 uA |
-| test_access | Cinj = 200 fF and its drive, resting on an always-on 16/30 divider (7.0 MOhm, 10 pF), 2-to-4 decoder and test-bus pass gates | 0.47 uA, also in sleep |
+| integrator (x2) | unity-gain Sallen-Key low pass, R1 = R2 = 12.8 kOhm, sqrt(C1 C2) = 3.0 pF and d = 1.92 at code 8 by the unloaded formula, PMOS then NMOS source follower with bodies tied to sources, the NMOS in an isolated p-well, RC filters on the gates of the follower's current source and sink; R1 and R2 interleaved | 381 uA |
+| differentiator | Cd = 16 pF at code 8 in parallel with Rpz = 3.1 MOhm (forty segments), Rd = 2.75 kOhm to vref | 0 |
+| output_amp | folded-cascode OTA with gain-boosted PMOS cascodes, compound PMOS follower output, Rf = 18 and Rg = 2 matched 1 kOhm units; common-centroid input pair | 648 uA |
+| bias | iref mirror with 10 uA to each block as unit devices beside the reference diode, vref_raw as 16/30 of vdd from 30 interleaved units through a 130 kHz filter that is bypassed for 0.7 us after en, iref pin opened in sleep | 42 uA |
+| vref_buffer | feedback buffer with a super source follower, class AB when sinking; input pair as a common centroid of four units | 494 uA |
+| test_access | Cinj = 200 fF and its break-before-make drive between a hold node and vss, the hold node on the rest port through 3.4 MOhm and 0.7 pF, 2-to-4 decoder and test-bus pass gates | 0 |
+| rest_divider | test-charge rest level, 16/30 of vdd from 45 interleaved rppd segments (0.95 MOhm source) with 5 pF, always on, one for an array of channels | 0.86 uA, also in sleep |
 | level_shifter (x8) | dvdd to vdd, cross-coupled, no static current | 0 |
 
 The controller `ilmara_control` (`rtl/ilmara_control.sv`) is synthesisable SystemVerilog on the
@@ -182,14 +184,15 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
     make test     # tcltest suites of the measurements, the tester procedure and the model
 
 `make signoff` runs `signoff run signoff/ilmara.toml`, the whole sign-off over corners and mismatch,
-and `.ci/run` does all of it as CI does, the configurations of the three drawn blocks included.
-`make layout` draws output_amp, the integrator and the differentiator in Magic
-(`build/layout/CELL.gds`) and writes the project's own extractions of output_amp and the
-integrator (`build/layout/CELL_extracted.spice`, by `layout/extracted.tcl`), and `make layout-png`
-writes the three pictures. `make isolated-well` checks the integrator's isolated p-well in Magic's
-extraction, which the sign-off command's LVS cannot read (section 6). `make rtl` compiles the controller for the whole-circuit bench
-(`build/rtl/ilmara_control.vvp`), and `make curves` writes the datasheet's wake-up and supply-gain
-plots. The targets below run outside CI, and their results are
+and `.ci/run` does all of it as CI does, with the configuration of every drawn block.
+`make layout` draws every block in Magic (`build/layout/CELL.gds`, one folder each) and writes the
+project's own extractions of output_amp, the integrator, bias and vref_buffer
+(`build/layout/CELL_extracted.spice`, by `layout/extracted.tcl`); `make layout-CELL` draws one
+block and `make extract-CELL` extracts it. `make layout-png` writes the pictures. `make
+isolated-well` checks the integrator's isolated p-well in Magic's extraction, which the sign-off
+command's LVS cannot read (section 6). `make rtl` compiles the controller for the whole-circuit
+bench (`build/rtl/ilmara_control.vvp`), and `make curves` writes the datasheet's wake-up and
+supply-gain plots. The targets below run outside CI, and their results are
 recorded in `doc/design_review.rst`.
 
 | Target | What it runs |
@@ -232,7 +235,8 @@ and the undershoot is the largest deviation after the pulse first returns throug
 | supply | transient, enabled and then 30 us asleep | active_mw, sleep_ua |
 | linearity | six steps for 0.1 to 1.0 V out | inl_pct (best line, % of 1 V), dc_shift1_mv, dc_shift2_mv |
 | noise | .noise, 1 kHz to 1 GHz | out_rms_mv |
-| injection | fire into an inverting charge-sensitive preamplifier, replica of Cinj, test bus, wake from the settled sleep, sleep entry, the drive alone over the 250 us wait | q_ratio, out_pulse_v, q_wake_fc, q_sleep_fc, bus_err_N_mv, rest_droop_mv, rest_tau_us |
+| injection | fire into an inverting charge-sensitive preamplifier, replica of Cinj, test bus, wake from the settled sleep and sleep entry with fire low and with fire held high, a reset that clears a held fire, the drive alone over the 250 us wait | q_ratio, out_pulse_v, q_wake_fc, q_sleep_fc, q_wake_fire_fc, q_sleep_fire_fc, q_reset_ratio, bus_err_N_mv, rest_droop_mv, rest_tau_us |
+| rest_share | one rest_divider and sixteen test_access cells, each fed by its own level shifter: all sixteen plates returning at once, then one channel firing with fifteen at rest | recovery_us, hold_droop_mv, crosstalk_pct, crosstalk_slow_pct |
 | diff_ac | differentiator ac at code 8 | k_inverse, tau_d_ns, rpz_cd_us |
 | ota_dc | output_amp DC transfer over baseline - 0.1 V to + 1.1 V | gain_dev_pct |
 | vref_zout, vref_wake | VREF buffer alone | zout at 1 to 30 MHz, residuals after en |
@@ -305,18 +309,24 @@ were merged in the extractions, Design failures, entry 23).
 
 `signoff/pending` lists every row that is not met and every part not built yet, each with its
 reason. Every binding row and every stretch row of the specification is met at the five corners.
-The list holds the controller block's global density rules and two items that the sign-off command
-cannot check on the drawn integrator, each with a reason that starts with 'tool:'. Its LVS stops at
-the kit's isolbox in the schematic, so the configuration ends SIGNOFF OPEN, and `make isolated-well`
-(run by CI) stands in: the NMOS follower wholly over the nBuLay, the nBuLay and its ring on vdd,
-the body of all 12 fingers on out, and the schematic's isolbox at the drawn size. The comparison of
-the own extraction with the schematic covers every other device. The junction of the PMOS
-follower's own n-well to the substrate (97 um2 and 42 um of edge, about 21 fF on the node between
-the followers) is in neither view, because the command reads none of the kit's models for it.
-The int_step deck run by hand at tt with the kit's ddnwpsub added moved d of the pole pair by
--0.13% and f0 by -0.2%. bias, vref_buffer, test_access and the level shifters are still simulated
-from their schematics with estimated wire loads, and the model holds its output at 0 V for the
-wake latency instead of following the transistors' ramp.
+The list holds the controller block's global density rules, two items that the sign-off command
+cannot check on the drawn integrator, each with a reason that starts with 'tool:', and the parts of
+the specification not built yet: the channel drawn as one cell, the multi-channel floorplan with
+its crosstalk after extraction, and on-chip storage of the trim code. The integrator's LVS stops at
+the kit's isolbox in the schematic, so its configuration ends SIGNOFF OPEN, and `make
+isolated-well` (run by CI) stands in: the NMOS follower wholly over the nBuLay, the nBuLay and its
+ring on vdd, the body of all 12 fingers on out, and the schematic's isolbox at the drawn size. The
+comparison of the own extraction with the schematic covers every other device. The junction of the
+PMOS follower's own n-well to the substrate (97 um2 and 42 um of edge, about 21 fF on the node
+between the followers) is in neither view, because the command reads none of the kit's models for
+it. The int_step deck run by hand at tt with the kit's ddnwpsub added moved d of the pole pair by
+-0.13% and f0 by -0.2%.
+
+Every block is drawn and simulated from its extraction, but the wiring between blocks is still an
+estimate in `spice/channel.sp`, and the model holds its output at 0 V for the wake latency instead
+of following the transistors' ramp. The model also returns the whole opposite charge at the falling
+edge of fire at once, while the transistors return about 89% of it within 0.5 us and the rest as
+the hold node recovers.
 
 Supply rejection in the signal band is set by VREF: a ripple of 10 mV at 1 MHz puts about 2.4 mV
 on the output against VREF (datasheet, section 9), and the integrators' bias filters, which bring
@@ -325,17 +335,18 @@ signal band goes with the next architecture round.
 
 Because VREF is a ratio of vdd, the baseline follows a supply that is still settling after the
 chip wakes (0.525 V/V at 1 kHz at tt), so vdd must be within 30 mV of its final value when the
-VREF filter's bypass ends (section 3). The test-charge drive rests on its own always-on 16/30
-divider, so a slow vdd change of 28 mV moves about 3 fC onto qinj where it is wired. At 3.6 V the
-devices see more than the 3.3 V that the process specification rates: `make voltages` on commit
-4d57ca8, not run again since, counts 270
-device states with more than 3.3 V across the gate oxide at ff_hot (114 enabled, 156 in sleep), none
-with only drain to source above it, and 2 with only a junction above it.
+VREF filter's bypass ends (section 3). The test charge is taken from the shared rest level, 16/30
+of vdd, so a slow vdd change of 28 mV moves the next test charge by 0.85%. At 3.6 V the devices see
+more than the 3.3 V that the process specification rates: `make voltages` on commit 2ea8e34 counts
+300 device states with more than 3.3 V across the gate oxide at ff_hot (129 enabled, 171 in sleep),
+none with only drain to source above it, and 2 with only a junction above it, and no such device is
+shorter than its rated length.
 
-The operating point of the supply bench at 85 C and of the injection bench at ss_hot converges only
-through ngspice's transient fallback (a note of signoff). The supply bench takes its currents from
-a transient after the channel has settled, and the injection bench's figures at ss_hot are within
-the spread of the other corners.
+The operating point of the supply bench at 85 C and of the sleeping channel in the injection bench
+at ss_hot converges only through ngspice's transient fallback (a note of signoff). The supply bench
+takes its currents from a transient after the channel has settled, and the injection bench lets the
+sleeping channel settle for 20 us before it wakes. The channel benches give the plate drive's
+break-before-make pair its state with fire low as a nodeset (Design failures, entry 29).
 
 The design review and its coverage are in `doc/design_review.rst`, and each design failure met is
 in `doc/failures.md`.
