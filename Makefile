@@ -99,7 +99,7 @@ psrr: $(NETLISTS) layout
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 model-trim: $(NETLISTS) layout
 	@mkdir -p build
-	signoff sim $(CONFIG) tester_model --corner $(CORNERS) -j 2 --out build/model-trim \
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j 2 --out build/model-trim \
 	    | tee build/model-trim.log
 
 # model nonlinearity at 50 points against the six-point transistor bench
