@@ -105,6 +105,17 @@ rbus16 bus16 0 1meg
 rall   fire_s fire_all 1m
 rlow   fire_all low_s 1meg
 
+* Each shifter's outputs start from nodesets at their rest state. Without them
+* the operating point of the sixteen extracted shifters fell back to source
+* stepping, after which the transient carried a gmin term that the operating
+* point lacked: every hold level drifted about 3 mV from its starting value and
+* never came back within 0.1%.
+.nodeset v(f1)=0 v(fb1)={vdd} v(f2)=0 v(fb2)={vdd} v(f3)=0 v(fb3)={vdd} v(f4)=0
++ v(fb4)={vdd} v(f5)=0 v(fb5)={vdd} v(f6)=0 v(fb6)={vdd} v(f7)=0 v(fb7)={vdd}
++ v(f8)=0 v(fb8)={vdd} v(f9)=0 v(fb9)={vdd} v(f10)=0 v(fb10)={vdd} v(f11)=0
++ v(fb11)={vdd} v(f12)=0 v(fb12)={vdd} v(f13)=0 v(fb13)={vdd} v(f14)=0
++ v(fb14)={vdd} v(f15)=0 v(fb15)={vdd} v(f16)=0 v(fb16)={vdd}
+
 .control
 * ------------------------------------------------------------------------------
 * All sixteen plates return at once: recovery of every hold level
@@ -114,7 +125,7 @@ tran 200n 253.1u
 meas tran hold_level avg v(xta1.hold) from=0.5u to=0.9u
 meas tran rest_level avg v(rest) from=0.5u to=0.9u
 meas tran hold_low min v(xta1.hold) from=3u to=4u
-meas tran rest_low min v(rest) from=3u to=263u
+meas tran rest_low min v(rest) from=3u to=253u
 let droop_hold = (hold_level - hold_low) * 1e3
 let droop_rest = (rest_level - rest_low) * 1e3
 echo "hold_droop_mv = $&droop_hold"
