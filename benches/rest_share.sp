@@ -105,7 +105,16 @@ rbus16 bus16 0 1meg
 rall   fire_s fire_all 1m
 rlow   fire_all low_s 1meg
 
-* Each plate drive's break-before-make pair starts from its state with fire low
+* The operating point starts from nodesets at the rest state of each shifter's
+* outputs and each plate drive's break-before-make pair. Without them it fell
+* back to source stepping, after which the transient carried a gmin term that
+* the operating point lacked: every hold level drifted about 3 mV from its
+* starting value and never came back within 0.1%.
+.nodeset v(f1)=0 v(fb1)={vdd} v(f2)=0 v(fb2)={vdd} v(f3)=0 v(fb3)={vdd} v(f4)=0
++ v(fb4)={vdd} v(f5)=0 v(fb5)={vdd} v(f6)=0 v(fb6)={vdd} v(f7)=0 v(fb7)={vdd}
++ v(f8)=0 v(fb8)={vdd} v(f9)=0 v(fb9)={vdd} v(f10)=0 v(fb10)={vdd} v(f11)=0
++ v(fb11)={vdd} v(f12)=0 v(fb12)={vdd} v(f13)=0 v(fb13)={vdd} v(f14)=0
++ v(fb14)={vdd} v(f15)=0 v(fb15)={vdd} v(f16)=0 v(fb16)={vdd}
 .nodeset v(xta1.conn)={vdd} v(xta1.dis)=0 v(xta2.conn)={vdd} v(xta2.dis)=0
 + v(xta3.conn)={vdd} v(xta3.dis)=0 v(xta4.conn)={vdd} v(xta4.dis)=0 v(xta5.conn)={vdd}
 + v(xta5.dis)=0 v(xta6.conn)={vdd} v(xta6.dis)=0 v(xta7.conn)={vdd} v(xta7.dis)=0
