@@ -118,7 +118,8 @@ clean:
 # Layout of the drawn blocks
 # ------------------------------------------------------------------------------
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN     = output_amp integrator differentiator bias vref_buffer level_shifter
+DRAWN     = output_amp integrator differentiator bias vref_buffer test_access rest_divider \
+            level_shifter
 EXTRACTED = output_amp integrator bias vref_buffer
 
 # Magic writes the .mag files of each block's kit devices into its working

@@ -13,10 +13,10 @@ node     voltage
 rest     1.760 V, 16/30 of vdd, enabled and in sleep
 
 branch          current
-divider         0.86 uA from vdd, never switched off
+divider         0.96 uA from vdd, never switched off
 
-source resistance 0.95 MOhm, with c_rest 5 pF: 4.8 us
-sixteen plates returning at once: back within 0.1% in about 140 us} -700 -540 0 0 0.25 0.25 {}
+source resistance 0.86 MOhm, with c_rest 5 pF: 4.3 us
+sixteen plates returning at once: every hold level back within 0.1% in about 135 us} -700 -540 0 0 0.25 0.25 {}
 C {iopin.sym} -700 -200 0 0 {name=p1 lab=rest}
 C {iopin.sym} -700 -160 0 0 {name=p2 lab=vdd}
 C {iopin.sym} -700 -120 0 0 {name=p3 lab=vss}
@@ -25,7 +25,7 @@ T {lower leg, 24 matched segments to vss} -700 500 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -700 140 0 0 {name=r_up1 w=0.5u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -700 110 0 0 {name=l_r_up1_a lab=vdd}
 C {lab_pin.sym} -700 170 0 0 {name=l_r_up1_b lab=ru1}
-T {85 kOhm matched segment} -685 80 0 0 0.18 0.18 {}
+T {76 kOhm matched segment} -685 80 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} -580 140 0 0 {name=r_up2 w=0.5u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -580 110 0 0 {name=l_r_up2_a lab=ru1}
 C {lab_pin.sym} -580 170 0 0 {name=l_r_up2_b lab=ru2}

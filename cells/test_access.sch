@@ -16,7 +16,7 @@ drive    hold while fire = 0, 0 V while fire = 1, floating for the dead time bet
 qinj     preamplifier virtual ground
 
 rising fire puts -Cinj hold = -345 fC on qinj (a positive step after the inverting preamplifier)
-falling fire takes it back, 78% at once and the remainder as hold recovers (2.8 us)
+falling fire takes it back, 89% within 0.5 us and the rest as hold recovers (3 us)
 tsel 0: bus open, 1: node1 (first integrator), 2: node2 (second integrator), 3: node3 (differentiator)
 
 branch          current
@@ -188,7 +188,7 @@ T {hold: the shared rest level through 3.1 MOhm and 0.7 pF, so a returning plate
 C {sg13g2_pr/rppd.sym} -700 780 0 0 {name=r_hold1 w=0.5u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -700 750 0 0 {name=l_hold1_a lab=rest}
 C {lab_pin.sym} -700 810 0 0 {name=l_hold1_b lab=rh1}
-T {85 kOhm segment, as in rest_divider} -685 720 0 0 0.18 0.18 {}
+T {76 kOhm segment, as in rest_divider} -685 720 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} -580 780 0 0 {name=r_hold2 w=0.5u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -580 750 0 0 {name=l_hold2_a lab=rh1}
 C {lab_pin.sym} -580 810 0 0 {name=l_hold2_b lab=rh2}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 1580 1010 0 0 {name=l_hold40_b lab=hold}
 C {sg13g2_pr/cap_cmim.sym} -700 1260 0 0 {name=c_hold model=cap_cmim w=21.6u l=21.6u m=1 spiceprefix=X}
 C {lab_pin.sym} -700 1230 0 0 {name=l_chold_a lab=hold}
 C {lab_pin.sym} -700 1290 0 0 {name=l_chold_b lab=vss}
-T {0.7 pF: the plate takes 22% of the level from it at once} -685 1200 0 0 0.18 0.18 {}
+T {0.7 pF: the returning plate takes 0.39 V of the level from it at once} -685 1200 0 0 0.18 0.18 {}
 T {break before make: conn and dis are never high together, each NOR waits for the end of the other chain} 1000 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -500 0 0 {name=MNCP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -530 0 0 {name=l_MNCP1_d lab=vdd}

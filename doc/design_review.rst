@@ -873,3 +873,75 @@ The three drawn blocks are listed below with their sign-off (CI run of commit ef
      - 14786 um2
      - 497 fF
      - SIGNOFF PASS
+
+13 The remaining blocks drawn
+-----------------------------
+
+Every block of the channel is now drawn in Magic and simulated from its extraction: bias,
+vref_buffer, test_access, the level shifter and a new leaf cell, rest_divider, beside the three
+blocks of the signal path. The test-charge rest level is no longer part of test_access. The
+channel is the subcircuit `channel` (`spice/channel.sp`), which holds every block but the divider
+and takes the rest level on a port `rest`, and the top level `ilmara` (`spice/ilmara.sp`) holds one
+channel and one rest_divider, so the benches and the model see the same IP as before. An array of
+channels shares one rest_divider. Each channel takes the level through its own hold network in
+test_access (3.1 MOhm and 0.7 pF), and its plate drive switches between the hold node and vss
+through a break-before-make pair (Design failures, entries 27 and 28). The estimated wire loads
+between blocks stay in `spice/channel.sp` until the channel is drawn. The review of the drawn
+signal path and of the plan for this work (architecture, section 11) gave the findings below, and
+the table names the run that covers each. The figures are from the CI run of commit CIREF unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Failing case
+     - What was done
+     - Run that covers it
+   * - P5-1
+     - A drive plate that rests at vss and is lifted to VREF by fire moves with VREF whenever
+       fire is held across sleep, wake-up or a reset of the controller.
+     - The edge order is kept: the rising edge of fire takes the plate from the held level to
+       vss. The level is always on, in rest_divider, shared through the channel's `rest` port.
+       Three cases join the injection bench at every corner: sleep entry and wake-up with fire
+       held high, and a reset that clears a held fire. RESULT_P51
+     - injection bench, rows injection_sleep_fire, injection_wake_fire and injection_reset
+   * - P5-2
+     - With the channel's layout key in the channel configuration, the leaves are hidden and the
+       block benches fall back to schematics; the flat extraction drops hierarchical probes.
+     - Belongs to the next milestone, which draws the channel as one cell. In this work only
+       leaves carry layout keys, so every block bench runs on its own extraction. The probed nets
+       of bias (bypass, bypass_b, delay, vref_string) and test_access (hold, conn, dis) are
+       labelled in their layouts.
+     - next milestone; `signoff/ilmara.toml` lists leaves only
+   * - P5-3
+     - Five block configurations and the channel's add minutes to CI.
+     - The block configurations run side by side in `.ci/run` while the channel's runs.
+       RESULT_P53
+     - CI run, wall and CPU time of each configuration (README, section 5)
+   * - P5-4
+     - 0.45 fF of unbalanced coupling from a bypass line onto vref_raw uses up the 0.44 mV margin
+       of wake_supply_step at ff_hot.
+     - bypass and bypass_b drawn as a symmetric pair beside vref_raw's filter, 0.067 and 0.083 fF
+       onto vref_raw (0.017 fF unbalanced). Row vref_raw_2us in `signoff/bias.toml`: vref_raw
+       2 us after en at ff_hot within 0.2 mV of the schematic's 1.916647 V. A planted fault runs a
+       bypass line beside vref_raw (1.24 fF), which moves it to 1.915666 V, and the row fails.
+       RESULT_P54
+     - `signoff run signoff/bias.toml`, row vref_raw_2us and its fault
+   * - P7-1
+     - On a bare shared rest node a returning plate pulls the level down 26.7 mV within
+       nanoseconds and puts 1.5% of a test charge on every other channel's qinj.
+     - Each channel's own hold network takes the returning plate's charge. The rest_share bench
+       (one divider, sixteen test_access cells, each fed by its own level shifter) fires one
+       channel and takes the charge on the other fifteen qinj within 500 ns of each edge.
+       RESULT_P71
+     - rest_share bench, row rest_crosstalk at every corner
+   * - FR-2
+     - The rest divider of one channel is larger than output_amp and draws 0.47 uA of its sleep
+       current.
+     - rest_divider is shared by an array. It is sized for sixteen plates that return at once:
+       45 segments (0.86 MOhm source, 0.96 uA at 3.3 V) and 5 pF bring every hold level back within 0.1%
+       in RESULT_FR2, against 217 us for the single channel's divider (Design failures, entry 27).
+       A lone channel draws the divider's whole current in sleep, about 0.4 uA more than before.
+     - rest_share bench, row rest_recovery at every corner; supply bench, row sleep_current

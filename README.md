@@ -51,8 +51,8 @@ extracted. The cells are listed in the following table.
 | output_amp | folded-cascode OTA with gain-boosted PMOS cascodes, compound PMOS follower output, Rf = 18 and Rg = 2 matched 1 kOhm units; common-centroid input pair | 648 uA |
 | bias | iref mirror with 10 uA to each block as unit devices beside the reference diode, vref_raw as 16/30 of vdd from 30 interleaved units through a 130 kHz filter that is bypassed for 0.7 us after en, iref pin opened in sleep | 42 uA |
 | vref_buffer | feedback buffer with a super source follower, class AB when sinking; input pair as a common centroid of four units | 494 uA |
-| test_access | Cinj = 200 fF and its break-before-make drive between a hold node and vss, the hold node on the rest port through 3.4 MOhm and 0.7 pF, 2-to-4 decoder and test-bus pass gates | 0 |
-| rest_divider | test-charge rest level, 16/30 of vdd from 45 interleaved rppd segments (0.95 MOhm source) with 5 pF, always on, one for an array of channels | 0.86 uA, also in sleep |
+| test_access | Cinj = 200 fF and its break-before-make drive between a hold node and vss, the hold node on the rest port through 3.1 MOhm and 0.7 pF, 2-to-4 decoder and test-bus pass gates | 0 |
+| rest_divider | test-charge rest level, 16/30 of vdd from 45 interleaved rppd segments (0.86 MOhm source) with 5 pF, always on, one for an array of channels | 0.96 uA, also in sleep |
 | level_shifter (x8) | dvdd to vdd, cross-coupled, no static current | 0 |
 
 The controller `ilmara_control` (`rtl/ilmara_control.sv`) is synthesisable SystemVerilog on the
@@ -242,13 +242,12 @@ and the undershoot is the largest deviation after the pulse first returns throug
 | vref_zout, vref_wake | VREF buffer alone | zout at 1 to 30 MHz, residuals after en |
 | psrr | ac from vdd to out and to out - vref, enabled, code 8 | psrr_* and psrr_rel_* at 1 kHz, 100 kHz, 1 MHz and 10 MHz |
 | pileup | outside CI: two steps 10 us apart, a second pulse 1 us later, a 2x step | amplitudes, time to return within 5 mV |
-| model | Tcl: fits in place at the corner, then the model in Icarus and the transistor channel at code 8 | tp_ns, gain, amp_err_pct, tp_err_pct, tp_nopair_err_pct |
-| tester_model | Tcl: the same fits, the model at all 16 codes, one transistor pulse at the picked code | code, tp_ns, tp_codeNN_ns, tp_transistor_ns |
+| model | Tcl: fits in place at the corner, then the model in Icarus and the transistor channel at code 8, then the tester procedure on the model at all 16 codes and one transistor pulse at the picked code | tp_ns, gain, amp_err_pct, tp_err_pct, tp_nopair_err_pct, tester_code, tester_tp_codeNN_ns, tester_tp_transistor_ns |
 | controller | deck: the controller in Icarus through d_cosim loads code 5 and fires into an inverting charge preamplifier, 2.5 us | code_err, fire_edges, pulse_v, settle_mv, tp_ns |
 | logic | Tcl, no corner: the controller's testbench around the model and its reset test in Icarus | failures, reset_unknowns |
 | flow | Tcl, no corner: the controller through the stock OpenROAD flow, then timing at the slow and fast corners with a 5% derate | violations, slack_slow_ns, slack_fast_ns |
 
-The model and tester_model benches fit the model at their own corner from one ac run of the whole
+The model bench fits the model at its own corner from one ac run of the whole
 transistor channel (node1 over the preamplifier source, node2 over node1, node3 over node2, out
 over node3, each section in place), a DC sweep of the integrators through the channel's input, a
 DC sweep of output_amp with Rf and Rg, and a 2.5 us wake from discharged sleep. Each bench makes

@@ -24,7 +24,8 @@ and a non-inverting output amplifier of gain 10, as shown below.
  in ----->| integrator |-->| integrator |-->| differentiator |-->|   output_amp   |--> out
  0.8 V    | SK, pads   |   | SK, pads   |   | Cd || Rpz, Rd  |   | OTA, Rf, Rg    |   10 pF
           +------------+   +------------+   +----------------+   +----------------+
- test_access: Cinj switched by fire from an always-on 16/30 rest divider to ground --> qinj;  tsel --> tbus
+ test_access: Cinj switched by fire from a hold node to ground --> qinj;  tsel --> tbus
+ rest_divider (always on, one per array) --(16/30 of vdd)--> rest --> each channel's hold node
 ```
 
 Each integrator is a unity-gain Sallen-Key low pass whose buffer is a PMOS follower followed by an
@@ -34,10 +35,17 @@ pulse undershoots by less than 0.2% of its peak. The differentiator's Rpz Cd of 
 the preamplifier's 50 us decay, and its Rd returns the signal to VREF, which removes the
 integrators' DC level. The output amplifier is a folded-cascode OTA with gain-boosted PMOS
 cascodes and a compound PMOS follower output, in a feedback network of 18 and 2 matched 1 kOhm
-rppd units. The whole signal path is drawn in Magic: the integrator with interleaved R1 and R2 units
-and its NMOS follower in an isolated p-well (`layout/integrator.tcl`), the differentiator with its
-Cd bank in one array and Rpz in forty segments (`layout/differentiator.tcl`), and output_amp with a
-common-centroid input pair (`layout/output_amp.tcl`).
+rppd units. Every block is drawn in Magic, one script each in `layout/`: the integrator with
+interleaved R1 and R2 units and its NMOS follower in an isolated p-well, the differentiator with its
+Cd bank in one array and Rpz in forty segments, output_amp and the VREF buffer with common-centroid
+input pairs, the bias block with its mirror outputs as units beside the reference diode, the test
+access with its shielded qinj line, the rest divider and the level shifter.
+
+The test charge is taken from a rest level of 16/30 of vdd that one always-on rest divider makes
+for a whole array of channels. The channel (`channel`, `spice/channel.sp`) takes it on its port
+rest, and each channel holds it on its own hold node behind 3.1 MOhm and 0.7 pF, so that a plate
+returning after a test pulse draws its charge locally. The top level `ilmara` is one channel with
+its own rest divider.
 
 ## 2 Pin description
 
@@ -177,11 +185,21 @@ A test pulse is made through the serial register in the sequence below. The test
 6. Wait at least 250 us before the next rising edge of fire, so that the preamplifier has
    recovered from the opposite charge.
 
-Only the two edges of fire put a charge on qinj. Waking the channel and putting it to sleep with
-fire low move at most 0.6 fC (injection bench, C, 0.58 fC at wake-up at ss_hot), because the Cinj drive rests on its own always-on divider
-(7.0 MOhm with 10 pF, 0.47 uA) that holds its level in sleep. A reset of the controller clears
-fire, so a reset while fire is high puts the opposite charge on qinj as step 5 does. A slow change
-of vdd moves the rest level, about 3 fC for 28 mV.
+Only the two edges of fire put a charge on qinj. The plate drive is break-before-make, so the plate
+never connects the hold node to vss. Waking the channel and putting it to sleep move at most
+0.61 fC with fire low and 0.007 fC with fire held high (injection bench, C, ss_hot), because the
+rest level is always on and a plate held at vss does not move. A reset of the controller clears
+fire, so a reset while fire is high puts the opposite charge on qinj as step 5 does (0.992 to
+0.997 of the test charge, injection bench, C). A slow change of vdd moves the rest level, and so
+the next test charge, by 16/30 of the change.
+
+The falling edge returns the plate to its hold node, which drops by about 0.39 V at once and
+recovers through 3.1 MOhm with 3 us. About 89% of the opposite charge arrives within 0.5 us and the
+rest over the next 10 us. When all sixteen channels of an array return their plates at once,
+every hold level is back within 0.1% of its rest level 111 to 160 us later (rest_share bench, C),
+inside the 250 us wait of step 6. A test pulse in one channel puts at most 0.0035% of the test
+charge on a resting channel's qinj within 500 ns of either edge of fire, and 0.4% over the next
+20 us, which the shaper does not pass.
 
 ## 6 Serial register map
 
@@ -228,11 +246,11 @@ the two integrators as complex pole pairs, the differentiator, the output amplif
 closed-loop pole pair, the static transfer of each stage with its limits, the trim law, the wake
 latency with the baseline and amplitude errors after enable, and the test charge on both edges of
 fire. Its parameters are fitted at each corner from one ac run of the transistor channel, DC sweeps
-of the stages and a short wake run, by the `model` and `tester_model` benches.
+of the stages and a short wake run, by the `model` bench.
 
 The model is held against the transistors at code 8 on the pulse bench's step (0.25 V, 5 ns
 edge, 50 us decay) by the model bench at every corner, and the tester procedure is run on both
-views. The agreement is given below (runs model and tester_model, C against M).
+views. The agreement is given below (model bench, C against M).
 
 | Corner | Peaking time, M / C (ns) | Gain, M / C (V/V) | Amplitude error | Peaking-time error | Without the amplifier's pole pair |
 |---|---|---|---|---|---|
@@ -247,7 +265,7 @@ output_amp as a pure gain would miss the 2% row. A 5 ns pole added to the model 
 time by 5.12 ns (tests/model.test).
 
 The tester procedure picks the codes below on each view. The peaking time of each picked code is
-given on both views (tester_model prints every code on the model and one transistor pulse at the
+given on both views (the model bench prints every code on the model and one transistor pulse at the
 model's pick, and the trim bench prints every code on transistors).
 
 | Corner | Code, C | tp on C / M (ns) | Code, M | tp on M / C (ns) |
@@ -325,7 +343,7 @@ table (sign-off run of commit ef9767b).
 CI builds the netlists, the layouts, their extractions and the controller, checks the integrator's
 isolated p-well (`make isolated-well`), runs the tcltest suites of the measurements, and then
 `signoff run` on each configuration. `signoff/ilmara.toml` runs every bench of section 4 at the
-five corners with ten mismatch samples where matching matters, the model and tester_model benches,
+five corners with ten mismatch samples where matching matters, the model bench (the model against the transistors and the tester procedure on the model),
 the whole-circuit bench with the controller in Icarus through ngspice's d_cosim, the controller's
 testbench and reset test in Icarus, and the stock OpenROAD flow. `signoff/integrator.toml`,
 `signoff/differentiator.toml` and `signoff/output_amp.toml` check each drawn block's DRC, LVS and
@@ -344,14 +362,14 @@ open items are listed below.
 - The junction of the integrator's PMOS follower n-well to the substrate (about 21 fF on a
   low-impedance node) is in neither view, because the command reads none of the kit's models for
   it. Added by hand at tt, it moved d of the pole pair by -0.13%.
-- The remaining cells (bias, vref_buffer, test_access, level_shifter) are simulated from their
-  schematics with estimated wire loads, and the channel is not placed as a whole.
+- Every block is drawn and simulated from its extraction, but the channel is not placed as a
+  whole: the wiring between blocks is an estimate (`spice/channel.sp`).
 - Supply rejection in the signal band is set by VREF (section 9).
 - Operation at 3.6 V stresses gate oxide rated for 3.3 V (section 3).
 - The controller block does not meet the global density rules of the KLayout deck on its own. Fill
   is left to the chip.
-- The operating point of the supply bench at 85 C and of the injection bench at ss_hot converges
-  only through ngspice's transient fallback. Their figures are taken after the circuit has settled
-  in a transient.
+- The operating point of the supply bench at 85 C and of the sleeping channel in the injection
+  bench at ss_hot converges only through ngspice's transient fallback. Their figures are taken
+  after the circuit has settled in a transient (20 us of sleep before a wake-up).
 - The model does not follow the output during the wake latency, and its static transfers are DC
   curves.

@@ -276,12 +276,13 @@ corner is named.
 - Symptom: with the rest divider of the single channel (7.0 MOhm, 10 pF) shared by sixteen
   channels, each through its own 3 MOhm and 0.7 pF, the hold levels came back within 0.1% only
   217 us after all sixteen plates returned at once (an RC calculation), close to the tester's
-  250 us wait. A first cell of 60 segments (4.7 MOhm, 5 pF) took 174 us in rest_share at tt.
+  250 us wait. A first cell of 60 segments (4.6 MOhm, 5 pF) took 174 us in rest_share at tt.
 - Cause: the sixteen plates take 16 times 0.2 pF times 1.76 V, 5.6 pC, which all comes through the
-  divider's source resistance. The rppd segments are about 85 kOhm rather than the 78 kOhm of the
-  sheet resistance alone, and the substrate capacitance of each hold resistor adds to its hold node.
-- Fix: the divider has 45 segments, 24 below the tap and 21 above it (0.95 MOhm source, 0.86 uA),
-  and 5 pF. rest_share at tt: 134 us. The lone channel's sleep current grows by about 0.4 uA.
+  divider's source resistance, and the substrate capacitance of each hold resistor adds to its
+  hold node (3.1 us where 3.05 MOhm and 0.9 pF alone give 2.7 us).
+- Fix: the divider has 45 segments of 76 kOhm, 24 below the tap and 21 above it (0.86 MOhm
+  source, 0.96 uA at 3.3 V), and 5 pF. rest_share at tt: 134 us. The lone channel's sleep current
+  grows by about 0.5 uA.
 
 ## 28 Hold level drained by the plate drive
 
@@ -324,10 +325,32 @@ corner is named.
 - Fix: the columns were reordered so that each output inverter sits beside the node that drives
   it. nb carries about 3.8 fF, and the delay is 10.7% above the schematic.
 
-## 32 Well enclosure of the n-taps in the first bias and vref_buffer layouts
+## 32 DRC of the first bias, vref_buffer and test_access layouts
 
-- Symptom: DRC NW.e1 on the n-well taps of both blocks, and LU.a on the upper row of the
-  vref_buffer's input pair.
-- Cause: the n-well enclosed the taps by 0.60 um against 0.62 um, and the upper row of the pair
-  lay more than 20 um from a well tie.
-- Fix: wells widened to 0.7 um around the taps, and a tap row above the pair.
+- Symptom: NW.e1 on the n-well taps of bias and vref_buffer, LU.a on the upper row of the
+  vref_buffer's input pair, M2.c1 on 15 via1 ends and M5.f beside Cinj in test_access.
+- Cause: the n-well enclosed the taps by 0.60 um against 0.62 um, the upper row of the pair lay
+  more than 20 um from a well tie, the Metal2 straps ended short of the via1 endcap, and the
+  Metal5 shield of qinj came 0.425 um from Cinj's wide bottom plate against 0.6 um.
+- Fix: wells widened to 0.7 um around the taps, a tap row above the pair, longer strap ends and
+  the shield moved out.
+
+## 33 Hold levels drifting with sixteen extracted level shifters
+
+- Symptom: with the level shifters extracted, rest_share printed a recovery of -2.0 us at tt.
+  Every hold level sat 3 mV (1892 ppm) below its start at 253 us, and drifted even with no edge of
+  fire.
+- Cause: the operating point of sixteen extracted shifters converged only by source stepping,
+  and the transient then carried a gmin term that the operating point lacked. The drift scaled
+  with the gmin option, not with gshunt or the time step.
+- Fix: nodesets at the rest state of every shifter's outputs, beside those of the plate drives
+  (entry 29). The operating point now converges by gmin stepping and the levels stay flat.
+
+## 34 Test charge of the block bench depending on the time step
+
+- Symptom: test_charge's ratio on the schematic moved by up to 0.45% with the time step, half of
+  the 1% that its block row allows.
+- Cause: the 2 ns edge of the replica's 1 V step and the default truncation-error tolerance left
+  the integrated charge of both virtual grounds short.
+- Fix: 20 ns edges on the replica and trtol = 1 in the bench. Both charges now stay within 0.05%
+  as the step changes.
