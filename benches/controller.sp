@@ -101,7 +101,7 @@ cbus  tbus 0 1p
 
 .control
 save v(out) v(xdut.xch.fire_h) v(xdut.xch.t0) v(xdut.xch.t1) v(xdut.xch.t2) v(xdut.xch.t3) v(pre)
-tran 0.5n $&tstop_s
+tran 2n $&tstop_s
 wrdata controller.txt v(out) v(xdut.xch.fire_h) v(xdut.xch.t0) v(xdut.xch.t1) v(xdut.xch.t2) v(xdut.xch.t3) v(pre)
 echo "vdd $&vdd_level code $&code_set code_in $&code_reset load1 $&tload1 load2 $&tload2" > sequence.txt
 .endc

@@ -22,23 +22,9 @@ erep    rpre    0 pground rvg 1e5
 cfrep   rvg     rpre 1p
 rfrep   rvg     rpre 50meg
 
-* ------------------------------------------------------------------------------
-* Drive alone, fired at 10 us for 2 us, to follow its rest level over the wait
-* ------------------------------------------------------------------------------
-vrfire  rfire  0 pulse(0 {vdd} 10u 2n 2n 2u 1)
-vrfireb rfireb 0 pulse({vdd} 0 10u 2n 2n 2u 1)
-vrlow   rlow   0 0
-vrhigh  rhigh  0 {vdd}
-vrnode  rnode  0 0.8
-vrvg    rqinj  0 0.8
-xrest   rfire rfireb rlow rhigh rlow rhigh rnode rnode rnode rqinj rbus rrest vdd 0 test_access
-xrdiv   rrest  vdd    0 rest_divider
-.nodeset v(xrest.conn)={vdd} v(xrest.dis)=0
-rrbus   rbus   0 1meg
-
 .control
 save v(pre) v(rpre) v(out) v(xdut.xch.vref) v(tbus) v(xdut.xch.node1) v(xdut.xch.node2) v(xdut.xch.node3)
-tran 0.5n 4u
+tran 2n 4u
 meas tran pre_before avg v(pre) from=200n to=290n
 meas tran pre_high avg v(pre) from=1.5u to=2.0u
 meas tran pre_after avg v(pre) from=3.6u to=3.8u
@@ -103,8 +89,8 @@ alterparam awake=0
 alterparam ten=20u
 reset
 save v(pre)
-tran 20n 22.5u
-meas tran pre0 avg v(pre) from=19.95u to=19.99u
+tran 100n 22.5u
+meas tran pre0 find v(pre) at=19.99u
 meas tran pre1 avg v(pre) from=22.3u to=22.5u
 meas tran area integ v(pre) from=19.99u to=22.4u
 let q_wake = abs(1p * (pre1 - pre0) + (area - 0.8 * 2.41u) / 50meg) * 1e15
@@ -137,8 +123,8 @@ reset
 alter @vfire[pulse] = [ $&dvdd_level $&dvdd_level 0 2n 2n 1 2 ]
 alter @ven[pulse] = [ $&dvdd_level 0 100n 2n 2n 1 2 ]
 save v(pre)
-tran 10n 5.1u
-meas tran pre0 avg v(pre) from=50n to=90n
+tran 20n 5.1u
+meas tran pre0 find v(pre) at=90n
 meas tran pre1 avg v(pre) from=5u to=5.1u
 meas tran area integ v(pre) from=90n to=5.05u
 let q_sleep_fire = abs(1p * (pre1 - pre0) + (area - 0.8 * 4.96u) / 50meg) * 1e15
@@ -150,8 +136,8 @@ alterparam ten=20u
 reset
 alter @vfire[pulse] = [ $&dvdd_level $&dvdd_level 0 2n 2n 1 2 ]
 save v(pre)
-tran 20n 25.1u
-meas tran pre0 avg v(pre) from=19.95u to=19.99u
+tran 100n 25.1u
+meas tran pre0 find v(pre) at=19.99u
 meas tran pre1 avg v(pre) from=25u to=25.1u
 meas tran area integ v(pre) from=19.99u to=25.05u
 let q_wake_fire = abs(1p * (pre1 - pre0) + (area - 0.8 * 5.06u) / 50meg) * 1e15
@@ -164,14 +150,14 @@ alterparam awake=1
 reset
 alter @vfire[pulse] = [ $&dvdd_level 0 100n 2n 2n 1 2 ]
 save v(pre) v(rpre) v(xdut.xch.xtest.hold)
-tran 10n 20.1u
-meas tran hold0 avg v(xdut.xch.xtest.hold) from=50n to=90n
-meas tran pre0 avg v(pre) from=50n to=90n
+tran 50n 20.1u
+meas tran hold0 find v(xdut.xch.xtest.hold) at=90n
+meas tran pre0 find v(pre) at=90n
 meas tran pre1 avg v(pre) from=20u to=20.1u
 meas tran area integ v(pre) from=90n to=20.05u
 let q_reset = -(1p * (pre1 - pre0) + (area - 0.8 * 19.96u) / 50meg) * 1e15
 echo "q_reset_fc = $&q_reset"
-meas tran rep0 avg v(rpre) from=200n to=290n
+meas tran rep0 find v(rpre) at=290n
 meas tran rep1 avg v(rpre) from=9.9u to=10u
 meas tran rep_area integ v(rpre) from=290n to=9.95u
 let cinj_exact = (1p * (rep0 - rep1) + (0.8 * 9.66u - rep_area) / 50meg) * 1e15
@@ -179,47 +165,5 @@ let q_reset_ratio = -q_reset / (cinj_exact * hold0)
 echo "q_reset_ratio = $&q_reset_ratio"
 destroy all
 
-* ------------------------------------------------------------------------------
-* Hold level of the drive after fire falls, over the tester's 250 us wait
-* ------------------------------------------------------------------------------
-* The channel sleeps throughout so that the long run costs little.
-alterparam awake=0
-alterparam ten=1
-reset
-save v(xrest.hold)
-tran 0.5u 262u
-meas tran rest_level avg v(xrest.hold) from=8u to=9.9u
-meas tran rest_low min v(xrest.hold) from=12u to=14u
-meas tran rest_wait avg v(xrest.hold) from=261u to=262u
-let rest_droop = (rest_level - rest_low) * 1e3
-echo "rest_droop_mv = $&rest_droop"
-let rest_mark = rest_level - (rest_level - rest_low) / exp(1)
-meas tran rest_back when v(xrest.hold)=rest_mark rise=1 from=12.1u
-let rest_tau = (rest_back - 12.002u) * 1e6
-echo "rest_tau_us = $&rest_tau"
-let rest_left = (rest_level - rest_wait) / rest_level * 1e6
-echo "rest_left_ppm = $&rest_left"
-destroy all
-
-* ------------------------------------------------------------------------------
-* Supply feed-through and thermal noise of the hold level, as charge at qinj
-* ------------------------------------------------------------------------------
-save i(vrvg)
-alter vdd acmag=1
-ac dec 1 100k 1meg
-let q_supply = mag(i(vrvg)) / (2 * pi * frequency)
-meas ac q_supply_100k find q_supply at=100k
-meas ac q_supply_1m find q_supply at=1meg
-let e_supply_100k = q_supply_100k * 1m / 1.602e-19
-let e_supply_1m = q_supply_1m * 1m / 1.602e-19
-echo "rest_vdd_e_per_mv_100khz = $&e_supply_100k"
-echo "rest_vdd_e_per_mv_1mhz = $&e_supply_1m"
-delete all
-noise v(xrest.hold) vdd dec 4 1 1g
-let rest_noise = onoise_total
-let rest_noise_uv = rest_noise * 1e6
-let rest_noise_e = rest_noise * $cinj_kept * 1f / 1.602e-19
-echo "rest_noise_uv = $&rest_noise_uv"
-echo "rest_noise_e = $&rest_noise_e"
 .endc
 .end

@@ -16,7 +16,7 @@ save v(out)
 foreach step 0.05 0.1 0.2 0.3 0.4 0.5
   alterparam amp=$step
   reset
-  tran 0.5n 0.8u
+  tran 2n 0.8u
   wrdata step_$step v(out)
   destroy all
 end

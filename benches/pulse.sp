@@ -6,7 +6,7 @@
 
 .control
 save v(out) v(in) v(xdut.xch.vref)
-tran 0.5n 2u
+tran 2n 2u
 wrdata pulse.txt v(out) v(xdut.xch.vref)
 .endc
 .end

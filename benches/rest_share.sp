@@ -184,5 +184,27 @@ foreach k 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
 end
 echo "crosstalk_pct = $&worst_fast"
 echo "crosstalk_slow_pct = $&worst_slow"
+destroy all
+
+* ------------------------------------------------------------------------------
+* Supply feed-through and thermal noise of a resting hold level, at its qinj
+* ------------------------------------------------------------------------------
+save i(vq2)
+alter vdd acmag=1
+ac dec 1 100k 1meg
+let q_supply = mag(i(vq2)) / (2 * pi * frequency)
+meas ac q_supply_100k find q_supply at=100k
+meas ac q_supply_1m find q_supply at=1meg
+let e_supply_100k = q_supply_100k * 1m / 1.602e-19
+let e_supply_1m = q_supply_1m * 1m / 1.602e-19
+echo "hold_vdd_e_per_mv_100khz = $&e_supply_100k"
+echo "hold_vdd_e_per_mv_1mhz = $&e_supply_1m"
+destroy all
+delete all
+noise v(xta2.hold) vdd dec 4 1 1g
+let hold_noise_uv = onoise_total * 1e6
+let hold_noise_e = onoise_total * 0.2p / 1.602e-19
+echo "hold_noise_uv = $&hold_noise_uv"
+echo "hold_noise_e = $&hold_noise_e"
 .endc
 .end

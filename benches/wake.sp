@@ -8,7 +8,7 @@
 save v(out) v(xdut.xch.vref)
 
 * steady state, enabled at the operating point
-tran 0.5n 2.6u
+tran 2n 2.6u
 wrdata wake_ref.txt v(out) v(xdut.xch.vref)
 destroy all
 
@@ -16,13 +16,13 @@ destroy all
 alterparam awake=0
 alterparam tstep=2.1u
 reset
-tran 0.5n 2.6u uic
+tran 2n 2.6u uic
 wrdata wake_2us.txt v(out) v(xdut.xch.vref)
 destroy all
 
 alterparam tstep=1.1u
 reset
-tran 0.5n 1.6u uic
+tran 2n 1.6u uic
 wrdata wake_1us.txt v(out) v(xdut.xch.vref)
 .endc
 .end

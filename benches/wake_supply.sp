@@ -26,7 +26,7 @@ vdvdd   dvdd    0     {dvdd}
 save v(out) v(xdut.xch.vref) v(vdd) v(xdut.xch.xbias.bypass)
 
 * steady state, enabled at the operating point
-tran 0.5n 2.6u
+tran 2n 2.6u
 wrdata wake_ref.txt v(out) v(xdut.xch.vref)
 destroy all
 
@@ -34,7 +34,7 @@ destroy all
 alterparam awake=0
 alterparam tstep=2.1u
 reset
-tran 0.5n 2.6u uic
+tran 2n 2.6u uic
 wrdata wake_2us.txt v(out) v(xdut.xch.vref)
 meas tran vdd_min_v min v(vdd) from=100n to=1u
 meas tran bypass_end when v(xdut.xch.xbias.bypass)=1.5 fall=1

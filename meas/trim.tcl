@@ -26,7 +26,7 @@ lappend deck "save v(out)"
 for {set code 0} {$code < 16} {incr code} {
     lappend deck "alterparam code=$code"
     lappend deck "reset"
-    lappend deck "tran 0.5n 1.4u"
+    lappend deck "tran 2n 1.4u"
     lappend deck "wrdata code$code.txt v(out)"
     lappend deck "destroy all"
 }

@@ -144,14 +144,14 @@ save v(out)
 alterparam amp=0.25
 alterparam awake=0
 reset
-tran 0.5n 2.5u uic
+tran 2n 2.5u uic
 wrdata wake.txt v(out)
 destroy all
 
 alterparam awake=1
 alterparam tstep=100n
 reset
-tran 0.5n 0.7u
+tran 2n 0.7u
 wrdata awake.txt v(out)
 .endc
 .end

@@ -54,7 +54,7 @@ proc runs::transistor_pulse {folder header netlist code {amp 0.25}} {
 .include @ROOT@/benches/preamp_step.sp
 .control
 save v(out)
-tran 0.5n 2u
+tran 2n 2u
 wrdata transistor_code@CODE@.txt v(out)
 .endc
 .end
