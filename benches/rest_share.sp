@@ -160,7 +160,7 @@ reset
 alter @rall[resistance] = 1e9
 save i(vq1) i(vq2) i(vq3) i(vq4) i(vq5) i(vq6) i(vq7) i(vq8) i(vq9) i(vq10) i(vq11)
 + i(vq12) i(vq13) i(vq14) i(vq15) i(vq16)
-tran 20n 23.5u
+tran 100n 23.5u
 meas tran q_test integ i(vq1) from=0.99u to=1.5u
 let q_test_fc = abs(q_test) * 1e15
 echo "q_test_fc = $&q_test_fc"

@@ -354,3 +354,27 @@ corner is named.
   the integrated charge of both virtual grounds short.
 - Fix: 20 ns edges on the replica and trtol = 1 in the bench. Both charges now stay within 0.05%
   as the step changes.
+
+## 35 CI at an hour and 426 CPU-minutes with every block drawn
+
+- Symptom: the CI run of commit ec699e3 on a clean clone passed, but `signoff run
+  signoff/ilmara.toml` took 3,655 s of wall time and 25,589 s of CPU, against 1,466 s and 10,086 s
+  before this work, well over both the 30 minutes that CI aims at and its 180 CPU-minutes. The
+  injection bench took about 8 minutes of CPU at each corner.
+- Cause: one pulse transient at tt, run alone, took 41 s against 17 to 22 s. The channel holds
+  283 rppd segments where it held 172 (the bias filter and delay folded into 57 segments, the
+  hold resistor's forty and the divider's 45), and the five new extractions add about 40% to a
+  transient on top of that. Every channel transient also ran at ngspice's default step limit,
+  which `tran 0.5n` sets to 0.5 ns, so a 2 us record took at least 4,000 steps. The injection
+  bench added 5 to 25 us transients of the whole channel at 10 to 20 ns steps and a 262 us run of
+  a second plate drive.
+- Fix: a 2 ns step limit on every channel transient. At tt the peaking time moved by 0.07 ns, the
+  gain by 0.03% and the tail by 0.0005 points, and wake_supply's baseline error at ff_hot by
+  0.004 mV, for 2.7 times less CPU. The injection bench lost its second plate drive, which
+  rest_share covers with sixteen, and takes larger steps between the edges of its long runs.
+  rest_share's operating point starts from nodesets, which halved its CPU, and the model bench
+  runs the tester procedure on its own fit. The trim bench pulses every code on a 0.7 us record,
+  which holds every peak, and only the picked code on the 1.4 us record that its tail needs; the
+  second run must reproduce the first run's peaking time at that code, which shows that it drew
+  the same mismatch sample. A CI run of commit 19a385f, before the trim change, still took
+  about 200 CPU-minutes.
