@@ -888,7 +888,7 @@ test_access (3.1 MOhm and 0.7 pF), and its plate drive switches between the hold
 through a break-before-make pair (Design failures, entries 27 and 28). The estimated wire loads
 between blocks stay in `spice/channel.sp` until the channel is drawn. The review of the drawn
 signal path and of the plan for this work (architecture, section 11) gave the findings below, and
-the table names the run that covers each. The figures are from the CI run of commit CIREF unless
+the table names the run that covers each. The figures are from the CI run of commit ccb83b7 unless
 another run is named.
 
 .. list-table::
@@ -905,7 +905,9 @@ another run is named.
      - The edge order is kept: the rising edge of fire takes the plate from the held level to
        vss. The level is always on, in rest_divider, shared through the channel's `rest` port.
        Three cases join the injection bench at every corner: sleep entry and wake-up with fire
-       held high, and a reset that clears a held fire. RESULT_P51
+       held high, and a reset that clears a held fire. In the CI run, sleep entry with fire high puts 0.0071 fC on qinj and wake-up with fire high
+       0.0073 to 0.0116 fC (below 3 fC), and the reset -0.995 to -1.003 of the test charge
+       (-1.05 to -0.95).
      - injection bench, rows injection_sleep_fire, injection_wake_fire and injection_reset
    * - P5-2
      - With the channel's layout key in the channel configuration, the leaves are hidden and the
@@ -918,7 +920,12 @@ another run is named.
    * - P5-3
      - Five block configurations and the channel's add minutes to CI.
      - The block configurations run side by side in `.ci/run` while the channel's runs.
-       RESULT_P53
+       The CI run of commit ccb83b7 on a clean clone took 11.7 minutes of wall time and
+       74.5 CPU-minutes (73.2 user, 1.3 system): `signoff/ilmara.toml` 633 s of wall time and
+       3,980 s of CPU, the eight block configurations 33 to 105 s each beside it. Two cores would
+       need about 37 minutes for that CPU alone, within the 120 that CI allows there. An earlier
+       run at an hour of wall time led to the 2 ns step limit and the shorter trim records
+       (Design failures, entry 35).
      - CI run, wall and CPU time of each configuration (README, section 5)
    * - P5-4
      - 0.45 fF of unbalanced coupling from a bypass line onto vref_raw uses up the 0.44 mV margin
@@ -927,7 +934,8 @@ another run is named.
        onto vref_raw (0.017 fF unbalanced). Row vref_raw_2us in `signoff/bias.toml`: vref_raw
        2 us after en at ff_hot within 0.2 mV of the schematic's 1.916647 V. A planted fault runs a
        bypass line beside vref_raw (1.24 fF), which moves it to 1.915666 V, and the row fails.
-       RESULT_P54
+       In the CI run the drawn bias gives 1.916487 V, 0.16 mV below the schematic, and the
+       planted fault fails the row.
      - `signoff run signoff/bias.toml`, row vref_raw_2us and its fault
    * - P7-1
      - On a bare shared rest node a returning plate pulls the level down 26.7 mV within
@@ -935,13 +943,22 @@ another run is named.
      - Each channel's own hold network takes the returning plate's charge. The rest_share bench
        (one divider, sixteen test_access cells, each fed by its own level shifter) fires one
        channel and takes the charge on the other fifteen qinj within 500 ns of each edge.
-       RESULT_P71
+       In the CI run each resting qinj takes 0.0014 to 0.0036% of the test charge within
+       500 ns of either edge (limit 0.1%), against 1.5% on a bare shared node.
      - rest_share bench, row rest_crosstalk at every corner
    * - FR-2
      - The rest divider of one channel is larger than output_amp and draws 0.47 uA of its sleep
        current.
      - rest_divider is shared by an array. It is sized for sixteen plates that return at once:
        45 segments (0.86 MOhm source, 0.96 uA at 3.3 V) and 5 pF bring every hold level back within 0.1%
-       in RESULT_FR2, against 217 us for the single channel's divider (Design failures, entry 27).
+       in 113 to 163 us over the five corners, against 217 us for the single channel's divider (Design failures, entry 27).
        A lone channel draws the divider's whole current in sleep, about 0.4 uA more than before.
      - rest_share bench, row rest_recovery at every corner; supply bench, row sleep_current
+
+The break-before-make plate drive and the divider's sizing for sixteen plates are changes of
+circuit inside the plan of architecture, section 11.1 (the rest level as a shared cell, each
+channel with its own hold network); the architecture itself is unchanged, so no new design review
+of the plan was held for them. Every figure in the table comes from the blocks' extracted layouts;
+the bias row also names its schematic value, against which it is judged. The tester_model bench
+named in the earlier sections is now part of the model bench, which runs the tester procedure on
+its own fit and keeps row peaking_trimmed_model.

@@ -7,5 +7,5 @@ set xlabel "time (ns)"
 set ylabel "out (V)"
 set grid
 set key off
-set title "Ilmara output pulse, code 8, 0.25 V step, tt (signal path extracted)"
+set title "Ilmara output pulse, code 8, 0.25 V step, tt (every block extracted)"
 plot wave using ($1 * 1e9):2 with lines linewidth 2

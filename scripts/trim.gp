@@ -10,5 +10,5 @@ set key off
 set palette defined (0 "blue", 1 "red")
 set cbrange [0:15]
 set cblabel "trim code"
-set title "Ilmara output pulse at every trim code, 0.25 V step, tt (signal path extracted)"
+set title "Ilmara output pulse at every trim code, 0.25 V step, tt (every block extracted)"
 plot for [code=0:15] sprintf("%s/code%d.txt", folder, code) using ($1 * 1e9):2 with lines linewidth 1.5 linecolor palette frac (code / 15.0)

@@ -83,63 +83,66 @@ The ports of `ilmara` are given below.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ilmara.toml` in the CI run of commit ef9767b
-(`.ci/run` on a fresh clone), whose circuits, logic and benches this version keeps. The
-integrators, the differentiator and output_amp with Rf and Rg are simulated from their extracted
-layouts (capacitance only), and every other cell from its xschem netlist with the kit's junction
-areas and the estimated wire loads. They are the worst case over the five corners (tt, ss_cold and
-ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, -20 and 85 C) unless a range is given. Each run
-writes the full table to `build/signoff/ilmara/spec/table.md`. The model rows compare the model
-with the same transistor channel, and the logic and flow rows are judged once, with no analog
-corner. The verdict is SIGNOFF PASS.
+The figures below come from `signoff run signoff/ilmara.toml` in the CI run of commit ccb83b7
+(`.ci/run` on a fresh clone). Every block is simulated from its extracted layout (capacitance only),
+with the estimated wire loads between blocks of `spice/channel.sp`. They are the worst case over
+the five corners (tt, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, -20 and 85 C)
+unless a range is given. Each run writes the full table to `build/signoff/ilmara/spec/table.md`.
+The model rows compare the model with the same transistor channel, and the logic and flow rows are
+judged once, with no analog corner. The verdict is SIGNOFF PASS.
 
 The rows are listed in the following table.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| Peaking time at code 8, tt (function_peaking_tt) | 171 to 189 ns | 180.3 ns | tt |
+| Peaking time at code 8, tt (function_peaking_tt) | 171 to 189 ns | 180.4 ns | tt |
 | Conversion gain at code 8, tt (function_gain_tt) | 1.9 to 2.1 V/V | 1.995 V/V | tt |
-| Conversion gain at code 8 (function_gain) | 1.8 to 2.2 V/V | 1.959 to 2.018 V/V | ff_hot |
-| Peaking time after trim (peaking_trimmed) | 172.8 to 187.2 ns | 178.5 to 180.4 ns | ff_cold |
-| Peaking time at code 8, untrimmed spread (reported) | 135 to 225 ns | 146.1 to 220.2 ns | ss_hot |
-| Tail from 500 ns after the peak on (tail) | below 1% | 0.099% | ff_hot |
-| Tail under mismatch, ten samples (tail_mismatch) | below 1% | 0.084% | tt |
-| Single-integrator overshoot (integrator_overshoot) | below 1% | 0.045% | ff_hot |
-| Output amplifier phase margin, extracted (phase_margin) | at least 60 deg | 65.0 deg | ff_cold |
-| Other loops: boosters, compound follower, VREF (loops_phase_margin) | at least 60 deg | 71.3 deg | ff_hot |
-| Baseline 2 us after enable (wake_baseline) | below 5 mV | 0.55 mV | ff_hot |
-| Amplitude 2 us after enable (wake_amplitude) | below 1% | 0.010% | ff_hot |
-| Sleep current at 85 C (sleep_current) | below 2 uA | 0.670 uA | ff_cold |
-| Active power at tt (active_power) | below 8 mW | 6.42 mW | tt |
-| Peak nonlinearity over 0 to 1 V (nonlinearity) | below 0.5% | 0.108% | ff_hot |
-| Output noise from .noise (stretch) | below 1 mV rms | 0.914 mV rms | ss_hot |
-| Baseline 1 us after enable (stretch) | below 5 mV | 2.42 mV | ss_hot |
-| Amplitude 1 us after enable (stretch) | below 1% | 0.365% | ss_hot |
-| Undershoot of the whole pulse (undershoot, own) | below 0.2% | 0.082 to 0.169% | ss_hot |
-| Test charge against Cinj VREF (injection_charge, own) | 0.95 to 1.05 | 0.998 to 1.001 | ss_hot |
-| Test pulse at the output (injection_pulse, own) | at least 0.3 V | 0.686 V | ff_hot |
-| Charge on qinj at wake-up (injection_wake, own) | below 3 fC | 0.58 fC | ss_hot |
+| Conversion gain at code 8 (function_gain) | 1.8 to 2.2 V/V | 1.960 to 2.018 V/V | ff_hot |
+| Peaking time after trim (peaking_trimmed) | 172.8 to 187.2 ns | 178.6 to 180.4 ns | ff_cold |
+| Peaking time at code 8, untrimmed spread (reported) | 135 to 225 ns | 146.1 to 220.3 ns | ss_hot |
+| Tail from 500 ns after the peak on (tail) | below 1% | 0.0991% | ff_hot |
+| Tail under mismatch, ten samples (tail_mismatch) | below 1% | 0.0863% | tt |
+| Single-integrator overshoot (integrator_overshoot) | below 1% | 0.0452% | ff_hot |
+| Output amplifier phase margin, extracted (phase_margin) | at least 60 deg | 65.04 deg | ff_cold |
+| Other loops: boosters, compound follower, VREF (loops_phase_margin) | at least 60 deg | 70.32 deg | ff_hot |
+| Baseline 2 us after enable (wake_baseline) | below 5 mV | 0.694 mV | ff_hot |
+| Amplitude 2 us after enable (wake_amplitude) | below 1% | 0.0110% | ff_hot |
+| Sleep current at 85 C (sleep_current) | below 2 uA | 1.258 uA | ff_cold and ff_hot, 85 C |
+| Active power at tt (active_power) | below 8 mW | 6.426 mW | tt |
+| Peak nonlinearity over 0 to 1 V (nonlinearity) | below 0.5% | 0.106% | ff_hot |
+| Output noise from .noise (stretch) | below 1 mV rms | 0.915 mV rms | ss_hot |
+| Baseline 1 us after enable (stretch) | below 5 mV | 1.84 mV | ss_hot |
+| Amplitude 1 us after enable (stretch) | below 1% | 0.223% | ss_hot |
+| Undershoot of the whole pulse (undershoot, own) | below 0.2% | 0.0821 to 0.169% | ss_hot |
+| Test charge against Cinj VREF (injection_charge, own) | 0.95 to 1.05 | 1.002 to 1.006 | ff_hot |
+| Test pulse at the output (injection_pulse, own) | at least 0.3 V | 0.690 V | ff_hot |
+| Charge on qinj at wake-up (injection_wake, own) | below 3 fC | 0.634 fC | ss_hot |
 | Charge on qinj at sleep entry (injection_sleep, own) | below 3 fC | 0 fC | every corner |
-| Test bus against the differentiator node (test_bus, own) | below 10 mV | 6.98 mV | ss_hot |
-| Rpz Cd at code 8, tt (pole_zero, own) | 47.5 to 52.5 us | 49.1 us | tt |
-| Baseline 2 us after enable on a recovering vdd (wake_supply_step, own) | below 5 mV | 4.56 mV | ff_hot |
-| Amplitude 2 us after enable on a recovering vdd (wake_supply_amplitude, own) | below 1% | 0.111% | ff_hot |
-| Start-up under mismatch, baseline at 2 us (wake_mismatch, own) | below 5 mV | 0.43 mV | tt |
-| Nonlinearity under mismatch, ten samples (linearity_mismatch, own) | below 0.5% | 0.066% | tt |
-| Output baseline against VREF, 3 sigma of ten samples (baseline_offset, own) | -120 to 120 mV | -55.8 to 43.7 mV | tt |
-| Peaking time at code 8 over -20 to 85 C, tt (drift_temperature, stretch) | 171 to 189 ns | 177.6 to 184.5 ns | tt, 85 C |
-| Peaking time at code 8 over 3.0 to 3.6 V, tt (drift_supply, stretch) | 171 to 189 ns | 180.1 to 180.6 ns | tt, 3.0 V |
-| Output amplifier gain deviation over its swing, extracted (output_amp_dc_gain, own) | below 0.1% | 0.054% | ss_cold |
-| VREF impedance at 5 MHz (vref_impedance, own) | below 20 Ohm | 2.09 Ohm | ss_hot |
-| Model against transistors, amplitude (model_amplitude) | below 2% | 0.47 to 0.59% | ss_hot |
-| Model against transistors, peaking time (model_peaking) | below 2% | 0.01 to 0.12% | ss_hot |
-| Model peaking time at code 8, tt (model_peaking_tt, own) | 171 to 189 ns | 180.30 ns | tt |
-| Transistor peaking time at the code picked on the model (peaking_trimmed_model, own) | 172.8 to 187.2 ns | 178.52 to 180.41 ns | ff_cold |
+| Charge on qinj at sleep entry, fire held high (injection_sleep_fire, own) | below 3 fC | 0.0071 fC | every corner |
+| Charge on qinj at wake-up, fire held high (injection_wake_fire, own) | below 3 fC | 0.0116 fC | ss_hot |
+| Charge on qinj at a reset that clears a held fire, against the test charge (injection_reset, own) | -1.05 to -0.95 | -1.003 to -0.995 | ss_hot |
+| Hold levels back within 0.1% after sixteen plates return to one divider (rest_recovery, own) | below 200 us | 113.4 to 162.8 us | ss_hot |
+| Charge on a resting channel's qinj within 500 ns of either edge of fire in another (rest_crosstalk, own) | below 0.1% | 0.0036% | ff_cold |
+| Test bus against the differentiator node (test_bus, own) | below 10 mV | 6.979 mV | ss_hot |
+| Rpz Cd at code 8, tt (pole_zero, own) | 47.5 to 52.5 us | 49.10 us | tt |
+| Baseline 2 us after enable on a recovering vdd (wake_supply_step, own) | below 5 mV | 4.431 mV | ff_hot |
+| Amplitude 2 us after enable on a recovering vdd (wake_supply_amplitude, own) | below 1% | 0.106% | ff_cold |
+| Start-up under mismatch, baseline at 2 us (wake_mismatch, own) | below 5 mV | 0.545 mV | tt |
+| Nonlinearity under mismatch, ten samples (linearity_mismatch, own) | below 0.5% | 0.0671% | tt |
+| Output baseline against VREF, 3 sigma of ten samples (baseline_offset, own) | -120 to 120 mV | -68.48 to 45.54 mV | tt |
+| Peaking time at code 8 over -20 to 85 C, tt (drift_temperature, stretch) | 171 to 189 ns | 177.6 to 184.6 ns | tt, 85 C |
+| Peaking time at code 8 over 3.0 to 3.6 V, tt (drift_supply, stretch) | 171 to 189 ns | 180.2 to 180.7 ns | tt, 3.0 V |
+| Output amplifier gain deviation over its swing, extracted (output_amp_dc_gain, own) | below 0.1% | 0.0544% | ss_cold |
+| VREF impedance at 5 MHz (vref_impedance, own) | below 20 Ohm | 2.231 Ohm | ss_hot |
+| Model against transistors, amplitude (model_amplitude) | below 2% | 0.490 to 0.619% | ff_hot |
+| Model against transistors, peaking time (model_peaking) | below 2% | 0.0300 to 0.147% | ss_hot |
+| Model peaking time at code 8, tt (model_peaking_tt, own) | 171 to 189 ns | 180.3 ns | tt |
+| Transistor peaking time at the code picked on the model (peaking_trimmed_model, own) | 172.8 to 187.2 ns | 178.6 to 180.4 ns | ff_cold |
 | Controller bench: code at the channel against the loaded one (controller_code, own) | 0 | 0 | every corner |
 | Controller bench: rising edges of fire inside the channel (controller_fire, own) | exactly 1 | 1 | every corner |
-| Controller bench: test pulse at the output (controller_pulse, own) | at least 0.3 V | 0.685 V | ff_hot |
-| Controller bench: output against its baseline before fire (controller_settle, own) | below 1 mV | 0.047 mV | ss_cold |
-| Controller bench: peaking time of the loaded code 5, one row per corner (controller_peaking_*, own) | between codes 4 and 6 at each corner | 129.7 to 196.0 ns | every corner |
+| Controller bench: test pulse at the output (controller_pulse, own) | at least 0.3 V | 0.688 V | ff_hot |
+| Controller bench: output against its baseline before fire (controller_settle, own) | below 1 mV | 0.0469 mV | ss_cold |
+| Controller bench: peaking time of the loaded code 5, one row per corner (controller_peaking_*, own) | between codes 4 and 6 at each corner | 130.5 to 197.5 ns | every corner |
 | Controller testbench around the model (logic_bench) | 0 failures | 0 of 4134 checks | Icarus |
 | Controller outputs unknown after reset (logic_reset) | 0 | 0 | Icarus |
 | Routing, antenna and local DRC violations of the controller (flow_violations) | 0 | 0 | stock flow |
@@ -154,27 +157,35 @@ is then about 0.15 times the vdd error left at the end of the bypass, so vdd mus
 of its final value by then.
 
 Each drawn block has a configuration of its own, whose rows fail when the layout moves the block.
-The table below gives their results in the CI run of commit ef9767b.
+The table below gives their results in the CI run of commit ccb83b7. Each block bench loads the block
+with its real next stage, drawn and extracted too.
 
 | Configuration | Area | Extracted wiring | Block rows | Verdict |
 |---|---|---|---|---|
 | `signoff/output_amp.toml` | 14786 um2 | 497 fF | phase margin at gain 10 into 10 pF, 65.0 to 70.0 deg (at least 60) | SIGNOFF PASS |
 | `signoff/integrator.toml` | 15500 um2 | 543 fF | d of the pole pair from its step into a second integrator, 1.930 to 1.937, each corner within 2% of its schematic value (1.921 to 1.924) | SIGNOFF OPEN: lvs on a 'tool:' row |
 | `signoff/differentiator.toml` | 26733 um2 | 995 fF | tau_d at code 8, tt, 42.66 ns against 42.69 ns on the schematic (within 2%) | SIGNOFF PASS |
+| `signoff/bias.toml` | 12796 um2 | 645 fF | vref_raw 2 us after en at ff_hot, 1.916487 V against 1.916647 V on the schematic (within 0.2 mV); planted fault: a bypass line beside vref_raw | SIGNOFF PASS |
+| `signoff/vref_buffer.toml` | 4816 um2 | 238 fF | phase margin of the buffer's loop into its channel load, 70.3 to 75.0 deg, each corner within 3 deg of its schematic value (71.3 to 76.0 deg) | SIGNOFF PASS |
+| `signoff/test_access.toml` | 8964 um2 | 838 fF | test charge over Cinj times the hold level, tt, 1.0026 against 0.99849 on the schematic (within 1%) | SIGNOFF PASS |
+| `signoff/rest_divider.toml` | 15402 um2 | 852 fF | every hold level within 0.1% after sixteen plates return, tt, 136.65 us against 134.26 us on the schematic (within 5%) | SIGNOFF PASS |
+| `signoff/level_shifter.toml` | 194 um2 | 15 fF | delay from a dvdd edge to out at ss_cold, rising 2.222 ns and falling 5.004 ns against 2.142 and 4.522 ns on the schematic (within 20%) | SIGNOFF PASS |
 
 The integrator's verdict is OPEN because the sign-off command's LVS stops at the kit's isolbox in
 its schematic (section 6). Its extraction is compared with the schematic device by device (pex),
-and `make isolated-well` checks the isolated p-well. The integrator and output_amp are simulated
-from the project's own extractions (`layout/extracted.tcl`), Magic's devices and capacitance with
-each MOS's fingers merged, and the isolbox added to the integrator at its drawn size (17.5 by
-17.5 um). With the three blocks drawn, code 8 at tt peaks at 180.3 ns, against 176.3 ns with every
-cell from its schematic, because the integrators' base capacitors were re-centred on the drawn
-wiring and MIM fringe (Design failures, entry 25).
+and `make isolated-well` checks the isolated p-well. The integrator, output_amp, bias and
+vref_buffer are simulated from the project's own extractions (`layout/extracted.tcl`), Magic's
+devices and capacitance with each MOS's fingers merged, and the isolbox added to the integrator at
+its drawn size (17.5 by 17.5 um). The other blocks are simulated from the sign-off command's own
+extractions. With every block drawn, code 8 at tt peaks at 180.3 ns, as with the signal path alone
+drawn. The bias row's drawn figure sits 0.16 mV below the schematic's, most of it because the
+schematic simulates the two bypass switches in the kit's pre-layout mode, which adds overlap and
+fringe capacitance that the extraction carries as wiring instead.
 
 The pulse at code 8 and the pulses of all 16 codes at tt are in `doc/pulse_tt.png` and
-`doc/trim_tt.png` (written by `make plots` on commit 4d57ca8, with output_amp alone extracted, and
-not drawn again since), and the three drawn blocks are in `doc/output_amp_layout.png`,
-`doc/integrator_layout.png` and `doc/differentiator_layout.png` (written by `make layout-png`).
+`doc/trim_tt.png` (written by `make plots` on commit ccb83b7, with every block extracted), and the
+drawn blocks are in `doc/CELL_layout.png` (written by `make
+layout-png`).
 
 ## 4 Use
 
@@ -264,45 +275,49 @@ psrr and vref_wake carry no row, so `signoff run` does not run them; `make psrr`
 do. The operating point uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the
 operating point at ss_cold often ends on singular matrices at the inner nodes of the rppd model.
 
-The CI run of commit ef9767b (`.ci/run` on a fresh clone, 8 cores) took about 26 minutes of wall
-time. The configurations took the wall and CPU times below, and the netlists, the layouts, their
-extractions and the tests the rest. Its processes used 170 minutes of user and 1 minute of system
-CPU time in all. During the first ten minutes of that run another simulation shared the machine.
+The CI run of commit ccb83b7 (`.ci/run` on a fresh clone, 8 cores, nothing else running) took
+11.7 minutes of wall time, and its processes used 73.2 minutes of user and 1.3 minutes of
+system CPU time in all. The block configurations run side by side while the channel's runs, so
+their wall times overlap it. The netlists, the layouts, their extractions and the tests take the
+rest.
 
 | Configuration | Wall (s) | CPU, user and system (s) |
 |---|---|---|
-| `signoff/ilmara.toml` | 1466 | 10086 |
-| `signoff/integrator.toml` | 31 | 79 |
-| `signoff/differentiator.toml` | 26 | 37 |
-| `signoff/output_amp.toml` | 19 | 33 |
+| `signoff/ilmara.toml` | 633 | 3939 and 41 |
+| `signoff/bias.toml` | 101 | 105 and 6 |
+| `signoff/vref_buffer.toml` | 34 | 22 and 3 |
+| `signoff/test_access.toml` | 34 | 18 and 2 |
+| `signoff/rest_divider.toml` | 105 | 70 and 2 |
+| `signoff/level_shifter.toml` | 33 | 16 and 2 |
+| `signoff/integrator.toml` | 89 | 80 and 6 |
+| `signoff/differentiator.toml` | 85 | 41 and 5 |
+| `signoff/output_amp.toml` | 80 | 44 and 5 |
 
-The CPU time of each bench below was taken by `make times` on commit 1a4ae6b, with the three
-blocks extracted from the same layouts before the integrators' bias filters and re-centring (four
-passive devices more in each integrator), on 8 cores shared with other simulations, so the wall
-times are long. The stability bench, whose probes that commit lacked, and the model,
-tester_model, logic and flow benches were timed by `signoff sim` on commit ef9767b. One pulse
-transient of 2 us at tt, run alone, takes 17 to 22 s of CPU (39 s before the fingers of each MOS
-were merged in the extractions, Design failures, entry 23).
+Every channel transient runs at a 2 ns step limit. One pulse transient of 2 us at tt with every
+block extracted, run alone, takes 9.4 s of CPU, against 41 s at the 0.5 ns limit that ngspice
+takes from `tran 0.5n` (Design failures, entry 35). The benches below took the wall times given,
+each the sum of its runs' own times in the same CI run, side by side with the other runs on 8
+cores. `make times` was not run for this work.
 
-| Bench | Runs | CPU (s) | Wall (s) |
-|---|---|---|---|
-| pulse | 20 (5 corners, 10 samples, 5 drift points) | 390 | 62 |
-| trim | 15 (5 corners, 10 samples), 16 transients each | 3074 | 416 |
-| int_step | 5 | 35 | 9 |
-| loop | 5 | 5 | 2 |
-| stability | 5 | 25 | 8 |
-| wake | 15 (5 corners, 10 samples), 3 transients each | 1173 | 163 |
-| wake_supply | 5, 2 transients each | 262 | 57 |
-| supply | 5 at 85 C and 1 at tt | 124 | 28 |
-| linearity | 15 (5 corners, 10 samples) | 1029 | 153 |
-| noise | 1 | 6 | 6 |
-| injection | 5 | 522 | 126 |
-| diff_ac, ota_dc, vref_zout, vref_wake, psrr | 1, 5, 5, 5, 5 | 47 | 19 |
-| model | 5, fits and two transistor transients each | 408 | 91 |
-| tester_model | 5, fits, 16 model runs and one transistor transient each | 576 | 123 |
-| controller | 5, one 2.5 us transient each | 184 | 43 |
-| logic | 1 | 20 | 20 |
-| flow | 1 | 62 | 58 |
+| Bench | Runs | Wall, sum of runs (s) |
+|---|---|---|
+| pulse | 20 (5 corners, 10 samples, 5 drift points) | 243 |
+| trim | 15 (5 corners, 10 samples), 16 codes on 0.7 us and the picked code on 1.4 us each | 1481 |
+| int_step | 5 | 104 |
+| loop | 5 | 2 |
+| stability | 5 | 20 |
+| wake | 15 (5 corners, 10 samples), 3 transients each | 463 |
+| wake_supply | 5, 2 transients each | 113 |
+| supply | 5 at 85 C and 1 at tt | 119 |
+| linearity | 15 (5 corners, 10 samples) | 510 |
+| noise | 1 | 3 |
+| injection | 5, the test pulse and the cases with fire held | 321 |
+| rest_share | 5, one divider and sixteen test_access cells | 242 |
+| diff_ac, ota_dc, vref_zout | 1, 5, 5 | 4 |
+| model | 5, fits, the tester procedure on the model, and transistor pulses at code 8 and at the code picked on the model | 358 |
+| controller | 5, one 2.5 us transient each | 87 |
+| logic | 1 | 16 |
+| flow | 1 | 61 |
 
 ## 6 Open items
 
@@ -324,16 +339,20 @@ it. The int_step deck run by hand at tt with the kit's ddnwpsub added moved d of
 Every block is drawn and simulated from its extraction, but the wiring between blocks is still an
 estimate in `spice/channel.sp`, and the model holds its output at 0 V for the wake latency instead
 of following the transistors' ramp. The model also returns the whole opposite charge at the falling
-edge of fire at once, while the transistors return about 89% of it within 0.5 us and the rest as
-the hold node recovers.
+edge of fire at once, while the transistors return 88 to 89% of it within 0.5 us and the rest as
+the hold node recovers (injection bench). The rest divider is drawn as an L of 15,402 um2,
+with its 5 pF beside the resistor bars; the capacitor over the bars would take it to an estimated
+9,200 um2, which is left for the array's floorplan. The overload and pile-up figures (datasheet,
+section 4) come from an earlier commit named there and were not run again with every block
+drawn.
 
-Supply rejection in the signal band is set by VREF: a ripple of 10 mV at 1 MHz puts about 2.4 mV
+Supply rejection in the signal band is set by VREF: a ripple of 10 mV at 1 MHz puts 2.2 to 2.5 mV
 on the output against VREF (datasheet, section 9), and the integrators' bias filters, which bring
 the output noise below 1 mV, add about 4 dB of it near 3 MHz. A reference that is quiet in the
 signal band goes with the next architecture round.
 
 Because VREF is a ratio of vdd, the baseline follows a supply that is still settling after the
-chip wakes (0.525 V/V at 1 kHz at tt), so vdd must be within 30 mV of its final value when the
+chip wakes (0.525 V/V at 1 kHz at tt, psrr bench on commit ccb83b7), so vdd must be within 30 mV of its final value when the
 VREF filter's bypass ends (section 3). The test charge is taken from the shared rest level, 16/30
 of vdd, so a slow vdd change of 28 mV moves the next test charge by 0.85%. At 3.6 V the devices see
 more than the 3.3 V that the process specification rates: `make voltages` on commit 2ea8e34 counts

@@ -7,8 +7,8 @@ chamber, in IHP SG13G2 (sg13_hv MOS, rppd resistors, cap_cmim capacitors). It tu
 a charge-sensitive preamplifier into a quasi-Gaussian CR-(RC)^4 pulse that peaks 180 ns after the
 step, with a conversion gain of 2.0 V/V on a baseline at 16/30 of vdd. A 4-bit code pads every
 capacitor of the shaper, so a production tester can trim the peaking time to within 4% at any
-process corner, supply and temperature. The channel sleeps at below 1 uA between beam spills and
-is ready 2 us after enable. A test-mode controller in the 1.2 V logic domain holds the trim code,
+process corner, supply and temperature. Between beam spills the channel sleeps at 0.8 to 1.3 uA
+at 85 C, its rest divider included, and it is ready 2 us after enable. A test-mode controller in the 1.2 V logic domain holds the trim code,
 selects a node for the test bus and fires a test charge into the preamplifier's input.
 
 The signal passes two complex-pole Sallen-Key integrators, a pole-zero-cancelled CR differentiator
@@ -103,56 +103,62 @@ The table below gives every figure at the five corners: tt (3.3 V, 27 C, typical
 and ss_hot (3.0 V, -20 and 85 C, high R and C), ff_cold and ff_hot (3.6 V, -20 and 85 C, low R and
 C). Min and max are taken over the corners and typ is tt. Where a bench prints several values at one
 corner (the four other loops), that corner's column gives the worst. The column Run says which view made each
-figure: C is the channel with the integrators, the differentiator and output_amp from their
-extracted layouts and every other cell from its schematic with estimated wire loads, E is
-output_amp from its extracted layout in the loop bench, and M is the real-number model against C.
-The figures come from `signoff run signoff/ilmara.toml` in the CI run of commit ef9767b, and the
+figure: C is the channel with every block from its extracted layout and the estimated wire loads
+between blocks, E is output_amp from its extracted layout in the loop bench, and M is the
+real-number model against C. The rest-level rows come from one rest_divider and sixteen extracted
+test_access cells (rest_share bench). The figures come from `signoff run signoff/ilmara.toml` in
+the CI run of commit ccb83b7, and the
 table was generated from that run's values by `scripts/characteristics.tcl`.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Min | Typ | Max | Limit | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Conversion gain, code 8 | V/V | 1.995 | 2.018 | 1.993 | 1.985 | 1.959 | 1.959 | 1.995 | 2.018 | 1.8 to 2.2 | C |
-| Peaking time, code 8 | ns | 180.3 | 212.3 | 220.2 | 146.1 | 151.9 | 146.1 | 180.3 | 220.2 | reported | C |
-| Peaking time, picked code | ns | 180.3 | 180.4 | 179.0 | 178.5 | 179.6 | 178.5 | 180.3 | 180.4 | 172.8 to 187.2 | C |
-| Peaking time on transistors, code picked on the model | ns | 180.3 | 180.4 | 179.0 | 178.5 | 179.6 | 178.5 | 180.3 | 180.4 | 172.8 to 187.2 | C |
-| Tail from 500 ns after the peak | % of peak | 0.0828 | 0.0715 | 0.0709 | 0.0846 | 0.0986 | 0.0709 | 0.0828 | 0.0986 | 1 max | C |
-| Undershoot after the baseline crossing | % of peak | 0.0828 | 0.144 | 0.169 | 0.0879 | 0.0821 | 0.0821 | 0.0828 | 0.169 | 0.2 max | C |
-| Integral nonlinearity, 0 to 1 V out | % of 1 V | 0.0638 | 0.0352 | 0.0544 | 0.0759 | 0.108 | 0.0352 | 0.0638 | 0.108 | 0.5 max | C |
+| Conversion gain, code 8 | V/V | 1.995 | 2.018 | 1.993 | 1.986 | 1.960 | 1.960 | 1.995 | 2.018 | 1.8 to 2.2 | C |
+| Peaking time, code 8 | ns | 180.4 | 212.3 | 220.3 | 146.1 | 152.0 | 146.1 | 180.4 | 220.3 | reported | C |
+| Peaking time, picked code | ns | 180.4 | 180.4 | 179.1 | 178.6 | 179.7 | 178.6 | 180.4 | 180.4 | 172.8 to 187.2 | C |
+| Peaking time on transistors, code picked on the model | ns | 180.4 | 180.4 | 179.1 | 178.6 | 179.7 | 178.6 | 180.4 | 180.4 | 172.8 to 187.2 | C |
+| Tail from 500 ns after the peak | % of peak | 0.0832 | 0.0718 | 0.0714 | 0.0851 | 0.0991 | 0.0714 | 0.0832 | 0.0991 | 1 max | C |
+| Undershoot after the baseline crossing | % of peak | 0.0832 | 0.144 | 0.169 | 0.0879 | 0.0821 | 0.0821 | 0.0832 | 0.169 | 0.2 max | C |
+| Integral nonlinearity, 0 to 1 V out | % of 1 V | 0.064 | 0.035 | 0.0543 | 0.0743 | 0.106 | 0.035 | 0.064 | 0.106 | 0.5 max | C |
 | Integrator step overshoot | % | 0.0415 | 0.0373 | 0.045 | 0.0378 | 0.0452 | 0.0373 | 0.0415 | 0.0452 | 1 max | C |
 | Output amplifier phase margin, 10 pF | deg | 67.68 | 69.38 | 70.03 | 65.04 | 65.81 | 65.04 | 67.68 | 70.03 | 60 min | E |
-| Other loops, phase margin | deg | 72.79 | 74.40 | 75.25 | 71.38 | 71.32 | 71.32 | 72.79 | 87.63 | 60 min | C |
-| Baseline error 2 us after enable | mV | 0.418 | 0.235 | 0.312 | 0.48 | 0.548 | 0.235 | 0.418 | 0.548 | 5 max | C |
-| Amplitude error 2 us after enable | % | 0.001 | 0.005 | 0.001 | 0.005 | 0.01 | 0.001 | 0.001 | 0.01 | 1 max | C |
-| Baseline error 1 us after enable | mV | 0.895 | 2.359 | 2.416 | 1.027 | 1.097 | 0.895 | 0.895 | 2.416 | 5 (stretch) | C |
-| Amplitude error 1 us after enable | % | 0.031 | 0.364 | 0.365 | 0.003 | 0.004 | 0.003 | 0.031 | 0.365 | 1 (stretch) | C |
-| Baseline error 2 us after enable, supply recovering | mV | 3.820 | 2.417 | 2.502 | 4.532 | 4.556 | 2.417 | 3.820 | 4.556 | 5 max | C |
-| Amplitude error 2 us after enable, supply recovering | % | 0.09 | 0.051 | 0.05 | 0.11 | 0.111 | 0.05 | 0.09 | 0.111 | 1 max | C |
-| Sleep current at 85 C | uA | 0.511 | 0.409 | 0.409 | 0.67 | 0.67 | 0.409 | 0.511 | 0.67 | 2 max | C |
-| Active power | mW | 6.424 | - | - | - | - | 6.424 | 6.424 | 6.424 | 8 max | C |
-| Output noise (.noise estimate) | mV rms | - | - | 0.914 | - | - | 0.914 |  | 0.914 | 1 (stretch) | C |
-| Test charge against -Cinj vref |  | 1.000 | 0.999 | 0.998 | 1.001 | 1.001 | 0.998 | 1.000 | 1.001 | 0.95 to 1.05 | C |
-| Output pulse from the test charge | V | 0.71 | 0.717 | 0.709 | 0.695 | 0.686 | 0.686 | 0.71 | 0.717 | 0.3 min | C |
-| Charge on qinj at wake, fire low | fC | 0 | 0 | 0.579 | 0 | 0 | 0 | 0 | 0.579 | 3 max | C |
+| Other loops, phase margin | deg | 71.76 | 73.57 | 75.06 | 70.40 | 70.32 | 70.32 | 71.76 | 87.63 | 60 min | C |
+| Baseline error 2 us after enable | mV | 0.537 | 0.342 | 0.433 | 0.618 | 0.694 | 0.342 | 0.537 | 0.694 | 5 max | C |
+| Amplitude error 2 us after enable | % | 0.003 | 0.001 | 0.004 | 0.008 | 0.011 | 0.001 | 0.003 | 0.011 | 1 max | C |
+| Baseline error 1 us after enable | mV | 1.006 | 1.585 | 1.841 | 1.216 | 1.308 | 1.006 | 1.006 | 1.841 | 5 (stretch) | C |
+| Amplitude error 1 us after enable | % | 0.024 | 0.195 | 0.223 | 0.003 | 0.011 | 0.003 | 0.024 | 0.223 | 1 (stretch) | C |
+| Baseline error 2 us after enable, supply recovering | mV | 3.647 | 2.207 | 2.279 | 4.426 | 4.431 | 2.207 | 3.647 | 4.431 | 5 max | C |
+| Amplitude error 2 us after enable, supply recovering | % | 0.084 | 0.043 | 0.041 | 0.106 | 0.105 | 0.041 | 0.084 | 0.106 | 1 max | C |
+| Sleep current at 85 C | uA | 0.996 | 0.817 | 0.817 | 1.258 | 1.258 | 0.817 | 0.996 | 1.258 | 2 max | C |
+| Active power | mW | 6.426 | - | - | - | - | 6.426 | 6.426 | 6.426 | 8 max | C |
+| Output noise (.noise estimate) | mV rms | - | - | 0.915 | - | - | 0.915 |  | 0.915 | 1 (stretch) | C |
+| Test charge against -Cinj vref |  | 1.005 | 1.003 | 1.002 | 1.006 | 1.006 | 1.002 | 1.005 | 1.006 | 0.95 to 1.05 | C |
+| Output pulse from the test charge | V | 0.713 | 0.72 | 0.712 | 0.698 | 0.69 | 0.69 | 0.713 | 0.72 | 0.3 min | C |
+| Charge on qinj at wake, fire low | fC | 0.00346 | 0.00346 | 0.634 | 0.00346 | 0.00346 | 0.00346 | 0.00346 | 0.634 | 3 max | C |
 | Charge on qinj at sleep entry, fire low | fC | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 max | C |
-| Test bus error, tsel = 3, 1 MOhm | mV | 4.190 | 4.701 | 6.980 | 2.711 | 4.172 | 2.711 | 4.190 | 6.980 | 10 max | C |
+| Charge on qinj at sleep entry, fire high | fC | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 3 max | C |
+| Charge on qinj at wake, fire high | fC | 0.00728 | 0.00728 | 0.0116 | 0.00728 | 0.00728 | 0.00728 | 0.00728 | 0.0116 | 3 max | C |
+| Charge on qinj at a reset with fire high, against the test charge |  | -0.999 | -0.997 | -0.995 | -1.003 | -1.002 | -1.003 | -0.999 | -0.995 | -1.05 to -0.95 | C |
+| Hold levels within 0.1% after sixteen plates return | us | 136.6 | 159.8 | 162.8 | 113.4 | 115.5 | 113.4 | 136.6 | 162.8 | 200 max | C |
+| Charge on a resting channel's qinj within 500 ns | % of test charge | 0.00219 | 0.00146 | 0.00137 | 0.00365 | 0.00341 | 0.00137 | 0.00219 | 0.00365 | 0.1 max | C |
+| Test bus error, tsel = 3, 1 MOhm | mV | 4.189 | 4.700 | 6.979 | 2.711 | 4.172 | 2.711 | 4.189 | 6.979 | 10 max | C |
 | output_amp gain deviation over the swing | % | 0.0227 | 0.0544 | 0.0436 | 0.0231 | 0.0327 | 0.0227 | 0.0227 | 0.0544 | 0.1 max | C |
-| VREF output impedance at 5 MHz | Ohm | 1.247 | 1.259 | 2.094 | 0.906 | 1.437 | 0.906 | 1.247 | 2.094 | 20 max | C |
-| Model against transistors, amplitude | % | 0.504 | 0.471 | 0.593 | 0.47 | 0.585 | 0.47 | 0.504 | 0.593 | 2 max | M |
-| Model against transistors, peaking time | % | 0.0136 | 0.0723 | 0.118 | 0.101 | 0.0903 | 0.0136 | 0.0136 | 0.118 | 2 max | M |
+| VREF output impedance at 5 MHz | Ohm | 1.338 | 1.342 | 2.231 | 0.975 | 1.547 | 0.975 | 1.338 | 2.231 | 20 max | C |
+| Model against transistors, amplitude | % | 0.533 | 0.49 | 0.609 | 0.515 | 0.619 | 0.49 | 0.533 | 0.619 | 2 max | M |
+| Model against transistors, peaking time | % | 0.0538 | 0.0764 | 0.147 | 0.064 | 0.03 | 0.03 | 0.0538 | 0.147 | 2 max | M |
 
 Mismatch is run at tt with ten fixed seeds, each device drawn on its own. The samples give the
 figures below.
 
 | Parameter | Limit | Ten samples |
 |---|---|---|
-| Tail at the picked code | 1% max | 0.080 to 0.084% |
-| Integral nonlinearity | 0.5% of 1 V max | 0.060 to 0.066% |
-| Baseline error 2 us after a power-up | 5 mV max | 0.41 to 0.43 mV |
-| Output baseline against VREF, 3 sigma about the mean | -120 to 120 mV | -55.8 to 43.7 mV |
+| Tail at the picked code | 1% max | 0.079 to 0.086% |
+| Integral nonlinearity | 0.5% of 1 V max | 0.059 to 0.067% |
+| Baseline error 2 us after a power-up | 5 mV max | 0.53 to 0.55 mV |
+| Output baseline against VREF, 3 sigma about the mean | -120 to 120 mV | -68.5 to 45.5 mV |
 
-At a fixed code 8 and tt process, the peaking time moves from 177.6 ns at -20 C to 184.5 ns at
-85 C, and from 180.6 ns at 3.0 V to 180.1 ns at 3.6 V. The output noise, estimated from .noise at
-ss_hot, is 0.914 mV rms, within the stretch goal of 1 mV rms.
+At a fixed code 8 and tt process, the peaking time moves from 177.6 ns at -20 C to 184.6 ns at
+85 C, and from 180.7 ns at 3.0 V to 180.2 ns at 3.6 V. The output noise, estimated from .noise at
+ss_hot, is 0.915 mV rms, within the stretch goal of 1 mV rms.
 
 A full-scale step (1 V at the output) returns within 5 mV of the baseline 0.45 to 0.65 us after
 the step. A second full-scale step 10 us after the first keeps its amplitude within 0.3%, and a
@@ -167,7 +173,7 @@ The tester trims each part at its own operating conditions. It pulses every code
 measures each pulse's peaking time from the 50% point of the input edge to the peak, and loads the
 code whose peaking time lies nearest 180 ns (on a tie, the lower code). Each code step moves the
 capacitance by 6% of the base value, so the picked code is within 2.6% of 180 ns, and the
-procedure gives 178.5 to 180.4 ns over the five corners on transistors (trim bench, C). The pulses can come from
+procedure gives 178.6 to 180.4 ns over the five corners on transistors (trim bench, C). The pulses can come from
 the preamplifier or from the test charge.
 
 A test pulse is made through the serial register in the sequence below. The test charge is
@@ -187,19 +193,19 @@ A test pulse is made through the serial register in the sequence below. The test
 
 Only the two edges of fire put a charge on qinj. The plate drive is break-before-make, so the plate
 never connects the hold node to vss. Waking the channel and putting it to sleep move at most
-0.61 fC with fire low and 0.007 fC with fire held high (injection bench, C, ss_hot), because the
+0.63 fC with fire low and 0.012 fC with fire held high (injection bench, C, ss_hot), because the
 rest level is always on and a plate held at vss does not move. A reset of the controller clears
-fire, so a reset while fire is high puts the opposite charge on qinj as step 5 does (0.992 to
-0.997 of the test charge, injection bench, C). A slow change of vdd moves the rest level, and so
+fire, so a reset while fire is high puts the opposite charge on qinj as step 5 does (0.995 to
+1.003 of the test charge, injection bench, C). A slow change of vdd moves the rest level, and so
 the next test charge, by 16/30 of the change.
 
-The falling edge returns the plate to its hold node, which drops by about 0.39 V at once and
-recovers through 3.1 MOhm with 3 us. About 89% of the opposite charge arrives within 0.5 us and the
-rest over the next 10 us. When all sixteen channels of an array return their plates at once,
-every hold level is back within 0.1% of its rest level 111 to 160 us later (rest_share bench, C),
-inside the 250 us wait of step 6. A test pulse in one channel puts at most 0.0035% of the test
-charge on a resting channel's qinj within 500 ns of either edge of fire, and 0.4% over the next
-20 us, which the shaper does not pass.
+The falling edge returns the plate to its hold node, which drops by 0.36 to 0.44 V at once and
+recovers through 3.1 MOhm with 3 us. About 88% of the opposite charge (87.7 to 89.2%) arrives
+within 0.5 us and the rest over the next 10 us (injection bench, C). When all sixteen channels of an array return their plates at once,
+every hold level is back within 0.1% of its rest level 113 to 163 us later (rest_share bench, C),
+inside the 250 us wait of step 6. A test pulse in one channel puts at most 0.0036% of the test
+charge on a resting channel's qinj within 500 ns of either edge of fire, and 0.34 to 0.46% over
+the 20 us after the falling edge, so slowly that the shaper does not pass it.
 
 ## 6 Serial register map
 
@@ -237,7 +243,7 @@ The flow places and routes the controller with no routing, antenna or local DRC 
 its worst slack with a 5% derate is 0.750 ns at the slow corner (1.08 V, 125 C) and 0.244 ns at the
 fast corner (1.32 V, -40 C), both from hold. The KLayout deck's 15 global density rules are not
 met by the unfilled block and are left to the chip's fill. In the controller bench (C), fire_h
-inside the channel rises 4.1 to 4.8 ns after the sclk edge that loads the word.
+inside the channel rises 4.4 to 5.2 ns after the sclk edge that loads the word.
 
 ## 8 Real-number model
 
@@ -254,11 +260,11 @@ views. The agreement is given below (model bench, C against M).
 
 | Corner | Peaking time, M / C (ns) | Gain, M / C (V/V) | Amplitude error | Peaking-time error | Without the amplifier's pole pair |
 |---|---|---|---|---|---|
-| tt | 180.27 / 180.32 | 1.996 / 2.005 | 0.43% | 0.03% | -6.80% |
-| ss_cold | 212.48 / 212.63 | 2.015 / 2.023 | 0.40% | 0.07% | -6.12% |
-| ss_hot | 220.38 / 220.63 | 1.988 / 1.998 | 0.51% | 0.12% | -7.24% |
-| ff_cold | 145.83 / 145.73 | 1.994 / 2.002 | 0.40% | 0.07% | -6.56% |
-| ff_hot | 151.69 / 151.60 | 1.965 / 1.975 | 0.50% | 0.06% | -7.78% |
+| tt | 180.30 / 180.40 | 1.985 / 1.995 | 0.53% | 0.05% | -7.05% |
+| ss_cold | 212.12 / 212.29 | 2.009 / 2.018 | 0.49% | 0.08% | -6.31% |
+| ss_hot | 219.98 / 220.30 | 1.981 / 1.993 | 0.61% | 0.15% | -7.49% |
+| ff_cold | 146.21 / 146.12 | 1.976 / 1.986 | 0.52% | 0.06% | -6.79% |
+| ff_hot | 152.04 / 152.00 | 1.948 / 1.960 | 0.62% | 0.03% | -8.08% |
 
 The amplifier's closed-loop pole pair moves the peaking time by 6 to 8%, so a model that treats
 output_amp as a pure gain would miss the 2% row. A 5 ns pole added to the model moves its peaking
@@ -270,30 +276,34 @@ model's pick, and the trim bench prints every code on transistors).
 
 | Corner | Code, C | tp on C / M (ns) | Code, M | tp on M / C (ns) |
 |---|---|---|---|---|
-| tt | 8 | 180.3 / 180.3 | 8 | 180.3 / 180.3 |
-| ss_cold | 4 | 181.2 / 181.4 | 4 | 181.4 / 181.2 |
-| ss_hot | 3 | 180.4 / 180.7 | 3 | 180.7 / 180.4 |
-| ff_cold | 14 | 177.8 / 177.2 | 15 | 182.4 / 183.1 |
-| ff_hot | 13 | 179.0 / 178.4 | 13 | 178.4 / 179.0 |
+| tt | 8 | 180.4 / 180.3 | 8 | 180.3 / 180.4 |
+| ss_cold | 4 | 180.4 / 180.4 | 4 | 180.4 / 180.4 |
+| ss_hot | 3 | 179.1 / 179.4 | 3 | 179.4 / 179.1 |
+| ff_cold | 14 | 178.6 / 178.5 | 14 | 178.5 / 178.6 |
+| ff_hot | 13 | 179.7 / 179.6 | 13 | 179.6 / 179.7 |
 
-At ff_cold the two views pick neighbouring codes. A part trimmed with the model's code 15 runs at
-183.1 ns on transistors, 5.3 ns (3.0%) above the 177.8 ns of the transistors' own code 14, and
-still within 4% of 180 ns. At every other corner both views pick the same code.
+Both views pick the same code at every corner, and the two peaking times of each picked code
+differ by 0.4 ns at most. In the CI run of commit ef9767b, with the signal path alone drawn, the
+model picked code 15 at ff_cold, where its codes 14 and 15 lay 2.8 and 2.4 ns either side of
+180 ns, and the transistors picked code 14. With every block drawn, code 14 lies at 178.5 ns on the
+model and 178.6 ns on transistors, and code 15 at 183.9 and 183.8 ns, so both views pick code 14.
 
-Records too long for CI run on the model. `make model-linearity` gives an integral nonlinearity
-over 50 points from 0.02 to 1 V of output of 0.019 to 0.063% of 1 V (tt 0.034%), against 0.029 to
-0.093% from the six-point transistor bench at the same corners. The model's static transfers
-come from DC sweeps, so it reads 0.01 to 0.03 points low. Overload and pile-up are run on
-transistors only (section 4). The model holds the output at 0 V for the wake latency (0.57 to
-0.70 us, the time until the transistor output is within 10 mV of its final value) and does not
-follow the transistors' ramp during that time.
+Records too long for CI run on the model. `make model-linearity` on commit ccb83b7 gives an
+integral nonlinearity over 50 points from 0.02 to 1 V of output of 0.019 to 0.063% of 1 V (tt
+0.034%), against 0.035 to 0.106% from the six-point transistor bench at the same corners. The
+model's static transfers come from DC sweeps, so it reads 0.015 to 0.043 points low. Overload and
+pile-up are run on transistors only (section 4). The model holds the output at 0 V for the wake
+latency (0.69 to 0.92 us in the fits of the CI run of commit ccb83b7, the time until the transistor
+output is within 10 mV of its final value) and does not follow the transistors' ramp during that
+time.
 
 ## 9 Typical characteristics
 
-The curves below come from transistor runs at tt on commit ef9767b with the integrators, the
-differentiator and output_amp extracted: the pulse at code 8 (pulse bench), the pulses of all 16
-codes (trim bench), the wake-up from a discharged sleep (wake bench) and the gain from vdd to out
-and to out - vref at the five corners (psrr bench).
+The curves below come from transistor runs at tt on commit ccb83b7 with every block extracted
+(`make plots curves`): the pulse at code 8 (pulse bench), the pulses of all 16 codes (trim bench:
+every code on a 0.7 us record, the picked code 8 on to 1.4 us), the wake-up from a discharged
+sleep (wake bench) and the gain from vdd to out and to out - vref at the five corners (psrr
+bench).
 
 ![Output pulse at code 8](pulse_tt.png)
 
@@ -303,34 +313,41 @@ and to out - vref at the five corners (psrr bench).
 
 ![Supply gain from vdd to out and to out - vref](psrr.png)
 
-The supply gain at code 8 is given below, to out and to out - vref (psrr bench, `make psrr`).
+The supply gain at code 8 is given below, to out and to out - vref (psrr bench, `make psrr` on
+commit ccb83b7).
 
 | Frequency | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | 1 kHz, to out | -5.6 dB | -5.7 dB | -5.8 dB | -5.6 dB | -5.6 dB |
 | 1 kHz, to out - vref | -46.0 dB | -45.5 dB | -45.8 dB | -46.2 dB | -46.3 dB |
-| 100 kHz, to out | -7.9 dB | -8.6 dB | -8.8 dB | -7.2 dB | -7.3 dB |
-| 100 kHz, to out - vref | -19.0 dB | -18.3 dB | -18.3 dB | -20.2 dB | -20.1 dB |
-| 1 MHz, to out | -14.1 dB | -13.4 dB | -13.5 dB | -14.8 dB | -14.7 dB |
-| 1 MHz, to out - vref | -12.5 dB | -12.0 dB | -12.1 dB | -13.1 dB | -13.0 dB |
-| 10 MHz, to out | -13.0 dB | -14.5 dB | -17.0 dB | -10.9 dB | -11.5 dB |
-| 10 MHz, to out - vref | -12.7 dB | -14.2 dB | -16.5 dB | -10.8 dB | -11.3 dB |
+| 100 kHz, to out | -7.9 dB | -8.7 dB | -8.9 dB | -7.3 dB | -7.3 dB |
+| 100 kHz, to out - vref | -19.1 dB | -18.3 dB | -18.4 dB | -20.3 dB | -20.2 dB |
+| 1 MHz, to out | -14.1 dB | -13.4 dB | -13.5 dB | -14.8 dB | -14.8 dB |
+| 1 MHz, to out - vref | -12.6 dB | -12.1 dB | -12.2 dB | -13.2 dB | -13.1 dB |
+| 10 MHz, to out | -13.4 dB | -15.0 dB | -18.1 dB | -11.2 dB | -11.9 dB |
+| 10 MHz, to out - vref | -13.1 dB | -14.5 dB | -17.1 dB | -11.0 dB | -11.6 dB |
 
 Below the VREF filter's corner the baseline follows vdd at 16/30, so the gain to out is about
 -5.6 dB while the gain to out - vref is -46 dB. In the signal band almost all of the gain to
 out - vref comes from VREF itself: its 130 kHz filter leaves a part of vdd on VREF, which the
 differentiator's high pass and output_amp's gain of 10 bring to the output. The integrators'
-bias filters add about 4 dB near 3 MHz. A ripple of 10 mV at 1 MHz therefore puts about 2.4 mV on
+bias filters add about 4 dB near 3 MHz. A ripple of 10 mV at 1 MHz therefore puts 2.2 to 2.5 mV on
 the output against VREF, which a reference quiet in the signal band would remove.
 
 The drawn blocks are shown below (`make layout-png`), and their areas are given in the following
-table (sign-off run of commit ef9767b).
+table (CI run of commit ccb83b7). The blocks of one channel, without the rest divider, cover
+100,644 um2.
 
 | Block | Width by height | Area | Extracted wiring |
 |---|---|---|---|
 | integrator (two per channel) | 175.9 by 88.1 um | 15500 um2 | 543 fF |
 | differentiator | 147.5 by 181.3 um | 26733 um2 | 995 fF |
 | output_amp with Rf and Rg | 111.3 by 132.9 um | 14786 um2 | 497 fF |
+| bias | 121.4 by 105.4 um | 12796 um2 | 645 fF |
+| vref_buffer | 68.9 by 69.9 um | 4816 um2 | 238 fF |
+| test_access | 58.5 by 153.4 um | 8964 um2 | 838 fF |
+| level_shifter (eight per channel) | 14.3 by 13.5 um | 194 um2 | 15 fF |
+| rest_divider (one per array) | 98.8 by 155.9 um | 15402 um2 | 852 fF |
 
 ![Integrator layout](integrator_layout.png)
 
@@ -338,20 +355,35 @@ table (sign-off run of commit ef9767b).
 
 ![output_amp layout](output_amp_layout.png)
 
+![Bias layout](bias_layout.png)
+
+![vref_buffer layout](vref_buffer_layout.png)
+
+![test_access layout](test_access_layout.png)
+
+![Level shifter layout](level_shifter_layout.png)
+
+![rest_divider layout](rest_divider_layout.png)
+
 ## 10 Verification and open items
 
 CI builds the netlists, the layouts, their extractions and the controller, checks the integrator's
 isolated p-well (`make isolated-well`), runs the tcltest suites of the measurements, and then
 `signoff run` on each configuration. `signoff/ilmara.toml` runs every bench of section 4 at the
-five corners with ten mismatch samples where matching matters, the model bench (the model against the transistors and the tester procedure on the model),
-the whole-circuit bench with the controller in Icarus through ngspice's d_cosim, the controller's
-testbench and reset test in Icarus, and the stock OpenROAD flow. `signoff/integrator.toml`,
-`signoff/differentiator.toml` and `signoff/output_amp.toml` check each drawn block's DRC, LVS and
-one row that fails when the layout moves the block. Six planted faults are run: the integrator's
-C1 and C2 bases exchanged in both views (caught by function_gain_tt and by the integrator's d
-row), one unit of R1 shorted in both views (caught on the model by model_peaking_tt), two of the
-differentiator's pad groups joined in its layout and a dropped via in output_amp's input pair
-(both caught by LVS), and the controller's shift order reversed (caught by logic_bench).
+five corners with ten mismatch samples where matching matters, the model bench (the model
+against the transistors and the tester procedure on the model), the whole-circuit bench with the
+controller in Icarus through ngspice's d_cosim, the controller's testbench and reset test in
+Icarus, and the stock OpenROAD flow. The configuration of each drawn
+block (`signoff/CELL.toml`) checks its DRC, LVS and one row that fails when the layout moves the
+block: d of the integrator's pole pair, tau_d of the differentiator, output_amp's phase margin,
+vref_raw 2 us after en at ff_hot, the VREF buffer's phase margin, the test charge over Cinj times
+the hold level, the recovery of the shared rest level after sixteen plates return, and the level
+shifter's delay at ss_cold. Seven planted faults are run: the integrator's C1 and C2 bases
+exchanged in both views (caught by function_gain_tt and by the integrator's d row), one unit of R1
+shorted in both views (caught on the model by model_peaking_tt), two of the differentiator's pad
+groups joined in its layout and a dropped via in output_amp's input pair (both caught by LVS), a
+bypass line run beside vref_raw in the bias layout (caught by its vref_raw row), and the
+controller's shift order reversed (caught by logic_bench).
 
 Every binding row of the specification and every stretch row is met at the five corners. The
 open items are listed below.
@@ -372,4 +404,8 @@ open items are listed below.
   bench at ss_hot converges only through ngspice's transient fallback. Their figures are taken
   after the circuit has settled in a transient (20 us of sleep before a wake-up).
 - The model does not follow the output during the wake latency, and its static transfers are DC
-  curves.
+  curves. It returns the whole opposite charge at the falling edge of fire at once, where the
+  transistors return 88 to 89% of it within 0.5 us (section 5).
+- The rest divider is drawn as an L beside its 5 pF (15,402 um2); with the capacitor over the
+  resistor bars it would take an estimated 9,200 um2, which is left for the array's floorplan.
+- Overload and pile-up (section 4) were last run on commit 4d57ca8, before the blocks were drawn.

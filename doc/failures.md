@@ -377,4 +377,15 @@ corner is named.
   which holds every peak, and only the picked code on the 1.4 us record that its tail needs; the
   second run must reproduce the first run's peaking time at that code, which shows that it drew
   the same mismatch sample. A CI run of commit 19a385f, before the trim change, still took
-  about 200 CPU-minutes.
+  29 minutes and about 200 CPU-minutes (whether other work shared the machine then was not
+  recorded). The CI run of commit ccb83b7 on a clean clone, with nothing else running, took
+  11.7 minutes of wall time and 74.5 CPU-minutes; `signoff/ilmara.toml` took 633 s and 3,980 s
+  of CPU, its trim bench 1,481 s of run time over its 15 runs.
+
+## 36 make model-linearity stopped at an unknown rest_divider
+
+- Symptom: `make model-linearity` on commit ccb83b7 ran the transistor part, and then every model
+  run stopped at 'unknown subckt: xdut.xrest xdut.rest vdd 0 rest_divider'.
+- Cause: the study's bench lists the cells that it netlists, and rest_divider was added to the
+  channel's benches in `signoff/ilmara.toml` but not to `studies/model.toml`, which CI never runs.
+- Fix: rest_divider added to the study's cell list; the next run of the study completed.
