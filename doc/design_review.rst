@@ -962,3 +962,35 @@ of the plan was held for them. Every figure in the table comes from the blocks' 
 the bias row also names its schematic value, against which it is judged. The tester_model bench
 named in the earlier sections is now part of the model bench, which runs the tester procedure on
 its own fit and keeps row peaking_trimmed_model.
+
+`make pileup` and `make psrr` ran again on commit ccb83b7 with every block extracted. The pile-up
+cases of section 8 gave the figures below; the second step 10 us after a first now reaches 0.51%
+above a single pulse at ff_hot (0.40% in section 8), measured from the baseline. The supply gain
+to out - vref at 1 MHz is -12.1 to -13.2 dB over the corners (datasheet, section 9). `make
+crossings` was not run again in this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - One full-scale step: amplitude, V, and recovery, us
+     - 1.001, 0.56
+     - 1.011, 0.66
+     - 0.985, 0.46
+   * - Second full-scale pulse 1 us after a first: amplitude error against the first's tail, %,
+       and recovery, us
+     - 0.13, 0.56
+     - -0.34, 0.65
+     - 0.48, 0.47
+   * - Second full-scale step 10 us after a first: amplitude, V, and recovery, us
+     - 1.002, 0.56
+     - 1.008, 0.65
+     - 0.990, 0.47
+   * - 2x overload step: amplitude, V, and recovery, us
+     - 1.531, 0.58
+     - 1.391, 0.68
+     - 1.669, 0.48

@@ -342,9 +342,9 @@ of following the transistors' ramp. The model also returns the whole opposite ch
 edge of fire at once, while the transistors return 88 to 89% of it within 0.5 us and the rest as
 the hold node recovers (injection bench). The rest divider is drawn as an L of 15,402 um2,
 with its 5 pF beside the resistor bars; the capacitor over the bars would take it to an estimated
-9,200 um2, which is left for the array's floorplan. The overload and pile-up figures (datasheet,
-section 4) come from an earlier commit named there and were not run again with every block
-drawn.
+9,200 um2, which is left for the array's floorplan. `make crossings` was not run again with every
+block drawn; `make voltages` ran on commit 2ea8e34, and `make pileup` and `make psrr` on commit
+ccb83b7 (datasheet, sections 4 and 9).
 
 Supply rejection in the signal band is set by VREF: a ripple of 10 mV at 1 MHz puts 2.2 to 2.5 mV
 on the output against VREF (datasheet, section 9), and the integrators' bias filters, which bring

@@ -160,12 +160,12 @@ At a fixed code 8 and tt process, the peaking time moves from 177.6 ns at -20 C 
 85 C, and from 180.7 ns at 3.0 V to 180.2 ns at 3.6 V. The output noise, estimated from .noise at
 ss_hot, is 0.915 mV rms, within the stretch goal of 1 mV rms.
 
-A full-scale step (1 V at the output) returns within 5 mV of the baseline 0.45 to 0.65 us after
-the step. A second full-scale step 10 us after the first keeps its amplitude within 0.3%, and a
-second pulse 1 us after the first is within 0.44% of the first after the first's tail is taken
-off. A 2x overload clips at 1.39 to 1.67 V above the baseline and recovers in 0.47 to 0.68 us. These
-figures are from `make pileup` at tt, ss_cold and ff_hot on commit 4d57ca8 (transistors, output_amp
-alone extracted), which was not run again with the signal path drawn.
+A full-scale step (1 V at the output) returns within 5 mV of the baseline 0.46 to 0.66 us after
+the step. A second full-scale step 10 us after the first reaches 0.27% below to 0.51% above the
+amplitude of a single one, measured from the baseline, and a second pulse 1 us after the first is
+within 0.48% of the first after the first's tail is taken off. A 2x overload clips at 1.39 to
+1.67 V above the baseline and recovers in 0.48 to 0.68 us. These figures are from `make pileup`
+at tt, ss_cold and ff_hot on commit ccb83b7, with every block extracted.
 
 ## 5 Trim procedure and test pulse
 
@@ -408,4 +408,3 @@ open items are listed below.
   transistors return 88 to 89% of it within 0.5 us (section 5).
 - The rest divider is drawn as an L beside its 5 pF (15,402 um2); with the capacitor over the
   resistor bars it would take an estimated 9,200 um2, which is left for the array's floorplan.
-- Overload and pile-up (section 4) were last run on commit 4d57ca8, before the blocks were drawn.
