@@ -5,26 +5,71 @@ set cell $env(CELL)
 load $cell
 units microns
 
-# Magic extracts no isolbox, so the integrator's goes in by hand. The kit's
-# isolbox takes l and w as the outer size of its n-well ring, with the nBuLay
-# 0.4 um inside that edge, as layout/integrator.tcl draws it. The n-well of MPF
-# is left without its junction to the substrate: the kit's nearest model,
+# Magic extracts no isolbox, so one goes in by hand for each nBuLay: the
+# integrator's own, or one in each integrator of a parent. The kit's isolbox
+# takes l and w as the outer size of its n-well ring, with the nBuLay 0.4 um
+# inside that edge, as layout/integrator.tcl draws it. The n-well of MPF is
+# left without its junction to the substrate: the kit's nearest model,
 # ddnwpsub, is no device that signoff reads, here or in the schematic.
-set added {}
-if {$cell eq "integrator"} {
-    select top cell
-    select area dnwell
-    lassign [select bbox] x1 y1 x2 y2
-    set iso_l [expr {$x2 - $x1 + 0.8}]
-    set iso_w [expr {$y2 - $y1 + 0.8}]
-    lappend added [format "XDISO out vdd vss isolbox l=%.4gu w=%.4gu" $iso_l $iso_w]
-    puts "isolbox l $iso_l w $iso_w"
+proc islands {cell} {
+    if {$cell eq "integrator"} {
+        select top cell
+        select area dnwell
+        set found [list [select bbox]]
+        select clear
+        return $found
+    }
+    set found {}
+    foreach use [cellname list childinst $cell] {
+        if {[instance list celldef $use] ne "integrator"} continue
+        select cell $use
+        set outline [box values]
+        select clear
+        box {*}[lmap value $outline {format %.3fum $value}]
+        select area dnwell
+        lappend found [select bbox]
+        select clear
+    }
+    return $found
 }
+
+# ring and p-well nets of the nBuLay: its n-well contacts and the p-well tap
+proc well_nets {x1 y1 x2 y2} {
+    set nets {}
+    foreach contact {hvpsc nsc} {
+        box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+        select area $contact
+        set names [lsort -unique [getnode]]
+        select clear
+        if {[llength $names] != 1} {
+            puts stderr "nBuLay at $x1 $y1: $contact contacts on [llength $names] nets ($names)"
+            exit 1
+        }
+        lappend nets [lindex $names 0]
+    }
+    return $nets
+}
+
+set found [islands $cell]
 
 # Magic leaves the body of a device in a subcell on a net of its own when the
 # p-well around it is isolated, so the cell is extracted flattened
 flatten ${cell}_flat
 load ${cell}_flat
+select top cell
+
+set added {}
+set index 0
+foreach island $found {
+    lassign $island x1 y1 x2 y2
+    lassign [well_nets $x1 $y1 $x2 $y2] well ring
+    set iso_l [expr {$x2 - $x1 + 0.8}]
+    set iso_w [expr {$y2 - $y1 + 0.8}]
+    set name [expr {$index ? "XDISO$index" : "XDISO"}]
+    lappend added [format "%s %s %s vss isolbox l=%.4gu w=%.4gu" $name $well $ring $iso_l $iso_w]
+    puts "isolbox $name on $well and $ring, l $iso_l w $iso_w"
+    incr index
+}
 select top cell
 
 # devices and wiring capacitance

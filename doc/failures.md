@@ -389,3 +389,14 @@ corner is named.
 - Cause: the study's bench lists the cells that it netlists, and rest_divider was added to the
   channel's benches in `signoff/ilmara.toml` but not to `studies/model.toml`, which CI never runs.
 - Fix: rest_divider added to the study's cell list; the next run of the study completed.
+
+## 37 VREF wake-up bench started from a charged buffer
+
+- Symptom: `make crossings` on commit 8a1840e stopped the vref_wake bench at every corner with
+  'IC on non-existent node - xbuffer.drive, ignored' and the same for shunt, tail and mirror.
+- Cause: the bench starts the buffer's inner nets from 0 V, as after a discharged sleep, and
+  names them through the hierarchy. The drawn vref_buffer is simulated from its extraction, in
+  which those nets had Magic's generated names. The bench carries no row, so CI does not run it.
+- Fix: the four nets are labelled in the vref_buffer layout. The extraction keeps their names
+  (drive on the pair's drain, the MIM and the follower's gate), and the bench runs again at every
+  crossing.
