@@ -994,3 +994,80 @@ crossings` was not run again in this work.
      - 1.531, 0.58
      - 1.391, 0.68
      - 1.669, 0.48
+
+14 The channel drawn as one cell
+--------------------------------
+
+Runs repeated with every block drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The studies of sections 7 and 8 and the voltage count were last run before the signal path was
+drawn. They were run again with every block drawn and extracted, before the channel's own wiring
+was drawn. `make crossings` ran on commit 8a1840e, with the vref_wake bench run again on commit
+58b6d18, whose labels it needs (Design failures, entry 37). It gave the figures below, in the
+form of section 7. Every row that applies at every corner is met at the four crossings, and the
+rows set at tt alone are judged there too, so the command exits with 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 17
+
+   * - Figure
+     - ss_cold
+     - ff_hot_3v0
+     - ss_bcs_cold
+     - ff_wcs_hot
+   * - Picked code, peaking time (ns), tail (%)
+     - 4, 180.4, 0.072
+     - 13, 180.2, 0.100
+     - 14, 180.0, 0.091
+     - 3, 177.2, 0.066
+   * - Conversion gain at code 8, V/V
+     - 2.018
+     - 1.961
+     - 1.980
+     - 1.999
+   * - Undershoot at code 8, %
+     - 0.144
+     - 0.082
+     - 0.088
+     - 0.164
+   * - Integrator overshoot, %, and DC shift, mV
+     - 0.037, 22.4
+     - 0.047, -33.5
+     - 0.042, 22.4
+     - 0.041, -24.8
+   * - output_amp phase margin (extracted), deg, and gain deviation, %
+     - 69.4, 0.054
+     - 66.0, 0.033
+     - 66.1, 0.054
+     - 69.1, 0.031
+   * - Other loops, worst phase margin, deg
+     - 73.6
+     - 70.9
+     - 71.3
+     - 72.6
+   * - VREF impedance at 5 MHz, Ohm, and residual 2 us after en, mV
+     - 1.34, 0.21
+     - 1.70, 0.28
+     - 1.19, 0.15
+     - 1.75, 0.57
+   * - Test charge ratio, charge at wake / sleep entry (fC), test bus (mV)
+     - 1.003, 0.003 / 0, 4.7
+     - 1.005, 0.003 / 0, 4.8
+     - 1.005, 0.003 / 0, 4.7
+     - 1.005, 0.003 / 0, 4.2
+   * - Charge with fire held at sleep entry / wake-up (fC), reset against the test charge
+     - 0.007 / 0.007, -0.997
+     - 0.007 / 0.007, -1.002
+     - 0.007 / 0.007, -1.002
+     - 0.007 / 0.007, -0.995
+
+The trim reaches 172.8 to 187.2 ns at every crossing. At ff_wcs_hot the procedure picks code 3 at
+177.2 ns, the lowest peaking time of any corner, 2.8 ns above the lower limit. At ss_bcs_cold it
+picks code 14 of 15, and code 15 gives 185.2 ns, so the top of the trim range keeps one code of
+margin there. `make pileup` and `make psrr` ran on commit ccb83b7 (section 13). `make voltages`
+on commit 8a1840e counts the same device states as on commit 2ea8e34 (README, section 6): 300
+with more than 3.3 V across the gate oxide at ff_hot (129 enabled, 171 in sleep), none with only
+drain to source above it, 2 with only a junction above it, and none shorter than its rated
+length.
