@@ -1064,7 +1064,8 @@ rows set at tt alone are judged there too, so the command exits with 1.
      - 0.007 / 0.007, -0.995
 
 The trim reaches 172.8 to 187.2 ns at every crossing. At ff_wcs_hot the procedure picks code 3 at
-177.2 ns, the lowest peaking time of any corner, 2.8 ns above the lower limit. At ss_bcs_cold it
+177.2 ns, the lowest picked peaking time of any corner, 2.8 ns below 180 ns and 4.4 ns above the
+lower limit. At ss_bcs_cold it
 picks code 14 of 15, and code 15 gives 185.2 ns, so the top of the trim range keeps one code of
 margin there. `make pileup` and `make psrr` ran on commit ccb83b7 (section 13). `make voltages`
 on commit 8a1840e counts the same device states as on commit 2ea8e34 (README, section 6): 300
