@@ -10,7 +10,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG   = signoff/ilmara.toml
 PULSE    = build/signoff/ilmara.sim.pulse/spec/pulse/tt
 
-.PHONY: all netlists rtl typical plots curves test signoff voltages crossings pileup psrr layout \
+.PHONY: all netlists rtl typical plots curves test signoff voltages crossings rails pileup psrr layout \
         layout-png isolated-well times model-trim model-linearity clean
 
 all: typical
@@ -84,6 +84,12 @@ crossings: $(NETLISTS) layout
 	@mkdir -p build
 	signoff sim $(STUDIES) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings | tee build/crossings.log
+
+# far channel of an array, 3.0 V less the drop of both rails
+rails: $(NETLISTS) layout
+	@mkdir -p build
+	signoff sim $(STUDIES) pulse trim wake wake_supply injection loop stability \
+	    --corner ss_cold_rails,ss_hot_rails --samples 0 --out build/rails | tee build/rails.log
 
 # two full-scale steps 10 us apart, a second pulse 1 us later, a 2x overload
 pileup: $(NETLISTS) layout

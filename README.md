@@ -210,6 +210,7 @@ recorded in `doc/design_review.rst`.
 |---|---|
 | make voltages | every MOS above 3.3 V at ff_hot, enabled and in sleep, by class of stress; fails on one shorter than 0.6 um (NMOS) or 0.5 um (PMOS) |
 | make crossings | the shortest bench of each block at ss_cold, ff at 85 C and 3.0 V, ss MOS with bcs R and C, ff MOS with wcs R and C (`studies/crossings.toml`) |
+| make rails | the channel's benches at ss_cold and ss_hot at 2.979 V, the far channel of an array of sixteen after the drop of both supply rails |
 | make pileup | two full-scale steps 10 us apart, a second pulse 1 us after a first and a 2x overload, at tt, ss_cold and ff_hot |
 | make psrr | supply gain from vdd to out and to out - vref at 1 kHz to 10 MHz, five corners |
 | make times | CPU and wall time of each bench over its corners and samples |
@@ -342,9 +343,9 @@ of following the transistors' ramp. The model also returns the whole opposite ch
 edge of fire at once, while the transistors return 88 to 89% of it within 0.5 us and the rest as
 the hold node recovers (injection bench). The rest divider is drawn as an L of 15,402 um2,
 with its 5 pF beside the resistor bars; the capacitor over the bars would take it to an estimated
-9,200 um2, which is left for the array's floorplan. `make crossings` was not run again with every
-block drawn; `make voltages` ran on commit 2ea8e34, and `make pileup` and `make psrr` on commit
-ccb83b7 (datasheet, sections 4 and 9).
+9,200 um2, which is left for the array's floorplan. With every block drawn, `make crossings` and
+`make voltages` ran on commit 8a1840e (design review, section 14), and `make pileup` and `make
+psrr` on commit ccb83b7 (datasheet, sections 4 and 9).
 
 Supply rejection in the signal band is set by VREF: a ripple of 10 mV at 1 MHz puts 2.2 to 2.5 mV
 on the output against VREF (datasheet, section 9), and the integrators' bias filters, which bring
