@@ -152,6 +152,14 @@ isolated-well: build/xschem/integrator.spice layout
 	grep "^isolated well" build/layout/integrator/well.log; \
 	test $$status -eq 0 && grep -q "^isolated well: " build/layout/integrator/well.log
 
+# The channel places the leaves' GDS files, so it is drawn after them
+# (make layout layout-channel). layout-% draws it as it draws a leaf.
+CHANNEL_LEAVES = $(filter-out rest_divider,$(DRAWN))
+layout-channel: $(CHANNEL_LEAVES:%=build/layout/%.gds)
+
+build/layout/%.gds:
+	@echo "$@ is missing: run make layout first"; exit 1
+
 layout-png: layout
 	@for cell in $(DRAWN); do \
 	    klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/png.py \

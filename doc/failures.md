@@ -389,3 +389,25 @@ corner is named.
 - Cause: the study's bench lists the cells that it netlists, and rest_divider was added to the
   channel's benches in `signoff/ilmara.toml` but not to `studies/model.toml`, which CI never runs.
 - Fix: rest_divider added to the study's cell list; the next run of the study completed.
+
+## 37 Level shifters 1% narrow in the channel
+
+- Symptom: the first netgen match of the channel's flat extraction against `spice/channel.sp`
+  paired every device but reported 24 level-shifter transistors at 0.99 um and 16 at 0.49 um
+  against 1 and 0.5 um, 1% and 2% off, while the level shifter alone matched.
+- Cause: the channel script read the leaves' .mag files. The kit devices in
+  `build/layout/level_shifter/` are saved without a magscale line, at Magic's 0.01 um grid, so a
+  1 um channel drawn from -0.495 to 0.505 um comes back 0.99 um wide. The same devices in the
+  other leaves' folders and every leaf GDS file keep the 5 nm grid.
+- Fix: `layout/channel.tcl` reads the leaves from their GDS files with `gds readonly true`, which
+  writes them out unchanged. All 299 merged devices then matched without property errors.
+
+## 38 Channel vdd in three pieces
+
+- Symptom: the channel's flat extraction held three vdd nets, one for each strap pair and one for
+  the TopMetal1 rail with test_access, the differentiator and the level shifters on it.
+- Cause: the TopVia2 areas where the rail and the towers meet their straps were 1 um high.
+  Magic's output rule places TopVia2 cuts 0.5 um inside the drawn area, so an area under 1.9 um
+  wide gets no cut, and DRC has nothing to report.
+- Fix: every TopVia2 area is drawn as the whole overlap of TopMetal1 and its strap, at least 2 um
+  in each direction, and the extraction then held one vdd net.
