@@ -11,7 +11,7 @@ CONFIG   = signoff/ilmara.toml
 PULSE    = build/signoff/ilmara.sim.pulse/spec/pulse/tt
 
 .PHONY: all netlists rtl typical plots curves test signoff voltages crossings rails pileup psrr layout \
-        layout-png isolated-well times model-trim model-linearity clean
+        layout-png isolated-well channel-lvs wire-loads times model-trim model-linearity clean
 
 all: typical
 
@@ -135,6 +135,7 @@ EXTRACTED = output_amp integrator bias vref_buffer
 # finger by finger the channel transient took about 39 s of CPU against 17 to 22 s.
 layout: $(DRAWN:%=layout-%)
 	@for cell in $(EXTRACTED); do $(MAKE) --no-print-directory extract-$$cell || exit 1; done
+	@$(MAKE) --no-print-directory layout-channel extract-channel build/spice/channel.sp
 
 layout-%:
 	@rm -rf build/layout/$* build/layout/$*.gds && mkdir -p build/layout/$*
@@ -150,21 +151,41 @@ extract-%:
 	    ../../../layout/extracted.tcl < /dev/null > extracted.log 2>&1 ); \
 	test -s build/layout/$*_extracted.spice || { tail -20 build/layout/$*/extracted.log; exit 1; }
 
-# Signoff's lvs can't compare an isolbox, so this stands in for it: MNF over
-# the nBuLay, nBuLay and ring on vdd, MNF's body on out in Magic's extraction
+# Signoff's lvs can't compare an isolbox, so this stands in for it in the
+# integrator and in the channel: MNF over the nBuLay, nBuLay and ring on vdd,
+# each p-well on its integrator's out in Magic's extraction
 isolated-well: build/xschem/integrator.spice layout
-	@( cd build/layout/integrator && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../../layout/isolated_well.tcl < /dev/null > well.log 2>&1 ); status=$$?; \
-	grep "^isolated well" build/layout/integrator/well.log; \
-	test $$status -eq 0 && grep -q "^isolated well: " build/layout/integrator/well.log
+	@for cell in integrator channel; do \
+	    ( cd build/layout/$$cell && CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) \
+	        ../../../layout/isolated_well.tcl < /dev/null > well.log 2>&1 ); status=$$?; \
+	    grep "^isolated well" build/layout/$$cell/well.log; \
+	    test $$status -eq 0 && grep -q "^isolated well: " build/layout/$$cell/well.log || exit 1; \
+	done
 
-# The channel places the leaves' GDS files, so it is drawn after them
-# (make layout layout-channel). layout-% draws it as it draws a leaf.
+# The channel places the leaves' GDS files, so it is drawn after them.
+# layout-% draws it as it draws a leaf.
 CHANNEL_LEAVES = $(filter-out rest_divider,$(DRAWN))
 layout-channel: $(CHANNEL_LEAVES:%=build/layout/%.gds)
 
 build/layout/%.gds:
 	@echo "$@ is missing: run make layout first"; exit 1
+
+# The drawn channel's schematic is the channel without its estimated wire
+# loads, which the simulated channel keeps until they take the drawn values.
+build/spice/channel.sp: spice/channel.sp
+	@mkdir -p build/spice
+	sed '/cparasitic/d' spice/channel.sp > $@
+
+# The command's lvs stops at the isolbox, so netgen stands in for it on the
+# channel, isolbox aside, which make isolated-well covers
+channel-lvs: layout build/spice/channel.sp
+	tclsh scripts/channel_lvs.tcl
+
+# capacitance of the wiring drawn between the blocks, net by net
+wire-loads: layout
+	@( cd build/layout/channel && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/wire_loads.tcl < /dev/null > wires.log 2>&1 ); status=$$?; \
+	grep "^wire" build/layout/channel/wires.log; test $$status -eq 0
 
 layout-png: layout
 	@for cell in $(DRAWN); do \

@@ -4,13 +4,21 @@
 import pya
 
 # Magic writes rppd without EXTBlock (111/0). The resistor's own pSD encloses
-# its poly by 0.18 um, exactly Rppd.d, so EXTBlock is drawn on that pSD.
+# its poly by 0.18 um, exactly Rppd.d, so EXTBlock is drawn on that pSD, in the
+# resistor's own cell: Magic reads a resistor back from GDS only where its
+# layers meet in one cell. A cell that has EXTBlock already is left alone.
 layout = pya.Layout()
 layout.read(gds)
-top = layout.top_cell()
-psd = pya.Region(top.begin_shapes_rec(layout.layer(14, 0)))
-polyres = pya.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-extblock = psd.interacting(polyres)
-top.shapes(layout.layer(111, 0)).insert(extblock)
+psd, polyres, extblock = layout.layer(14, 0), layout.layer(128, 0), layout.layer(111, 0)
+drawn = 0
+for cell in layout.each_cell():
+    if cell.shapes(polyres).is_empty() or not cell.shapes(extblock).is_empty():
+        continue
+    block = pya.Region(cell.shapes(psd)).interacting(pya.Region(cell.shapes(polyres)))
+    cell.shapes(extblock).insert(block)
+    drawn += 1
+resistors = sum(
+    1 for it in layout.top_cell().begin_shapes_rec(polyres)
+)
 layout.write(gds)
-print(f"{gds}: EXTBlock over {extblock.count()} resistors")
+print(f"{gds}: EXTBlock in {drawn} resistor cells, {resistors} resistors")

@@ -2,8 +2,8 @@
 # extracted.tcl: netlist of a drawn block from Magic, fingers merged
 # ------------------------------------------------------------------------------
 set cell $env(CELL)
-load $cell
-units microns
+source [file join [file dirname [info script]] wells.tcl]
+read_cell $cell
 
 # Magic extracts no isolbox, so one goes in by hand for each nBuLay: the
 # integrator's own, or one in each integrator of a parent. The kit's isolbox
@@ -11,45 +11,6 @@ units microns
 # inside that edge, as layout/integrator.tcl draws it. The n-well of MPF is
 # left without its junction to the substrate: the kit's nearest model,
 # ddnwpsub, is no device that signoff reads, here or in the schematic.
-proc islands {cell} {
-    if {$cell eq "integrator"} {
-        select top cell
-        select area dnwell
-        set found [list [select bbox]]
-        select clear
-        return $found
-    }
-    set found {}
-    foreach use [cellname list childinst $cell] {
-        if {[instance list celldef $use] ne "integrator"} continue
-        select cell $use
-        set outline [box values]
-        select clear
-        box {*}[lmap value $outline {format %.3fum $value}]
-        select area dnwell
-        lappend found [select bbox]
-        select clear
-    }
-    return $found
-}
-
-# ring and p-well nets of the nBuLay: its n-well contacts and the p-well tap
-proc well_nets {x1 y1 x2 y2} {
-    set nets {}
-    foreach contact {hvpsc nsc} {
-        box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        select area $contact
-        set names [lsort -unique [getnode]]
-        select clear
-        if {[llength $names] != 1} {
-            puts stderr "nBuLay at $x1 $y1: $contact contacts on [llength $names] nets ($names)"
-            exit 1
-        }
-        lappend nets [lindex $names 0]
-    }
-    return $nets
-}
-
 set found [islands $cell]
 
 # Magic leaves the body of a device in a subcell on a net of its own when the
@@ -60,9 +21,13 @@ select top cell
 
 set added {}
 set index 0
-foreach island $found {
-    lassign $island x1 y1 x2 y2
+foreach {use outline} $found {
+    lassign [nbulay $outline] x1 y1 x2 y2
     lassign [well_nets $x1 $y1 $x2 $y2] well ring
+    if {[llength $well] != 1 || [llength $ring] != 1} {
+        puts stderr "$use: p-well on '$well', ring on '$ring', each not one net"
+        exit 1
+    }
     set iso_l [expr {$x2 - $x1 + 0.8}]
     set iso_w [expr {$y2 - $y1 + 0.8}]
     set name [expr {$index ? "XDISO$index" : "XDISO"}]

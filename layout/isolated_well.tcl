@@ -1,40 +1,28 @@
 # ------------------------------------------------------------------------------
 # isolated_well.tcl: nets of each integrator's isolated p-well and ring
 # ------------------------------------------------------------------------------
-set cell [expr {[info exists env(CELL)] ? $env(CELL) : "integrator"}]
-load $cell
-units microns
+set cell $env(CELL)
+source [file join [file dirname [info script]] wells.tcl]
+read_cell $cell
 set failures {}
 
-# nBuLay of the integrator, or of each integrator in the channel, with the
-# net that its p-well must be on
+# each integrator with the net that its p-well must be on
+set found [islands $cell]
 if {$cell eq "integrator"} {
-    set wells [list integrator out]
+    set outs {integrator out}
 } else {
-    set wells {}
-    foreach use [lsort [cellname list childinst $cell]] {
-        if {[instance list celldef $use] eq "integrator"} { lappend wells $use }
-    }
-    if {[llength $wells] != 2} { lappend failures "[llength $wells] integrators found, not 2" }
-    set wells [list [lindex $wells 0] node1 [lindex $wells 1] node2]
+    set outs {xint1 node1 xint2 node2}
 }
-
-proc nbulay {cell use} {
-    if {$use eq $cell} {
-        select top cell
-    } else {
-        select cell $use
-        box {*}[lmap value [box values] {format %.3fum $value}]
-    }
-    select area dnwell
-    set outline [select bbox]
-    select clear
-    return $outline
+if {[dict keys $found] ne [dict keys $outs]} {
+    lappend failures "integrators [dict keys $found] found, not [dict keys $outs]"
 }
 
 # MNF wholly over the nBuLay, checked in the integrator itself
 if {$cell eq "integrator"} {
-    lassign [nbulay integrator integrator] x1 y1 x2 y2
+    flatten well_probe
+    load well_probe
+    lassign [nbulay [dict get $found integrator]] x1 y1 x2 y2
+    load integrator
     select cell MNF
     lassign [box values] mx1 my1 mx2 my2
     select clear
@@ -44,35 +32,28 @@ if {$cell eq "integrator"} {
 }
 
 # isolbox of the schematic at the drawn size, the ring's outer edge 0.4 um
-# outside the nBuLay
+# outside the nBuLay; ring on vdd and p-well on the integrator's out
 set file [open [file join [file dirname [info script]] ../build/xschem/integrator.spice]]
 set schematic [read $file]
 close $file
 if {![regexp -line {^XDISO out vdd vss isolbox l=([0-9.]+)u w=([0-9.]+)u} $schematic -> iso_l iso_w]} {
     lappend failures "the schematic has no XDISO from out to vdd and vss"
+    set iso_l 0
+    set iso_w 0
 }
-set outlines {}
-foreach {use net} $wells {
-    set outline [nbulay $cell $use]
-    lassign $outline x1 y1 x2 y2
-    if {[info exists iso_l] && (abs($iso_l - ($x2 - $x1 + 0.8)) > 0.01 || abs($iso_w - ($y2 - $y1 + 0.8)) > 0.01)} {
-        lappend failures "$use: the schematic's isolbox is $iso_l x $iso_w um, drawn [expr {$x2 - $x1 + 0.8}] x [expr {$y2 - $y1 + 0.8}] um"
+flatten ${cell}_wells
+load ${cell}_wells
+dict for {use outline} $found {
+    lassign [nbulay $outline] x1 y1 x2 y2
+    set drawn_l [expr {$x2 - $x1 + 0.8}]
+    set drawn_w [expr {$y2 - $y1 + 0.8}]
+    if {abs($iso_l - $drawn_l) > 0.01 || abs($iso_w - $drawn_w) > 0.01} {
+        lappend failures "$use: the schematic's isolbox is $iso_l x $iso_w um, drawn $drawn_l x $drawn_w um"
     }
-    lappend outlines $use $net $outline
-}
-
-# nBuLay and ring on vdd, p-well tap on the integrator's out
-flatten well_probe
-load well_probe
-foreach {use net outline} $outlines {
-    lassign $outline x1 y1 x2 y2
-    foreach {contact wanted} [list nsc vdd hvpsc $net] {
-        box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        select area $contact
-        set found [lsort -unique [getnode]]
-        select clear
-        if {$found ne $wanted} { lappend failures "$use: $contact inside the nBuLay on '$found', not $wanted" }
-    }
+    lassign [well_nets $x1 $y1 $x2 $y2] well ring
+    set out [expr {[dict exists $outs $use] ? [dict get $outs $use] : "?"}]
+    if {$ring ne "vdd"} { lappend failures "$use: the nBuLay and its ring are on '$ring', not vdd" }
+    if {$well ne $out} { lappend failures "$use: the p-well is on '$well', not $out" }
 }
 
 # bodies: twelve MNF fingers on each p-well net, no other NMOS off the
@@ -88,10 +69,10 @@ foreach line [split [read $file] \n] {
     dict incr bodies $b $count
 }
 close $file
-foreach {use net outline} $outlines {
-    set fingers [expr {[dict exists $bodies $net] ? [dict get $bodies $net] : 0}]
-    if {$fingers != 12} { lappend failures "$use: $fingers MNF fingers with their body on $net, not 12" }
-    dict unset bodies $net
+foreach {use out} $outs {
+    set fingers [expr {[dict exists $bodies $out] ? [dict get $bodies $out] : 0}]
+    if {$fingers != 12} { lappend failures "$use: $fingers MNF fingers with their body on $out, not 12" }
+    dict unset bodies $out
 }
 dict for {net count} $bodies { lappend failures "$count NMOS fingers with their body on $net" }
 
@@ -99,6 +80,5 @@ if {[llength $failures]} {
     puts "isolated well FAILED: [join $failures {; }]"
     exit 1
 }
-set count [expr {[llength $outlines] / 3}]
-puts "isolated well: $cell, $count nBuLay with ring on vdd, each p-well on its integrator's out with 12 MNF fingers, isolbox $iso_l x $iso_w um as drawn"
+puts "isolated well: $cell, [dict size $found] nBuLay with ring on vdd, each p-well on its integrator's out ([join [dict values $outs] {, }]) with 12 MNF fingers, isolbox $iso_l x $iso_w um as drawn"
 quit -noprompt

@@ -353,6 +353,8 @@ pin vss  metal3 [expr {$vss_x - 0.2}] 0.0 [expr {$vss_x + 0.2}] 0.4
 pin vdd  metal3 [expr {$vdd_x - 0.2}] 0.0 [expr {$vdd_x + 0.2}] 0.4
 
 tag hold metal2 [expr {$hold_x - 0.15}] 145.0 [expr {$hold_x + 0.15}] 146.0
+tag conn metal1 [expr {$xn - 0.2}] [expr {$gate_y + 0.3}] [expr {$xn + 0.2}] [expr {$gate_y + 0.6}]
+tag dis  metal1 [expr {$xd - 0.2}] [expr {$gate_y + 0.3}] [expr {$xd + 0.2}] [expr {$gate_y + 0.6}]
 
 # ------------------------------------------------------------------------------
 # Output
