@@ -1,9 +1,11 @@
 * ------------------------------------------------------------------------------
 * channel.sp: one shaper channel, every block but the rest divider
 * ------------------------------------------------------------------------------
-* Wire loads are estimates at about 0.1 fF per um of Metal2 over field, drawn
-* with the kit's cparasitic: about 300 um on the signal path, 500 um on the
-* reference and bias lines and 200 um on each logic line.
+* The wire loads are the capacitance of each net's wiring between the blocks
+* in the drawn channel (make wire-loads on commit 9db2eb0: Magic's extraction of
+* layout/channel.tcl with its hierarchy kept), rounded up to 1 fF. out leaves
+* output_amp at the cell's edge, where the drawn wiring adds nothing (-3 fF),
+* so it carries none.
 
 .subckt channel in out qinj rest tbus iref en trim0 trim1 trim2 trim3 tsel0 tsel1 fire
 + vdd dvdd vss
@@ -43,24 +45,34 @@ xtest fire_h fire_hb ts0 ts0_b ts1 ts1_b node1 node2 node3 qinj tbus rest
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-xw_in    in       vss cparasitic c=30f
-xw_out   out      vss cparasitic c=50f
-xw_vref  vref     vss cparasitic c=80f
-xw_raw   vref_raw vss cparasitic c=20f
-xw_bi1   ib_int1  vss cparasitic c=50f
-xw_bi2   ib_int2  vss cparasitic c=50f
-xw_bota  ib_ota   vss cparasitic c=50f
-xw_bvref ib_vref  vss cparasitic c=20f
-xw_tbus  tbus     vss cparasitic c=30f
-xw_qinj  qinj     vss cparasitic c=20f
-xw_t0    t0       vss cparasitic c=20f
-xw_t1    t1       vss cparasitic c=20f
-xw_t2    t2       vss cparasitic c=20f
-xw_t3    t3       vss cparasitic c=20f
-xw_t0b   t0_b     vss cparasitic c=20f
-xw_t1b   t1_b     vss cparasitic c=20f
-xw_t2b   t2_b     vss cparasitic c=20f
-xw_t3b   t3_b     vss cparasitic c=20f
-xw_en    en_h     vss cparasitic c=40f
-xw_enb   en_hb    vss cparasitic c=40f
+xw_in     in       vss cparasitic c=20f
+xw_vref   vref     vss cparasitic c=38f
+xw_raw    vref_raw vss cparasitic c=9f
+xw_bi1    ib_int1  vss cparasitic c=110f
+xw_bi2    ib_int2  vss cparasitic c=72f
+xw_bota   ib_ota   vss cparasitic c=2f
+xw_bvref  ib_vref  vss cparasitic c=1f
+xw_tbus   tbus     vss cparasitic c=143f
+xw_qinj   qinj     vss cparasitic c=6f
+xw_rest   rest     vss cparasitic c=6f
+xw_iref   iref     vss cparasitic c=48f
+xw_n1     node1    vss cparasitic c=34f
+xw_n2     node2    vss cparasitic c=65f
+xw_n3     node3    vss cparasitic c=88f
+xw_t0     t0       vss cparasitic c=243f
+xw_t1     t1       vss cparasitic c=271f
+xw_t2     t2       vss cparasitic c=265f
+xw_t3     t3       vss cparasitic c=252f
+xw_t0b    t0_b     vss cparasitic c=265f
+xw_t1b    t1_b     vss cparasitic c=266f
+xw_t2b    t2_b     vss cparasitic c=273f
+xw_t3b    t3_b     vss cparasitic c=218f
+xw_en     en_h     vss cparasitic c=171f
+xw_enb    en_hb    vss cparasitic c=242f
+xw_fire   fire_h   vss cparasitic c=255f
+xw_fireb  fire_hb  vss cparasitic c=253f
+xw_ts0    ts0      vss cparasitic c=210f
+xw_ts0b   ts0_b    vss cparasitic c=251f
+xw_ts1    ts1      vss cparasitic c=255f
+xw_ts1b   ts1_b    vss cparasitic c=257f
 .ends channel

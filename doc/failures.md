@@ -422,3 +422,25 @@ corner is named.
   wide gets no cut, and DRC has nothing to report.
 - Fix: every TopVia2 area is drawn as the whole overlap of TopMetal1 and its strap, at least 2 um
   in each direction, and the extraction then held one vdd net.
+
+## 40 Channel extraction without resistors
+
+- Symptom: the first simulation of the channel's own flat extraction stopped at 'rppd: 0 in the
+  layout, 17 in the schematic', and the first extraction had run for 14 minutes of CPU without
+  ending.
+- Cause: Magic reads a resistor back from a GDS file only where its poly, salicide block, pSD and
+  EXTBlock meet in one cell, and `layout/extblock.py` drew EXTBlock in each leaf's top cell while
+  the resistors' own layers sit in their subcells. The long run came from `getnode` on every
+  contact tile of an integrator's ring, each of which traced all of vdd again.
+- Fix: EXTBlock is drawn in each resistor's own cell, and the well nets are read at one point of
+  each tap. The channel extracts in 9 s with all 228 resistor segments.
+
+## 41 Dropped via in the channel caught by no check
+
+- Symptom: the channel's planted fault, a dropped via between the differentiator and output_amp,
+  left every check of `signoff/channel.toml` as it was: lvs already stops at the isolbox, and pex
+  and the peaking-time rows took the broken extraction for no extraction of the channel and gave
+  an error, which a fault does not count as a catch.
+- Cause: the command's own connectivity check is the lvs item that the isolbox stops.
+- Fix: `make channel-lvs` matches Magic's flat extraction of the channel with its schematic in
+  netgen, isolbox aside. CI runs it, and the fault is caught by it ('channel lvs FAILED').
