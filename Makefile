@@ -188,7 +188,7 @@ wire-loads: layout
 	grep "^wire" build/layout/channel/wires.log; test $$status -eq 0
 
 layout-png: layout
-	@for cell in $(DRAWN); do \
+	@for cell in $(DRAWN) channel; do \
 	    klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/png.py \
 	        || exit 1; \
 	done

@@ -998,6 +998,60 @@ crossings` was not run again in this work.
 14 The channel drawn as one cell
 --------------------------------
 
+The channel is drawn as one cell in `layout/channel.tcl`, a strip of 200 by 674 um (134,800 um2)
+that places the leaves in signal order and wires them by explicit coordinates, with vdd and vss
+straps on TopMetal2 across the whole pitch and a grounded guard along both long edges (README,
+section 2). It has its own configuration, `signoff/channel.toml`: DRC, LVS, the project's own
+flat extraction with an isolbox added for each integrator's nBuLay (its ring and p-well nets read
+from the layout), and the peaking time at code 8 at every corner within 2% of the value with the
+leaves extracted one by one. The command's LVS stops at the isolbox in the channel as in the
+integrator, so `make channel-lvs` matches Magic's flat extraction of the channel with its schematic
+in netgen, and `make isolated-well` checks both integrators' wells in the channel. The wire loads
+of `spice/channel.sp` are now each net's drawn wiring between the blocks. The findings of the
+design review that concern this work are covered as given below, by the CI run of commit 2c11d2f
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Failing case
+     - What was done
+     - Run that covers it
+   * - P5-2
+     - With the channel's layout key in the channel configuration, the leaves are hidden and the
+       block benches fall back to schematics; the flat extraction drops hierarchical probes.
+     - `signoff/ilmara.toml` keeps the leaves listed with their own extractions and gives the
+       channel no layout key. The drawn channel is judged in `signoff/channel.toml` alone. The
+       probed nets (node1 to node3, vref, vref_raw, fire_h, t0 to t3, bypass) are labelled in the
+       channel, and conn and dis in test_access, so the flat extraction keeps their names.
+       In the CI run, phase_margin in `signoff/ilmara.toml` is 67.68, 69.38, 70.03,
+       65.04 and 65.81 deg at tt, ss_cold, ss_hot, ff_cold and ff_hot, the same figures as in
+       `signoff/output_amp.toml`, so the loop bench ran on output_amp's extraction. Every channel
+       bench ran at every corner, tt among them, and gave all its figures.
+     - CI run: phase_margin of `signoff/ilmara.toml` against phase_margin of
+       `signoff/output_amp.toml` at every corner; every channel bench at every corner
+   * - P5-3
+     - The block configurations and the channel's add minutes to CI.
+     - The channel's configuration runs beside the others in `.ci/run`; its extraction takes
+       9 s and its five pulse runs about 20 s each. The CI run of commit 2c11d2f on a clean clone took 17.1 minutes of wall time and
+       103.9 CPU-minutes (101.9 user, 2.0 system): `signoff/ilmara.toml` 869 s of wall time,
+       `signoff/channel.toml` 274 s beside it with 273 s of CPU. `make times` was not run.
+     - CI run, wall and CPU time of each configuration (README, section 5)
+   * - P7-6
+     - Rails sized for current alone drop 0.44 V over 3.2 mm, while every row is signed at 3.0 V
+       at the channel's pins.
+     - vdd and vss each 22 um of TopMetal2 across the pitch, as two 11 um straps. At 31 mA for
+       sixteen channels fed from both ends, the busier strap (18.9 mA) drops 7.6 mV at the typical
+       11 mOhm per square, 10.3 mV at the kit's highest 14.5 mOhm per square if it carried its
+       current alone, and a 22 um rail 8.5 mV there. The worst path from a strap to a block, the
+       VREF buffer's vdd, has 0.57 Ohm. The far channel ran at 2.979 V, 3.0 V less 8.5 and 2 mV on
+       each rail, at ss_cold and ss_hot, and every row that applies at every corner is met:
+       peaking time after trim 179.1 to 180.5 ns, wake_supply_step 2.27 mV, test charge 1.002 to
+       1.003.
+     - `make rails` on commit 8a1840e (before the channel's own wire loads)
+
 Runs repeated with every block drawn
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

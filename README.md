@@ -38,11 +38,12 @@ sheet resistance.
 
 Each leaf cell is an xschem schematic of kit devices in `cells/`. The channel is the hand-written
 SPICE subcircuit `channel` in `spice/channel.sp`, which holds every block but the test-charge rest
-divider and carries the estimated wire loads between blocks, and takes the rest level on its port
-`rest`. The top level `ilmara` in `spice/ilmara.sp` holds one channel and one `rest_divider`, and
-an array of channels shares one divider through `rest`. Every block is drawn in Magic, one script
-for each in `layout/`, with its picture in `doc/`, and the channel is simulated with every block
-extracted. The cells are listed in the following table.
+divider and takes the rest level on its port `rest`. The top level `ilmara` in `spice/ilmara.sp`
+holds one channel and one `rest_divider`, and an array of channels shares one divider through
+`rest`. Every block is drawn in Magic, one script for each in `layout/`, with its picture in
+`doc/`, and the channel itself is drawn as one cell from them (section 2). The channel is
+simulated with every block extracted and with the capacitance of its drawn wiring between the
+blocks as wire loads. The cells are listed in the following table.
 
 | Cell | Function | Current at tt |
 |---|---|---|
@@ -81,68 +82,91 @@ The ports of `ilmara` are given below.
 | fire | input | dvdd logic | level, held at least 2 us; wait at least 250 us after clearing it |
 | vdd, dvdd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | analog supply, logic supply of the level shifters, ground |
 
+The channel is drawn as one cell (`layout/channel.tcl`, `doc/channel_layout.png`), a strip 200 um
+wide and 674 um long (134,800 um2) that abuts its neighbours of an array on its long sides. The
+leaves are placed along it in signal order: test_access at the input edge, the two integrators
+turned on their sides, the differentiator, bias above the VREF buffer, output_amp and a column of
+the eight level shifters at the far edge. A grounded guard of substrate tap and Metal1 runs along
+both long edges. The logic lines run in a band along one long edge and the node lines and the test
+bus along the other, each behind a vss line. vdd and vss cross the whole pitch on TopMetal2, each
+as two 11 um straps (x = 151 to 162 um and 531 to 542 um for vdd, 167 to 178 um and 547 to 558 um
+for vss), and dvdd as one 4 um strap (x = 653 to 657 um), so that an array joins them by abutment.
+The ports lie on the two short edges, as given below (y from the long edge with the logic band).
+
+| Port | Edge | Layer | y (um) |
+|---|---|---|---|
+| in | input, x = 0 | Metal3 | 7.6 |
+| rest | input, x = 0 | Metal2 | 18.0 |
+| qinj | input, x = 0 | TopMetal1, between vss strips | 25.0 to 27.0 |
+| iref | far, x = 674 um | Metal3 | 8.1 |
+| en, trim0 to trim3 | far, x = 674 um | Metal4 | 22.5, 36.5, 50.5, 64.5, 78.5 |
+| out | far, x = 674 um | Metal4 | 100.0 |
+| tsel0, tsel1, fire | far, x = 674 um | Metal4 | 160.5, 174.5, 188.5 |
+| tbus | far, x = 674 um | Metal2 | 195.9 |
+
 ## 3 Results
 
-The figures below come from `signoff run signoff/ilmara.toml` in the CI run of commit ccb83b7
-(`.ci/run` on a fresh clone). Every block is simulated from its extracted layout (capacitance only),
-with the estimated wire loads between blocks of `spice/channel.sp`. They are the worst case over
-the five corners (tt, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, -20 and 85 C)
-unless a range is given. Each run writes the full table to `build/signoff/ilmara/spec/table.md`.
-The model rows compare the model with the same transistor channel, and the logic and flow rows are
-judged once, with no analog corner. The verdict is SIGNOFF PASS.
+The figures below come from `signoff run signoff/ilmara.toml` in the CI run of commit 2c11d2f
+(`.ci/run` on a fresh clone). Every block is simulated from its extracted layout (capacitance
+only), with the wire loads of `spice/channel.sp` taken from the drawn channel's wiring between the
+blocks. They are the worst case over the five corners (tt, ss_cold and ss_hot at 3.0 V, ff_cold
+and ff_hot at 3.6 V, -20 and 85 C) unless a range is given. Each run writes the full table to
+`build/signoff/ilmara/spec/table.md`. The model rows compare the model with the same transistor
+channel, and the logic and flow rows are judged once, with no analog corner. The verdict is
+SIGNOFF PASS.
 
 The rows are listed in the following table.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| Peaking time at code 8, tt (function_peaking_tt) | 171 to 189 ns | 180.4 ns | tt |
-| Conversion gain at code 8, tt (function_gain_tt) | 1.9 to 2.1 V/V | 1.995 V/V | tt |
-| Conversion gain at code 8 (function_gain) | 1.8 to 2.2 V/V | 1.960 to 2.018 V/V | ff_hot |
-| Peaking time after trim (peaking_trimmed) | 172.8 to 187.2 ns | 178.6 to 180.4 ns | ff_cold |
-| Peaking time at code 8, untrimmed spread (reported) | 135 to 225 ns | 146.1 to 220.3 ns | ss_hot |
-| Tail from 500 ns after the peak on (tail) | below 1% | 0.0991% | ff_hot |
-| Tail under mismatch, ten samples (tail_mismatch) | below 1% | 0.0863% | tt |
+| Peaking time at code 8, tt (function_peaking_tt) | 171 to 189 ns | 180.6 ns | tt |
+| Conversion gain at code 8, tt (function_gain_tt) | 1.9 to 2.1 V/V | 1.993 V/V | tt |
+| Conversion gain at code 8 (function_gain) | 1.8 to 2.2 V/V | 1.958 to 2.016 V/V | ff_hot |
+| Peaking time after trim (peaking_trimmed) | 172.8 to 187.2 ns | 178.7 to 180.7 ns | ff_cold |
+| Peaking time at code 8, untrimmed spread (reported) | 135 to 225 ns | 146.3 to 220.6 ns | ss_hot |
+| Tail from 500 ns after the peak on (tail) | below 1% | 0.0983% | ff_hot |
+| Tail under mismatch, ten samples (tail_mismatch) | below 1% | 0.0852% | tt |
 | Single-integrator overshoot (integrator_overshoot) | below 1% | 0.0452% | ff_hot |
 | Output amplifier phase margin, extracted (phase_margin) | at least 60 deg | 65.04 deg | ff_cold |
 | Other loops: boosters, compound follower, VREF (loops_phase_margin) | at least 60 deg | 70.32 deg | ff_hot |
-| Baseline 2 us after enable (wake_baseline) | below 5 mV | 0.694 mV | ff_hot |
-| Amplitude 2 us after enable (wake_amplitude) | below 1% | 0.0110% | ff_hot |
+| Baseline 2 us after enable (wake_baseline) | below 5 mV | 0.668 mV | ff_hot |
+| Amplitude 2 us after enable (wake_amplitude) | below 1% | 0.014% | ff_hot |
 | Sleep current at 85 C (sleep_current) | below 2 uA | 1.258 uA | ff_cold and ff_hot, 85 C |
 | Active power at tt (active_power) | below 8 mW | 6.426 mW | tt |
-| Peak nonlinearity over 0 to 1 V (nonlinearity) | below 0.5% | 0.106% | ff_hot |
+| Peak nonlinearity over 0 to 1 V (nonlinearity) | below 0.5% | 0.105% | ff_hot |
 | Output noise from .noise (stretch) | below 1 mV rms | 0.915 mV rms | ss_hot |
-| Baseline 1 us after enable (stretch) | below 5 mV | 1.84 mV | ss_hot |
-| Amplitude 1 us after enable (stretch) | below 1% | 0.223% | ss_hot |
-| Undershoot of the whole pulse (undershoot, own) | below 0.2% | 0.0821 to 0.169% | ss_hot |
+| Baseline 1 us after enable (stretch) | below 5 mV | 1.31 mV | ss_cold |
+| Amplitude 1 us after enable (stretch) | below 1% | 0.134% | ss_cold |
+| Undershoot of the whole pulse (undershoot, own) | below 0.2% | 0.0822 to 0.168% | ss_hot |
 | Test charge against Cinj VREF (injection_charge, own) | 0.95 to 1.05 | 1.002 to 1.006 | ff_hot |
-| Test pulse at the output (injection_pulse, own) | at least 0.3 V | 0.690 V | ff_hot |
-| Charge on qinj at wake-up (injection_wake, own) | below 3 fC | 0.634 fC | ss_hot |
+| Test pulse at the output (injection_pulse, own) | at least 0.3 V | 0.689 V | ff_hot |
+| Charge on qinj at wake-up (injection_wake, own) | below 3 fC | 0.653 fC | ss_hot |
 | Charge on qinj at sleep entry (injection_sleep, own) | below 3 fC | 0 fC | every corner |
 | Charge on qinj at sleep entry, fire held high (injection_sleep_fire, own) | below 3 fC | 0.0071 fC | every corner |
-| Charge on qinj at wake-up, fire held high (injection_wake_fire, own) | below 3 fC | 0.0116 fC | ss_hot |
-| Charge on qinj at a reset that clears a held fire, against the test charge (injection_reset, own) | -1.05 to -0.95 | -1.003 to -0.995 | ss_hot |
+| Charge on qinj at wake-up, fire held high (injection_wake_fire, own) | below 3 fC | 0.0119 fC | ss_hot |
+| Charge on qinj at a reset that clears a held fire, against the test charge (injection_reset, own) | -1.05 to -0.95 | -1.002 to -0.996 | ss_hot |
 | Hold levels back within 0.1% after sixteen plates return to one divider (rest_recovery, own) | below 200 us | 113.4 to 162.8 us | ss_hot |
 | Charge on a resting channel's qinj within 500 ns of either edge of fire in another (rest_crosstalk, own) | below 0.1% | 0.0036% | ff_cold |
 | Test bus against the differentiator node (test_bus, own) | below 10 mV | 6.979 mV | ss_hot |
 | Rpz Cd at code 8, tt (pole_zero, own) | 47.5 to 52.5 us | 49.10 us | tt |
-| Baseline 2 us after enable on a recovering vdd (wake_supply_step, own) | below 5 mV | 4.431 mV | ff_hot |
-| Amplitude 2 us after enable on a recovering vdd (wake_supply_amplitude, own) | below 1% | 0.106% | ff_cold |
-| Start-up under mismatch, baseline at 2 us (wake_mismatch, own) | below 5 mV | 0.545 mV | tt |
-| Nonlinearity under mismatch, ten samples (linearity_mismatch, own) | below 0.5% | 0.0671% | tt |
+| Baseline 2 us after enable on a recovering vdd (wake_supply_step, own) | below 5 mV | 4.368 mV | ff_hot |
+| Amplitude 2 us after enable on a recovering vdd (wake_supply_amplitude, own) | below 1% | 0.105% | ff_cold |
+| Start-up under mismatch, baseline at 2 us (wake_mismatch, own) | below 5 mV | 0.542 mV | tt |
+| Nonlinearity under mismatch, ten samples (linearity_mismatch, own) | below 0.5% | 0.0668% | tt |
 | Output baseline against VREF, 3 sigma of ten samples (baseline_offset, own) | -120 to 120 mV | -68.48 to 45.54 mV | tt |
-| Peaking time at code 8 over -20 to 85 C, tt (drift_temperature, stretch) | 171 to 189 ns | 177.6 to 184.6 ns | tt, 85 C |
-| Peaking time at code 8 over 3.0 to 3.6 V, tt (drift_supply, stretch) | 171 to 189 ns | 180.2 to 180.7 ns | tt, 3.0 V |
+| Peaking time at code 8 over -20 to 85 C, tt (drift_temperature, stretch) | 171 to 189 ns | 177.8 to 184.8 ns | tt, 85 C |
+| Peaking time at code 8 over 3.0 to 3.6 V, tt (drift_supply, stretch) | 171 to 189 ns | 180.4 to 180.9 ns | tt, 3.0 V |
 | Output amplifier gain deviation over its swing, extracted (output_amp_dc_gain, own) | below 0.1% | 0.0544% | ss_cold |
 | VREF impedance at 5 MHz (vref_impedance, own) | below 20 Ohm | 2.231 Ohm | ss_hot |
-| Model against transistors, amplitude (model_amplitude) | below 2% | 0.490 to 0.619% | ff_hot |
-| Model against transistors, peaking time (model_peaking) | below 2% | 0.0300 to 0.147% | ss_hot |
-| Model peaking time at code 8, tt (model_peaking_tt, own) | 171 to 189 ns | 180.3 ns | tt |
-| Transistor peaking time at the code picked on the model (peaking_trimmed_model, own) | 172.8 to 187.2 ns | 178.6 to 180.4 ns | ff_cold |
+| Model against transistors, amplitude (model_amplitude) | below 2% | 0.489 to 0.617% | ff_hot |
+| Model against transistors, peaking time (model_peaking) | below 2% | 0.0272 to 0.148% | ss_hot |
+| Model peaking time at code 8, tt (model_peaking_tt, own) | 171 to 189 ns | 180.5 ns | tt |
+| Transistor peaking time at the code picked on the model (peaking_trimmed_model, own) | 172.8 to 187.2 ns | 178.7 to 180.7 ns | ff_cold |
 | Controller bench: code at the channel against the loaded one (controller_code, own) | 0 | 0 | every corner |
 | Controller bench: rising edges of fire inside the channel (controller_fire, own) | exactly 1 | 1 | every corner |
 | Controller bench: test pulse at the output (controller_pulse, own) | at least 0.3 V | 0.688 V | ff_hot |
-| Controller bench: output against its baseline before fire (controller_settle, own) | below 1 mV | 0.0469 mV | ss_cold |
-| Controller bench: peaking time of the loaded code 5, one row per corner (controller_peaking_*, own) | between codes 4 and 6 at each corner | 130.5 to 197.5 ns | every corner |
+| Controller bench: output against its baseline before fire (controller_settle, own) | below 1 mV | 0.0514 mV | ss_cold |
+| Controller bench: peaking time of the loaded code 5, one row per corner (controller_peaking_*, own) | between codes 4 and 6 at each corner | 130.9 to 197.9 ns | every corner |
 | Controller testbench around the model (logic_bench) | 0 failures | 0 of 4134 checks | Icarus |
 | Controller outputs unknown after reset (logic_reset) | 0 | 0 | Icarus |
 | Routing, antenna and local DRC violations of the controller (flow_violations) | 0 | 0 | stock flow |
@@ -156,9 +180,9 @@ loop bandwidth (L/R = 0.5 us) with 1 nF of decoupling: vdd droops by 90 mV and i
 is then about 0.15 times the vdd error left at the end of the bypass, so vdd must be within 30 mV
 of its final value by then.
 
-Each drawn block has a configuration of its own, whose rows fail when the layout moves the block.
-The table below gives their results in the CI run of commit ccb83b7. Each block bench loads the block
-with its real next stage, drawn and extracted too.
+Each drawn block has a configuration of its own, whose rows fail when the layout moves the block,
+and so has the drawn channel. The table below gives their results in the CI run of commit 2c11d2f.
+Each block bench loads the block with its real next stage, drawn and extracted too.
 
 | Configuration | Area | Extracted wiring | Block rows | Verdict |
 |---|---|---|---|---|
@@ -170,22 +194,24 @@ with its real next stage, drawn and extracted too.
 | `signoff/test_access.toml` | 8964 um2 | 838 fF | test charge over Cinj times the hold level, tt, 1.0026 against 0.99849 on the schematic (within 1%) | SIGNOFF PASS |
 | `signoff/rest_divider.toml` | 15402 um2 | 852 fF | every hold level within 0.1% after sixteen plates return, tt, 136.65 us against 134.26 us on the schematic (within 5%) | SIGNOFF PASS |
 | `signoff/level_shifter.toml` | 194 um2 | 15 fF | delay from a dvdd edge to out at ss_cold, rising 2.222 ns and falling 5.004 ns against 2.142 and 4.522 ns on the schematic (within 20%) | SIGNOFF PASS |
+| `signoff/channel.toml` | 134800 um2 | 7427 fF, leaves included | peaking time at code 8 of the drawn channel, 146.3 to 220.5 ns, each corner within 2% of the leaves-extracted channel's (0.2 ns above it at every corner); planted fault: a dropped via between the differentiator and output_amp, caught by `make channel-lvs` | SIGNOFF OPEN: lvs on a 'tool:' row |
 
-The integrator's verdict is OPEN because the sign-off command's LVS stops at the kit's isolbox in
-its schematic (section 6). Its extraction is compared with the schematic device by device (pex),
+The verdicts of the integrator and of the channel are OPEN because the sign-off command's LVS stops
+at the kit's isolbox in the integrator's schematic (section 6). Its extraction is compared with the schematic device by device (pex),
 and `make isolated-well` checks the isolated p-well. The integrator, output_amp, bias and
 vref_buffer are simulated from the project's own extractions (`layout/extracted.tcl`), Magic's
 devices and capacitance with each MOS's fingers merged, and the isolbox added to the integrator at
 its drawn size (17.5 by 17.5 um). The other blocks are simulated from the sign-off command's own
-extractions. With every block drawn, code 8 at tt peaks at 180.3 ns, as with the signal path alone
-drawn. The bias row's drawn figure sits 0.16 mV below the schematic's, most of it because the
+extractions. The channel's own configuration simulates its flat extraction by Magic with one
+isolbox for each integrator. With the drawn wiring as wire loads, code 8 at tt peaks at 180.6 ns,
+and the drawn channel as a whole at 180.6 ns. The bias row's drawn figure sits 0.16 mV below the schematic's, most of it because the
 schematic simulates the two bypass switches in the kit's pre-layout mode, which adds overlap and
 fringe capacitance that the extraction carries as wiring instead.
 
 The pulse at code 8 and the pulses of all 16 codes at tt are in `doc/pulse_tt.png` and
-`doc/trim_tt.png` (written by `make plots` on commit ccb83b7, with every block extracted), and the
-drawn blocks are in `doc/CELL_layout.png` (written by `make
-layout-png`).
+`doc/trim_tt.png` (written by `make plots` on commit ccb83b7, with every block extracted and the
+estimated wire loads), and the drawn blocks and the channel are in `doc/CELL_layout.png` (written
+by `make layout-png`).
 
 ## 4 Use
 
@@ -196,12 +222,15 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 
 `make signoff` runs `signoff run signoff/ilmara.toml`, the whole sign-off over corners and mismatch,
 and `.ci/run` does all of it as CI does, with the configuration of every drawn block.
-`make layout` draws every block in Magic (`build/layout/CELL.gds`, one folder each) and writes the
-project's own extractions of output_amp, the integrator, bias and vref_buffer
-(`build/layout/CELL_extracted.spice`, by `layout/extracted.tcl`); `make layout-CELL` draws one
-block and `make extract-CELL` extracts it. `make layout-png` writes the pictures. `make
-isolated-well` checks the integrator's isolated p-well in Magic's extraction, which the sign-off
-command's LVS cannot read (section 6). `make rtl` compiles the controller for the whole-circuit
+`make layout` draws every block in Magic (`build/layout/CELL.gds`, one folder each), then the
+channel from them, and writes the project's own extractions of output_amp, the integrator, bias,
+vref_buffer and the channel (`build/layout/CELL_extracted.spice`, by `layout/extracted.tcl`);
+`make layout-CELL` draws one block and `make extract-CELL` extracts it. `make layout-png` writes
+the pictures. `make isolated-well` checks the isolated p-wells of the integrator and of both
+integrators in the channel in Magic's extraction, which the sign-off command's LVS cannot read
+(section 6), and `make channel-lvs` matches the drawn channel with its schematic in netgen, the
+isolbox aside. `make wire-loads` prints the capacitance of the channel's own wiring on each net,
+from which the wire loads of `spice/channel.sp` are taken. `make rtl` compiles the controller for the whole-circuit
 bench (`build/rtl/ilmara_control.vvp`), and `make curves` writes the datasheet's wake-up and
 supply-gain plots. The targets below run outside CI, and their results are
 recorded in `doc/design_review.rst`.
@@ -218,7 +247,7 @@ recorded in `doc/design_review.rst`.
 | make model-linearity | the model's nonlinearity at 50 points over 0.02 to 1 V against the six-point transistor bench, five corners |
 
 The project needs these tools, which the machine provides: xschem, ngspice 45 with the kit's OSDI
-models, Magic, KLayout, tclsh with tcllib, gnuplot, Icarus Verilog (iverilog, vvp), Yosys and
+models, Magic, netgen, KLayout, tclsh with tcllib, gnuplot, Icarus Verilog (iverilog, vvp), Yosys and
 OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`,
 and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict,
 and only SIGNOFF PASS is signed off. CI accepts SIGNOFF OPEN while rows stand in
@@ -247,12 +276,13 @@ and the undershoot is the largest deviation after the pulse first returns throug
 | supply | transient, enabled and then 30 us asleep | active_mw, sleep_ua |
 | linearity | six steps for 0.1 to 1.0 V out | inl_pct (best line, % of 1 V), dc_shift1_mv, dc_shift2_mv |
 | noise | .noise, 1 kHz to 1 GHz | out_rms_mv |
-| injection | fire into an inverting charge-sensitive preamplifier, replica of Cinj, test bus, wake from the settled sleep and sleep entry with fire low and with fire held high, a reset that clears a held fire, the drive alone over the 250 us wait | q_ratio, out_pulse_v, q_wake_fc, q_sleep_fc, q_wake_fire_fc, q_sleep_fire_fc, q_reset_ratio, bus_err_N_mv, rest_droop_mv, rest_tau_us |
+| injection | fire into an inverting charge-sensitive preamplifier, replica of Cinj, test bus, wake from the settled sleep and sleep entry with fire low and with fire held high, a reset that clears a held fire | q_ratio, out_pulse_v, q_wake_fc, q_sleep_fc, q_wake_fire_fc, q_sleep_fire_fc, q_reset_ratio, bus_err_N_mv |
 | rest_share | one rest_divider and sixteen test_access cells, each fed by its own level shifter: all sixteen plates returning at once, then one channel firing with fifteen at rest | recovery_us, hold_droop_mv, crosstalk_pct, crosstalk_slow_pct |
 | diff_ac | differentiator ac at code 8 | k_inverse, tau_d_ns, rpz_cd_us |
 | ota_dc | output_amp DC transfer over baseline - 0.1 V to + 1.1 V | gain_dev_pct |
 | vref_zout, vref_wake | VREF buffer alone | zout at 1 to 30 MHz, residuals after en |
 | psrr | ac from vdd to out and to out - vref, enabled, code 8 | psrr_* and psrr_rel_* at 1 kHz, 100 kHz, 1 MHz and 10 MHz |
+| channel_pulse | deck of `signoff/channel.toml`: the drawn channel from its own flat extraction with its rest divider, pulse at code 8 | as pulse |
 | pileup | outside CI: two steps 10 us apart, a second pulse 1 us later, a 2x step | amplitudes, time to return within 5 mV |
 | model | Tcl: fits in place at the corner, then the model in Icarus and the transistor channel at code 8, then the tester procedure on the model at all 16 codes and one transistor pulse at the picked code | tp_ns, gain, amp_err_pct, tp_err_pct, tp_nopair_err_pct, tester_code, tester_tp_codeNN_ns, tester_tp_transistor_ns |
 | controller | deck: the controller in Icarus through d_cosim loads code 5 and fires into an inverting charge preamplifier, 2.5 us | code_err, fire_edges, pulse_v, settle_mv, tp_ns |
@@ -276,76 +306,87 @@ psrr and vref_wake carry no row, so `signoff run` does not run them; `make psrr`
 do. The operating point uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the
 operating point at ss_cold often ends on singular matrices at the inner nodes of the rppd model.
 
-The CI run of commit ccb83b7 (`.ci/run` on a fresh clone, 8 cores, nothing else running) took
-11.7 minutes of wall time, and its processes used 73.2 minutes of user and 1.3 minutes of
-system CPU time in all. The block configurations run side by side while the channel's runs, so
-their wall times overlap it. The netlists, the layouts, their extractions and the tests take the
-rest.
+The CI run of commit 2c11d2f (`.ci/run` on a fresh clone, 8 cores, nothing else running) took
+17.1 minutes of wall time, and its processes used 101.9 minutes of user and 2.0 minutes of system
+CPU time in all. The block configurations and the channel's run side by side while
+`signoff/ilmara.toml` runs, so their wall times overlap it. The netlists, the layouts, their
+extractions, the netgen match and the tests take the rest.
 
 | Configuration | Wall (s) | CPU, user and system (s) |
 |---|---|---|
-| `signoff/ilmara.toml` | 633 | 3939 and 41 |
-| `signoff/bias.toml` | 101 | 105 and 6 |
-| `signoff/vref_buffer.toml` | 34 | 22 and 3 |
-| `signoff/test_access.toml` | 34 | 18 and 2 |
-| `signoff/rest_divider.toml` | 105 | 70 and 2 |
-| `signoff/level_shifter.toml` | 33 | 16 and 2 |
-| `signoff/integrator.toml` | 89 | 80 and 6 |
-| `signoff/differentiator.toml` | 85 | 41 and 5 |
-| `signoff/output_amp.toml` | 80 | 44 and 5 |
+| `signoff/ilmara.toml` | 869 | 5134 and 50 |
+| `signoff/channel.toml` | 274 | 257 and 16 |
+| `signoff/bias.toml` | 179 | 150 and 8 |
+| `signoff/vref_buffer.toml` | 57 | 31 and 3 |
+| `signoff/test_access.toml` | 54 | 24 and 3 |
+| `signoff/rest_divider.toml` | 176 | 97 and 3 |
+| `signoff/level_shifter.toml` | 55 | 21 and 2 |
+| `signoff/integrator.toml` | 161 | 117 and 7 |
+| `signoff/differentiator.toml` | 150 | 66 and 6 |
+| `signoff/output_amp.toml` | 152 | 72 and 6 |
 
 Every channel transient runs at a 2 ns step limit. One pulse transient of 2 us at tt with every
-block extracted, run alone, takes 9.4 s of CPU, against 41 s at the 0.5 ns limit that ngspice
-takes from `tran 0.5n` (Design failures, entry 35). The benches below took the wall times given,
-each the sum of its runs' own times in the same CI run, side by side with the other runs on 8
-cores. `make times` was not run for this work.
+block extracted and the drawn wire loads, run alone, takes 9.3 s of CPU, against 41 s at the
+0.5 ns limit that ngspice takes from `tran 0.5n` (Design failures, entry 35). The benches below
+took the wall times given, each the sum of its runs' own times in the same CI run, side by side
+with the other runs and the other configurations on 8 cores, which stretches each run: the pulse
+bench's transients took 8 to 52 s each there, the longest early in the run. `make times` was not
+run for this work.
 
 | Bench | Runs | Wall, sum of runs (s) |
 |---|---|---|
-| pulse | 20 (5 corners, 10 samples, 5 drift points) | 243 |
-| trim | 15 (5 corners, 10 samples), 16 codes on 0.7 us and the picked code on 1.4 us each | 1481 |
-| int_step | 5 | 104 |
-| loop | 5 | 2 |
-| stability | 5 | 20 |
-| wake | 15 (5 corners, 10 samples), 3 transients each | 463 |
-| wake_supply | 5, 2 transients each | 113 |
-| supply | 5 at 85 C and 1 at tt | 119 |
-| linearity | 15 (5 corners, 10 samples) | 510 |
-| noise | 1 | 3 |
-| injection | 5, the test pulse and the cases with fire held | 321 |
-| rest_share | 5, one divider and sixteen test_access cells | 242 |
-| diff_ac, ota_dc, vref_zout | 1, 5, 5 | 4 |
-| model | 5, fits, the tester procedure on the model, and transistor pulses at code 8 and at the code picked on the model | 358 |
-| controller | 5, one 2.5 us transient each | 87 |
-| logic | 1 | 16 |
-| flow | 1 | 61 |
+| pulse | 20 (5 corners, 10 samples, 5 drift points) | 414 |
+| trim | 15 (5 corners, 10 samples), 16 codes on 0.7 us and the picked code on 1.4 us each | 2068 |
+| int_step | 5 | 166 |
+| loop | 5 | 3 |
+| stability | 5 | 26 |
+| wake | 15 (5 corners, 10 samples), 3 transients each | 662 |
+| wake_supply | 5, 2 transients each | 159 |
+| supply | 5 at 85 C and 1 at tt | 178 |
+| linearity | 15 (5 corners, 10 samples) | 682 |
+| noise | 1 | 2 |
+| injection | 5, the test pulse and the cases with fire held | 431 |
+| rest_share | 5, one divider and sixteen test_access cells | 325 |
+| diff_ac, ota_dc, vref_zout | 1, 5, 5 | 6 |
+| model | 5, fits, the tester procedure on the model, and transistor pulses at code 8 and at the code picked on the model | 377 |
+| controller | 5, one 2.5 us transient each | 126 |
+| logic | 1 | 15 |
+| flow | 1 | 67 |
 
 ## 6 Open items
 
 `signoff/pending` lists every row that is not met and every part not built yet, each with its
 reason. Every binding row and every stretch row of the specification is met at the five corners.
-The list holds the controller block's global density rules, two items that the sign-off command
-cannot check on the drawn integrator, each with a reason that starts with 'tool:', and the parts of
-the specification not built yet: the channel drawn as one cell, the multi-channel floorplan with
-its crosstalk after extraction, and on-chip storage of the trim code. The integrator's LVS stops at
-the kit's isolbox in the schematic, so its configuration ends SIGNOFF OPEN, and `make
-isolated-well` (run by CI) stands in: the NMOS follower wholly over the nBuLay, the nBuLay and its
-ring on vdd, the body of all 12 fingers on out, and the schematic's isolbox at the drawn size. The
-comparison of the own extraction with the schematic covers every other device. The junction of the
-PMOS follower's own n-well to the substrate (97 um2 and 42 um of edge, about 21 fF on the node
-between the followers) is in neither view, because the command reads none of the kit's models for
-it. The int_step deck run by hand at tt with the kit's ddnwpsub added moved d of the pole pair by
--0.13% and f0 by -0.2%.
+The list holds the controller block's global density rules, three items that the sign-off
+command cannot check on the drawn integrator and channel, each with a reason that starts with
+'tool:', and the parts of the specification not built yet: the multi-channel floorplan with its
+crosstalk after extraction, and on-chip storage of the trim code. The command's LVS stops at the
+kit's isolbox in the integrator's schematic, so the configurations of the integrator and of the
+channel end SIGNOFF OPEN. In the integrator, `make isolated-well` (run by CI) stands in: the NMOS
+follower wholly over the nBuLay, the nBuLay and its ring on vdd, the body of all 12 fingers on out,
+and the schematic's isolbox at the drawn size, and the comparison of the own extraction with the
+schematic covers every other device. In the channel, `make isolated-well` checks both nBuLays, and
+`make channel-lvs` (run by CI) matches Magic's flat extraction of the channel with its schematic
+in netgen, the isolbox aside. The junction of the PMOS follower's own n-well to the substrate
+(97 um2 and 42 um of edge, about 21 fF on the node between the followers) is in neither view,
+because the command reads none of the kit's models for it. The int_step deck run by hand at tt
+with the kit's ddnwpsub added moved d of the pole pair by -0.13% and f0 by -0.2%.
 
-Every block is drawn and simulated from its extraction, but the wiring between blocks is still an
-estimate in `spice/channel.sp`, and the model holds its output at 0 V for the wake latency instead
-of following the transistors' ramp. The model also returns the whole opposite charge at the falling
-edge of fire at once, while the transistors return 88 to 89% of it within 0.5 us and the rest as
-the hold node recovers (injection bench). The rest divider is drawn as an L of 15,402 um2,
-with its 5 pF beside the resistor bars; the capacitor over the bars would take it to an estimated
-9,200 um2, which is left for the array's floorplan. With every block drawn, `make crossings` and
-`make voltages` ran on commit 8a1840e (design review, section 14), and `make pileup` and `make
-psrr` on commit ccb83b7 (datasheet, sections 4 and 9).
+The channel is drawn, but its benches in `signoff/ilmara.toml` simulate the leaves from their own
+extractions with the drawn wiring between them as a capacitance on each net, taken from the
+channel's extraction with its hierarchy kept; the coupling between nets of the drawn wiring is
+lumped to ground there. The drawn channel as a whole is simulated at code 8 only, in its own
+configuration, where it peaks within 0.2 ns of the leaves-extracted channel at every corner. The
+model holds its output at 0 V for the wake latency instead of following the transistors' ramp,
+and it returns the whole opposite charge at the falling edge of fire at once, while the
+transistors return 88 to 89% of it within 0.5 us and the rest as the hold node recovers (injection
+bench). The rest divider is drawn as an L of 15,402 um2, with its 5 pF beside the resistor bars;
+the capacitor over the bars would take it to an estimated 9,200 um2, which is left for the
+array's floorplan. Some static lines cross signal nets in the channel: the trim risers, en and
+en_b cross in at the first integrator, en_h crosses out, and ib_ota crosses node3 before
+output_amp. With every block drawn, `make crossings` and `make voltages` ran on commit 8a1840e
+(design review, section 14), and `make pileup` and `make psrr` on commit ccb83b7 (datasheet,
+sections 4 and 9), before the channel was drawn.
 
 Supply rejection in the signal band is set by VREF: a ripple of 10 mV at 1 MHz puts 2.2 to 2.5 mV
 on the output against VREF (datasheet, section 9), and the integrators' bias filters, which bring

@@ -103,61 +103,61 @@ The table below gives every figure at the five corners: tt (3.3 V, 27 C, typical
 and ss_hot (3.0 V, -20 and 85 C, high R and C), ff_cold and ff_hot (3.6 V, -20 and 85 C, low R and
 C). Min and max are taken over the corners and typ is tt. Where a bench prints several values at one
 corner (the four other loops), that corner's column gives the worst. The column Run says which view made each
-figure: C is the channel with every block from its extracted layout and the estimated wire loads
-between blocks, E is output_amp from its extracted layout in the loop bench, and M is the
+figure: C is the channel with every block from its extracted layout and the drawn channel's
+wiring between blocks as wire loads, E is output_amp from its extracted layout in the loop bench, and M is the
 real-number model against C. The rest-level rows come from one rest_divider and sixteen extracted
 test_access cells (rest_share bench). The figures come from `signoff run signoff/ilmara.toml` in
-the CI run of commit ccb83b7, and the
+the CI run of commit 2c11d2f, and the
 table was generated from that run's values by `scripts/characteristics.tcl`.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Min | Typ | Max | Limit | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Conversion gain, code 8 | V/V | 1.995 | 2.018 | 1.993 | 1.986 | 1.960 | 1.960 | 1.995 | 2.018 | 1.8 to 2.2 | C |
-| Peaking time, code 8 | ns | 180.4 | 212.3 | 220.3 | 146.1 | 152.0 | 146.1 | 180.4 | 220.3 | reported | C |
-| Peaking time, picked code | ns | 180.4 | 180.4 | 179.1 | 178.6 | 179.7 | 178.6 | 180.4 | 180.4 | 172.8 to 187.2 | C |
-| Peaking time on transistors, code picked on the model | ns | 180.4 | 180.4 | 179.1 | 178.6 | 179.7 | 178.6 | 180.4 | 180.4 | 172.8 to 187.2 | C |
-| Tail from 500 ns after the peak | % of peak | 0.0832 | 0.0718 | 0.0714 | 0.0851 | 0.0991 | 0.0714 | 0.0832 | 0.0991 | 1 max | C |
-| Undershoot after the baseline crossing | % of peak | 0.0832 | 0.144 | 0.169 | 0.0879 | 0.0821 | 0.0821 | 0.0832 | 0.169 | 0.2 max | C |
-| Integral nonlinearity, 0 to 1 V out | % of 1 V | 0.064 | 0.035 | 0.0543 | 0.0743 | 0.106 | 0.035 | 0.064 | 0.106 | 0.5 max | C |
+| Conversion gain, code 8 | V/V | 1.993 | 2.016 | 1.991 | 1.984 | 1.958 | 1.958 | 1.993 | 2.016 | 1.8 to 2.2 | C |
+| Peaking time, code 8 | ns | 180.6 | 212.5 | 220.6 | 146.3 | 152.2 | 146.3 | 180.6 | 220.6 | reported | C |
+| Peaking time, picked code | ns | 180.6 | 180.7 | 179.3 | 178.7 | 179.9 | 178.7 | 180.6 | 180.7 | 172.8 to 187.2 | C |
+| Peaking time on transistors, code picked on the model | ns | 180.6 | 180.7 | 179.3 | 178.7 | 179.9 | 178.7 | 180.6 | 180.7 | 172.8 to 187.2 | C |
+| Tail from 500 ns after the peak | % of peak | 0.0822 | 0.0708 | 0.0702 | 0.0842 | 0.0983 | 0.0702 | 0.0822 | 0.0983 | 1 max | C |
+| Undershoot after the baseline crossing | % of peak | 0.0822 | 0.143 | 0.168 | 0.0879 | 0.0822 | 0.0822 | 0.0822 | 0.168 | 0.2 max | C |
+| Integral nonlinearity, 0 to 1 V out | % of 1 V | 0.0637 | 0.0348 | 0.0541 | 0.074 | 0.105 | 0.0348 | 0.0637 | 0.105 | 0.5 max | C |
 | Integrator step overshoot | % | 0.0415 | 0.0373 | 0.045 | 0.0378 | 0.0452 | 0.0373 | 0.0415 | 0.0452 | 1 max | C |
 | Output amplifier phase margin, 10 pF | deg | 67.68 | 69.38 | 70.03 | 65.04 | 65.81 | 65.04 | 67.68 | 70.03 | 60 min | E |
 | Other loops, phase margin | deg | 71.76 | 73.57 | 75.06 | 70.40 | 70.32 | 70.32 | 71.76 | 87.63 | 60 min | C |
-| Baseline error 2 us after enable | mV | 0.537 | 0.342 | 0.433 | 0.618 | 0.694 | 0.342 | 0.537 | 0.694 | 5 max | C |
-| Amplitude error 2 us after enable | % | 0.003 | 0.001 | 0.004 | 0.008 | 0.011 | 0.001 | 0.003 | 0.011 | 1 max | C |
-| Baseline error 1 us after enable | mV | 1.006 | 1.585 | 1.841 | 1.216 | 1.308 | 1.006 | 1.006 | 1.841 | 5 (stretch) | C |
-| Amplitude error 1 us after enable | % | 0.024 | 0.195 | 0.223 | 0.003 | 0.011 | 0.003 | 0.024 | 0.223 | 1 (stretch) | C |
-| Baseline error 2 us after enable, supply recovering | mV | 3.647 | 2.207 | 2.279 | 4.426 | 4.431 | 2.207 | 3.647 | 4.431 | 5 max | C |
-| Amplitude error 2 us after enable, supply recovering | % | 0.084 | 0.043 | 0.041 | 0.106 | 0.105 | 0.041 | 0.084 | 0.106 | 1 max | C |
-| Sleep current at 85 C | uA | 0.996 | 0.817 | 0.817 | 1.258 | 1.258 | 0.817 | 0.996 | 1.258 | 2 max | C |
+| Baseline error 2 us after enable | mV | 0.532 | 0.344 | 0.435 | 0.595 | 0.668 | 0.344 | 0.532 | 0.668 | 5 max | C |
+| Amplitude error 2 us after enable | % | 0.005 | 0.005 | 0.001 | 0.01 | 0.014 | 0.001 | 0.005 | 0.014 | 1 max | C |
+| Baseline error 1 us after enable | mV | 0.966 | 1.306 | 1.125 | 1.184 | 1.283 | 0.966 | 0.966 | 1.306 | 5 (stretch) | C |
+| Amplitude error 1 us after enable | % | 0.018 | 0.134 | 0.076 | 0 | 0.005 | 0 | 0.018 | 0.134 | 1 (stretch) | C |
+| Baseline error 2 us after enable, supply recovering | mV | 3.571 | 2.139 | 2.202 | 4.367 | 4.368 | 2.139 | 3.571 | 4.368 | 5 max | C |
+| Amplitude error 2 us after enable, supply recovering | % | 0.083 | 0.04 | 0.038 | 0.105 | 0.096 | 0.038 | 0.083 | 0.105 | 1 max | C |
+| Sleep current at 85 C | uA | 0.996 | 0.819 | 0.819 | 1.258 | 1.258 | 0.819 | 0.996 | 1.258 | 2 max | C |
 | Active power | mW | 6.426 | - | - | - | - | 6.426 | 6.426 | 6.426 | 8 max | C |
 | Output noise (.noise estimate) | mV rms | - | - | 0.915 | - | - | 0.915 |  | 0.915 | 1 (stretch) | C |
 | Test charge against -Cinj vref |  | 1.005 | 1.003 | 1.002 | 1.006 | 1.006 | 1.002 | 1.005 | 1.006 | 0.95 to 1.05 | C |
-| Output pulse from the test charge | V | 0.713 | 0.72 | 0.712 | 0.698 | 0.69 | 0.69 | 0.713 | 0.72 | 0.3 min | C |
-| Charge on qinj at wake, fire low | fC | 0.00346 | 0.00346 | 0.634 | 0.00346 | 0.00346 | 0.00346 | 0.00346 | 0.634 | 3 max | C |
+| Output pulse from the test charge | V | 0.713 | 0.719 | 0.711 | 0.698 | 0.689 | 0.689 | 0.713 | 0.719 | 0.3 min | C |
+| Charge on qinj at wake, fire low | fC | 0.00346 | 0.00346 | 0.653 | 0.00346 | 0.00346 | 0.00346 | 0.00346 | 0.653 | 3 max | C |
 | Charge on qinj at sleep entry, fire low | fC | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 max | C |
 | Charge on qinj at sleep entry, fire high | fC | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 3 max | C |
-| Charge on qinj at wake, fire high | fC | 0.00728 | 0.00728 | 0.0116 | 0.00728 | 0.00728 | 0.00728 | 0.00728 | 0.0116 | 3 max | C |
-| Charge on qinj at a reset with fire high, against the test charge |  | -0.999 | -0.997 | -0.995 | -1.003 | -1.002 | -1.003 | -0.999 | -0.995 | -1.05 to -0.95 | C |
+| Charge on qinj at wake, fire high | fC | 0.00728 | 0.00728 | 0.0119 | 0.00728 | 0.00728 | 0.00728 | 0.00728 | 0.0119 | 3 max | C |
+| Charge on qinj at a reset with fire high, against the test charge |  | -1 | -0.997 | -0.996 | -1.002 | -1.002 | -1.002 | -1 | -0.996 | -1.05 to -0.95 | C |
 | Hold levels within 0.1% after sixteen plates return | us | 136.6 | 159.8 | 162.8 | 113.4 | 115.5 | 113.4 | 136.6 | 162.8 | 200 max | C |
 | Charge on a resting channel's qinj within 500 ns | % of test charge | 0.00219 | 0.00146 | 0.00137 | 0.00365 | 0.00341 | 0.00137 | 0.00219 | 0.00365 | 0.1 max | C |
 | Test bus error, tsel = 3, 1 MOhm | mV | 4.189 | 4.700 | 6.979 | 2.711 | 4.172 | 2.711 | 4.189 | 6.979 | 10 max | C |
 | output_amp gain deviation over the swing | % | 0.0227 | 0.0544 | 0.0436 | 0.0231 | 0.0327 | 0.0227 | 0.0227 | 0.0544 | 0.1 max | C |
 | VREF output impedance at 5 MHz | Ohm | 1.338 | 1.342 | 2.231 | 0.975 | 1.547 | 0.975 | 1.338 | 2.231 | 20 max | C |
-| Model against transistors, amplitude | % | 0.533 | 0.49 | 0.609 | 0.515 | 0.619 | 0.49 | 0.533 | 0.619 | 2 max | M |
-| Model against transistors, peaking time | % | 0.0538 | 0.0764 | 0.147 | 0.064 | 0.03 | 0.03 | 0.0538 | 0.147 | 2 max | M |
+| Model against transistors, amplitude | % | 0.532 | 0.489 | 0.606 | 0.515 | 0.617 | 0.489 | 0.532 | 0.617 | 2 max | M |
+| Model against transistors, peaking time | % | 0.0555 | 0.0778 | 0.148 | 0.0644 | 0.0272 | 0.0272 | 0.0555 | 0.148 | 2 max | M |
 
 Mismatch is run at tt with ten fixed seeds, each device drawn on its own. The samples give the
 figures below.
 
 | Parameter | Limit | Ten samples |
 |---|---|---|
-| Tail at the picked code | 1% max | 0.079 to 0.086% |
+| Tail at the picked code | 1% max | 0.078 to 0.085% |
 | Integral nonlinearity | 0.5% of 1 V max | 0.059 to 0.067% |
-| Baseline error 2 us after a power-up | 5 mV max | 0.53 to 0.55 mV |
+| Baseline error 2 us after a power-up | 5 mV max | 0.52 to 0.54 mV |
 | Output baseline against VREF, 3 sigma about the mean | -120 to 120 mV | -68.5 to 45.5 mV |
 
-At a fixed code 8 and tt process, the peaking time moves from 177.6 ns at -20 C to 184.6 ns at
-85 C, and from 180.7 ns at 3.0 V to 180.2 ns at 3.6 V. The output noise, estimated from .noise at
+At a fixed code 8 and tt process, the peaking time moves from 177.8 ns at -20 C to 184.8 ns at
+85 C, and from 180.9 ns at 3.0 V to 180.4 ns at 3.6 V. The output noise, estimated from .noise at
 ss_hot, is 0.915 mV rms, within the stretch goal of 1 mV rms.
 
 A full-scale step (1 V at the output) returns within 5 mV of the baseline 0.46 to 0.66 us after
@@ -173,7 +173,7 @@ The tester trims each part at its own operating conditions. It pulses every code
 measures each pulse's peaking time from the 50% point of the input edge to the peak, and loads the
 code whose peaking time lies nearest 180 ns (on a tie, the lower code). Each code step moves the
 capacitance by 6% of the base value, so the picked code is within 2.6% of 180 ns, and the
-procedure gives 178.6 to 180.4 ns over the five corners on transistors (trim bench, C). The pulses can come from
+procedure gives 178.7 to 180.7 ns over the five corners on transistors (trim bench, C). The pulses can come from
 the preamplifier or from the test charge.
 
 A test pulse is made through the serial register in the sequence below. The test charge is
@@ -183,7 +183,7 @@ A test pulse is made through the serial register in the sequence below. The test
 
 1. Load the word with override = 1, the code, tsel and fire = 0.
 2. Wait at least 1 us. The charge of the pad switches moves the output by up to 1.3 V, and it
-   returns within 1 mV of the baseline 0.37 to 0.61 us after a load of code 5 (controller
+   returns within 1 mV of the baseline 0.36 to 0.62 us after a load of code 5 (controller
    bench, C), and at most 0.64 us over codes 4 to 6 at every corner.
 3. Load the same word with fire = 1. The rising edge of fire puts the test charge on qinj.
 4. Hold fire for at least 2 us while the pulse is read.
@@ -193,10 +193,10 @@ A test pulse is made through the serial register in the sequence below. The test
 
 Only the two edges of fire put a charge on qinj. The plate drive is break-before-make, so the plate
 never connects the hold node to vss. Waking the channel and putting it to sleep move at most
-0.63 fC with fire low and 0.012 fC with fire held high (injection bench, C, ss_hot), because the
+0.65 fC with fire low and 0.012 fC with fire held high (injection bench, C, ss_hot), because the
 rest level is always on and a plate held at vss does not move. A reset of the controller clears
-fire, so a reset while fire is high puts the opposite charge on qinj as step 5 does (0.995 to
-1.003 of the test charge, injection bench, C). A slow change of vdd moves the rest level, and so
+fire, so a reset while fire is high puts the opposite charge on qinj as step 5 does (0.996 to
+1.002 of the test charge, injection bench, C). A slow change of vdd moves the rest level, and so
 the next test charge, by 16/30 of the change.
 
 The falling edge returns the plate to its hold node, which drops by 0.36 to 0.44 V at once and
@@ -243,7 +243,7 @@ The flow places and routes the controller with no routing, antenna or local DRC 
 its worst slack with a 5% derate is 0.750 ns at the slow corner (1.08 V, 125 C) and 0.244 ns at the
 fast corner (1.32 V, -40 C), both from hold. The KLayout deck's 15 global density rules are not
 met by the unfilled block and are left to the chip's fill. In the controller bench (C), fire_h
-inside the channel rises 4.4 to 5.2 ns after the sclk edge that loads the word.
+inside the channel rises 5.1 to 7.1 ns after the sclk edge that loads the word.
 
 ## 8 Real-number model
 
@@ -260,11 +260,11 @@ views. The agreement is given below (model bench, C against M).
 
 | Corner | Peaking time, M / C (ns) | Gain, M / C (V/V) | Amplitude error | Peaking-time error | Without the amplifier's pole pair |
 |---|---|---|---|---|---|
-| tt | 180.30 / 180.40 | 1.985 / 1.995 | 0.53% | 0.05% | -7.05% |
-| ss_cold | 212.12 / 212.29 | 2.009 / 2.018 | 0.49% | 0.08% | -6.31% |
-| ss_hot | 219.98 / 220.30 | 1.981 / 1.993 | 0.61% | 0.15% | -7.49% |
-| ff_cold | 146.21 / 146.12 | 1.976 / 1.986 | 0.52% | 0.06% | -6.79% |
-| ff_hot | 152.04 / 152.00 | 1.948 / 1.960 | 0.62% | 0.03% | -8.08% |
+| tt | 180.51 / 180.61 | 1.983 / 1.993 | 0.53% | 0.06% | -7.04% |
+| ss_cold | 212.37 / 212.53 | 2.006 / 2.016 | 0.49% | 0.08% | -6.31% |
+| ss_hot | 220.23 / 220.56 | 1.979 / 1.991 | 0.61% | 0.15% | -7.49% |
+| ff_cold | 146.37 / 146.28 | 1.974 / 1.984 | 0.51% | 0.06% | -6.78% |
+| ff_hot | 152.22 / 152.18 | 1.946 / 1.958 | 0.62% | 0.03% | -8.07% |
 
 The amplifier's closed-loop pole pair moves the peaking time by 6 to 8%, so a model that treats
 output_amp as a pure gain would miss the 2% row. A 5 ns pole added to the model moves its peaking
@@ -276,24 +276,24 @@ model's pick, and the trim bench prints every code on transistors).
 
 | Corner | Code, C | tp on C / M (ns) | Code, M | tp on M / C (ns) |
 |---|---|---|---|---|
-| tt | 8 | 180.4 / 180.3 | 8 | 180.3 / 180.4 |
-| ss_cold | 4 | 180.4 / 180.4 | 4 | 180.4 / 180.4 |
-| ss_hot | 3 | 179.1 / 179.4 | 3 | 179.4 / 179.1 |
-| ff_cold | 14 | 178.6 / 178.5 | 14 | 178.5 / 178.6 |
-| ff_hot | 13 | 179.7 / 179.6 | 13 | 179.6 / 179.7 |
+| tt | 8 | 180.6 / 180.5 | 8 | 180.5 / 180.6 |
+| ss_cold | 4 | 180.7 / 180.7 | 4 | 180.7 / 180.7 |
+| ss_hot | 3 | 179.3 / 179.7 | 3 | 179.7 / 179.3 |
+| ff_cold | 14 | 178.7 / 178.7 | 14 | 178.7 / 178.7 |
+| ff_hot | 13 | 179.9 / 179.8 | 13 | 179.8 / 179.9 |
 
 Both views pick the same code at every corner, and the two peaking times of each picked code
 differ by 0.4 ns at most. In the CI run of commit ef9767b, with the signal path alone drawn, the
 model picked code 15 at ff_cold, where its codes 14 and 15 lay 2.8 and 2.4 ns either side of
-180 ns, and the transistors picked code 14. With every block drawn, code 14 lies at 178.5 ns on the
-model and 178.6 ns on transistors, and code 15 at 183.9 and 183.8 ns, so both views pick code 14.
+180 ns, and the transistors picked code 14. With every block drawn, code 14 lies at 178.7 ns on both
+views, and code 15 at 184.1 ns on the model and 183.9 ns on transistors, so both views pick code 14.
 
 Records too long for CI run on the model. `make model-linearity` on commit ccb83b7 gives an
 integral nonlinearity over 50 points from 0.02 to 1 V of output of 0.019 to 0.063% of 1 V (tt
 0.034%), against 0.035 to 0.106% from the six-point transistor bench at the same corners. The
 model's static transfers come from DC sweeps, so it reads 0.015 to 0.043 points low. Overload and
 pile-up are run on transistors only (section 4). The model holds the output at 0 V for the wake
-latency (0.69 to 0.92 us in the fits of the CI run of commit ccb83b7, the time until the transistor
+latency (0.68 to 0.91 us in the fits of the CI run of commit 2c11d2f, the time until the transistor
 output is within 10 mV of its final value) and does not follow the transistors' ramp during that
 time.
 
@@ -334,9 +334,47 @@ differentiator's high pass and output_amp's gain of 10 bring to the output. The 
 bias filters add about 4 dB near 3 MHz. A ripple of 10 mV at 1 MHz therefore puts 2.2 to 2.5 mV on
 the output against VREF, which a reference quiet in the signal band would remove.
 
+## 10 Layout
+
+The channel is drawn as one cell (`layout/channel.tcl`), a strip 200 um wide and 674 um long
+(134,800 um2) that abuts its neighbours of an array on its long sides. The leaves are placed along
+it in signal order: test_access at the input edge, the two integrators turned on their sides, the
+differentiator, bias above the VREF buffer, output_amp and a column of the eight level shifters at
+the far edge. A grounded guard of substrate tap and Metal1 runs along both long edges. The logic
+lines run in a band along one long edge and the node lines and the test bus along the other, each
+behind a vss line, and qinj leaves on TopMetal1 between vss strips over a vss plate.
+
+vdd and vss cross the whole pitch on TopMetal2, each as two 11 um straps, and dvdd as one 4 um
+strap, so that an array joins them by abutment. Sixteen channels draw 31 mA. Fed from both ends
+of the 3.2 mm array, the busier strap of a pair (output_amp, the VREF buffer and bias, 18.9 mA)
+drops 7.6 mV in the middle at the typical 11 mOhm per square of TopMetal2, and the worst path from
+a strap to a block, the VREF buffer's vdd, has 0.57 Ohm (0.3 mV at its 494 uA). The far channel
+of such an array was run at 2.979 V, 3.0 V less the drop of both rails, at ss_cold and ss_hot
+(`make rails` on commit 8a1840e, before the channel's own wire loads), and every row that
+applies at every corner is met there.
+
+The straps and ports are placed as given below. x runs from the input edge and y from the long
+edge with the logic band.
+
+| Net | Edge or strap | Layer | Position (um) |
+|---|---|---|---|
+| in | input edge | Metal3 | y = 7.6 |
+| rest | input edge | Metal2 | y = 18.0 |
+| qinj | input edge | TopMetal1 | y = 25.0 to 27.0 |
+| iref | far edge | Metal3 | y = 8.1 |
+| en, trim0 to trim3 | far edge | Metal4 | y = 22.5, 36.5, 50.5, 64.5, 78.5 |
+| out | far edge | Metal4 | y = 100.0 |
+| tsel0, tsel1, fire | far edge | Metal4 | y = 160.5, 174.5, 188.5 |
+| tbus | far edge | Metal2 | y = 195.9 |
+| vdd | straps across the pitch | TopMetal2 | x = 151.1 to 162.1 and 530.6 to 541.6 |
+| vss | straps across the pitch | TopMetal2 | x = 167.1 to 178.1 and 546.6 to 557.6 |
+| dvdd | strap across the pitch | TopMetal2 | x = 652.9 to 656.9 |
+
+![Channel layout](channel_layout.png)
+
 The drawn blocks are shown below (`make layout-png`), and their areas are given in the following
-table (CI run of commit ccb83b7). The blocks of one channel, without the rest divider, cover
-100,644 um2.
+table (CI run of commit 2c11d2f). The blocks of one channel, without the rest divider, cover
+100,644 um2, 75% of the channel's area.
 
 | Block | Width by height | Area | Extracted wiring |
 |---|---|---|---|
@@ -365,37 +403,44 @@ table (CI run of commit ccb83b7). The blocks of one channel, without the rest di
 
 ![rest_divider layout](rest_divider_layout.png)
 
-## 10 Verification and open items
+## 11 Verification and open items
 
-CI builds the netlists, the layouts, their extractions and the controller, checks the integrator's
-isolated p-well (`make isolated-well`), runs the tcltest suites of the measurements, and then
-`signoff run` on each configuration. `signoff/ilmara.toml` runs every bench of section 4 at the
-five corners with ten mismatch samples where matching matters, the model bench (the model
-against the transistors and the tester procedure on the model), the whole-circuit bench with the
-controller in Icarus through ngspice's d_cosim, the controller's testbench and reset test in
-Icarus, and the stock OpenROAD flow. The configuration of each drawn
+CI builds the netlists, the layouts, their extractions and the controller, checks the isolated
+p-wells of the integrator and of both integrators in the channel (`make isolated-well`), matches
+the drawn channel with its schematic in netgen (`make channel-lvs`), runs the tcltest suites of
+the measurements, and then `signoff run` on each configuration. `signoff/ilmara.toml` runs every
+bench of section 4 at the five corners with ten mismatch samples where matching matters, the model
+bench (the model against the transistors and the tester procedure on the model), the
+whole-circuit bench with the controller in Icarus through ngspice's d_cosim, the controller's
+testbench and reset test in Icarus, and the stock OpenROAD flow. The configuration of each drawn
 block (`signoff/CELL.toml`) checks its DRC, LVS and one row that fails when the layout moves the
 block: d of the integrator's pole pair, tau_d of the differentiator, output_amp's phase margin,
 vref_raw 2 us after en at ff_hot, the VREF buffer's phase margin, the test charge over Cinj times
-the hold level, the recovery of the shared rest level after sixteen plates return, and the level
-shifter's delay at ss_cold. Seven planted faults are run: the integrator's C1 and C2 bases
-exchanged in both views (caught by function_gain_tt and by the integrator's d row), one unit of R1
-shorted in both views (caught on the model by model_peaking_tt), two of the differentiator's pad
-groups joined in its layout and a dropped via in output_amp's input pair (both caught by LVS), a
-bypass line run beside vref_raw in the bias layout (caught by its vref_raw row), and the
-controller's shift order reversed (caught by logic_bench).
+the hold level, the recovery of the shared rest level after sixteen plates return, the level
+shifter's delay at ss_cold, and the peaking time at code 8 of the drawn channel at every corner.
+Eight planted faults are run: the integrator's C1 and C2 bases exchanged in both views (caught by
+function_gain_tt and by the integrator's d row), one unit of R1 shorted in both views (caught on
+the model by model_peaking_tt), two of the differentiator's pad groups joined in its layout and a
+dropped via in output_amp's input pair (both caught by LVS), a bypass line run beside vref_raw in
+the bias layout (caught by its vref_raw row), a dropped via between the differentiator and
+output_amp in the channel (caught by `make channel-lvs`), and the controller's shift order
+reversed (caught by logic_bench).
 
 Every binding row of the specification and every stretch row is met at the five corners. The
 open items are listed below.
 
 - The sign-off command's LVS cannot read the kit's isolbox in the integrator's schematic, so the
-  integrator's configuration ends SIGNOFF OPEN. Its extraction is compared with the schematic
-  device by device, and `make isolated-well` checks the isolated p-well.
+  configurations of the integrator and of the channel end SIGNOFF OPEN. The integrator's
+  extraction is compared with the schematic device by device, netgen matches the drawn channel
+  with its schematic (`make channel-lvs`), and `make isolated-well` checks the isolated p-wells of
+  the integrator and of both integrators in the channel.
 - The junction of the integrator's PMOS follower n-well to the substrate (about 21 fF on a
   low-impedance node) is in neither view, because the command reads none of the kit's models for
   it. Added by hand at tt, it moved d of the pole pair by -0.13%.
-- Every block is drawn and simulated from its extraction, but the channel is not placed as a
-  whole: the wiring between blocks is an estimate (`spice/channel.sp`).
+- The channel's benches simulate the leaves from their own extractions with the drawn channel's
+  wiring as a capacitance on each net (`spice/channel.sp`); the drawn channel as a whole is
+  simulated in its own configuration at code 8 only. The command's LVS stops at the isolbox in
+  the channel too, and netgen's match (`make channel-lvs`) stands in for it.
 - Supply rejection in the signal band is set by VREF (section 9).
 - Operation at 3.6 V stresses gate oxide rated for 3.3 V (section 3).
 - The controller block does not meet the global density rules of the KLayout deck on its own. Fill
