@@ -1034,9 +1034,10 @@ unless another run is named.
        `signoff/output_amp.toml` at every corner; every channel bench at every corner
    * - P5-3
      - The block configurations and the channel's add minutes to CI.
-     - The channel's configuration runs beside the others in `.ci/run`; its extraction takes
-       9 s and its five pulse runs about 20 s each. The CI run of commit 2c11d2f on a clean clone took 17.1 minutes of wall time and
-       103.9 CPU-minutes (101.9 user, 2.0 system): `signoff/ilmara.toml` 869 s of wall time,
+     - The channel's configuration runs beside the others in `.ci/run`. Its extraction takes
+       9 s, and its five pulse runs took 23 s of wall time side by side when it ran alone. The CI
+       run of commit 2c11d2f on a clean clone took 17.1 minutes of wall time and 103.9
+       CPU-minutes (101.9 user, 2.0 system): `signoff/ilmara.toml` 869 s of wall time,
        `signoff/channel.toml` 274 s beside it with 273 s of CPU. `make times` was not run.
      - CI run, wall and CPU time of each configuration (README, section 5)
    * - P7-6
@@ -1044,10 +1045,12 @@ unless another run is named.
        at the channel's pins.
      - vdd and vss each 22 um of TopMetal2 across the pitch, as two 11 um straps. At 31 mA for
        sixteen channels fed from both ends, the busier strap (18.9 mA) drops 7.6 mV at the typical
-       11 mOhm per square, 10.3 mV at the kit's highest 14.5 mOhm per square if it carried its
-       current alone, and a 22 um rail 8.5 mV there. The worst path from a strap to a block, the
-       VREF buffer's vdd, has 0.57 Ohm. The far channel ran at 2.979 V, 3.0 V less 8.5 and 2 mV on
-       each rail, at ss_cold and ss_hot, and every row that applies at every corner is met:
+       11 mOhm per square, and 10.0 mV at the kit's highest 14.5 mOhm per square if it carried its
+       current alone, against 8.2 mV for one 22 um rail there. In every channel a TopMetal1 rail
+       ties the two vdd straps together and the Metal1 guards tie the two vss straps more weakly,
+       which shares part of the current between them. The worst path from a strap to a block, the VREF buffer's vdd, has 0.57 Ohm. The far channel
+       ran at 2.979 V, 3.0 V less 8.5 mV (at 15 mOhm per square) and 2 mV on each rail, at
+       ss_cold and ss_hot, and every row that applies at every corner is met:
        peaking time after trim 179.1 to 180.5 ns, wake_supply_step 2.27 mV, test charge 1.002 to
        1.003.
      - `make rails` on commit 8a1840e (before the channel's own wire loads)

@@ -165,7 +165,8 @@ the step. A second full-scale step 10 us after the first reaches 0.27% below to 
 amplitude of a single one, measured from the baseline, and a second pulse 1 us after the first is
 within 0.48% of the first after the first's tail is taken off. A 2x overload clips at 1.39 to
 1.67 V above the baseline and recovers in 0.48 to 0.68 us. These figures are from `make pileup`
-at tt, ss_cold and ff_hot on commit ccb83b7, with every block extracted.
+at tt, ss_cold and ff_hot on commit ccb83b7, with every block extracted and the estimated wire
+loads.
 
 ## 5 Trim procedure and test pulse
 
@@ -299,8 +300,8 @@ time.
 
 ## 9 Typical characteristics
 
-The curves below come from transistor runs at tt on commit ccb83b7 with every block extracted
-(`make plots curves`): the pulse at code 8 (pulse bench), the pulses of all 16 codes (trim bench:
+The curves below come from transistor runs at tt on commit ccb83b7 with every block extracted and
+the estimated wire loads, before the channel was drawn (`make plots curves`): the pulse at code 8 (pulse bench), the pulses of all 16 codes (trim bench:
 every code on a 0.7 us record, the picked code 8 on to 1.4 us), the wake-up from a discharged
 sleep (wake bench) and the gain from vdd to out and to out - vref at the five corners (psrr
 bench).
