@@ -17,8 +17,6 @@ for cell in layout.each_cell():
     block = pya.Region(cell.shapes(psd)).interacting(pya.Region(cell.shapes(polyres)))
     cell.shapes(extblock).insert(block)
     drawn += 1
-resistors = sum(
-    1 for it in layout.top_cell().begin_shapes_rec(polyres)
-)
+resistors = sum(1 for _ in layout.top_cell().begin_shapes_rec(polyres))
 layout.write(gds)
 print(f"{gds}: EXTBlock in {drawn} resistor cells, {resistors} resistors")

@@ -17,18 +17,11 @@ if {[dict keys $found] ne [dict keys $outs]} {
     lappend failures "integrators [dict keys $found] found, not [dict keys $outs]"
 }
 
-# MNF wholly over the nBuLay, checked in the integrator itself
+# MNF's outline, checked against the nBuLay in the integrator itself
 if {$cell eq "integrator"} {
-    flatten well_probe
-    load well_probe
-    lassign [nbulay [dict get $found integrator]] x1 y1 x2 y2
-    load integrator
     select cell MNF
-    lassign [box values] mx1 my1 mx2 my2
+    set follower [box values]
     select clear
-    if {$mx1 < $x1 || $my1 < $y1 || $mx2 > $x2 || $my2 > $y2} {
-        lappend failures "MNF ($mx1 $my1 $mx2 $my2) is not inside the nBuLay ($x1 $y1 $x2 $y2)"
-    }
 }
 
 # isolbox of the schematic at the drawn size, the ring's outer edge 0.4 um
@@ -45,6 +38,12 @@ flatten ${cell}_wells
 load ${cell}_wells
 dict for {use outline} $found {
     lassign [nbulay $outline] x1 y1 x2 y2
+    if {[info exists follower]} {
+        lassign $follower mx1 my1 mx2 my2
+        if {$mx1 < $x1 || $my1 < $y1 || $mx2 > $x2 || $my2 > $y2} {
+            lappend failures "MNF ($mx1 $my1 $mx2 $my2) is not inside the nBuLay ($x1 $y1 $x2 $y2)"
+        }
+    }
     set drawn_l [expr {$x2 - $x1 + 0.8}]
     set drawn_w [expr {$y2 - $y1 + 0.8}]
     if {abs($iso_l - $drawn_l) > 0.01 || abs($iso_w - $drawn_w) > 0.01} {

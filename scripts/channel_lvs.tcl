@@ -5,7 +5,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build lvs]
 file mkdir $work
-set ports  {in out qinj rest tbus iref en trim0 trim1 trim2 trim3 tsel0 tsel1 fire vdd dvdd vss}
 set leaves {integrator differentiator output_amp bias vref_buffer test_access level_shifter}
 set setup  [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech netgen ihp-sg13g2_setup.tcl]
 
@@ -46,7 +45,9 @@ foreach leaf $leaves {
         if {![string match "*isolbox*" $line]} { lappend schematic $line }
     }
 }
-lappend schematic {*}[netlist [file join $root build spice channel.sp]]
+set channel [netlist [file join $root build spice channel.sp]]
+lappend schematic {*}$channel
+set ports [lrange [lsearch -inline -glob $channel ".subckt channel *"] 2 end]
 set dropped_schematic [write_netlist [file join $work schematic.spice] $schematic]
 
 # layout: Magic's flat extraction without its wiring capacitance, whose probe
@@ -59,12 +60,17 @@ foreach line [netlist [file join $root build layout channel channel_flat.spice]]
 }
 set dropped_layout [write_netlist [file join $work layout.spice] $layout]
 
+# a report left from an earlier run must not stand in for this one
 cd $work
+file delete -force report.out
 catch {exec netgen -batch lvs "layout.spice channel_flat" "schematic.spice channel" $setup \
     report.out > netgen.log 2>@1}
-set file [open report.out]
-set report [read $file]
-close $file
+set report ""
+if {[file exists report.out]} {
+    set file [open report.out]
+    set report [read $file]
+    close $file
+}
 if {![regexp -line {^Final result: (.*)$} $report -> result]} { set result "no final result" }
 regexp -line {^Number of devices: *(\d+)} $report -> devices
 if {$result ne "Circuits match uniquely."} {

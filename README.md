@@ -282,7 +282,7 @@ and the undershoot is the largest deviation after the pulse first returns throug
 | ota_dc | output_amp DC transfer over baseline - 0.1 V to + 1.1 V | gain_dev_pct |
 | vref_zout, vref_wake | VREF buffer alone | zout at 1 to 30 MHz, residuals after en |
 | psrr | ac from vdd to out and to out - vref, enabled, code 8 | psrr_* and psrr_rel_* at 1 kHz, 100 kHz, 1 MHz and 10 MHz |
-| channel_pulse | deck of `signoff/channel.toml`: the drawn channel from its own flat extraction with its rest divider, pulse at code 8 | as pulse |
+| channel_pulse | `signoff/channel.toml`: the pulse deck, with the channel taken from its own flat extraction | as pulse |
 | pileup | outside CI: two steps 10 us apart, a second pulse 1 us later, a 2x step | amplitudes, time to return within 5 mV |
 | model | Tcl: fits in place at the corner, then the model in Icarus and the transistor channel at code 8, then the tester procedure on the model at all 16 codes and one transistor pulse at the picked code | tp_ns, gain, amp_err_pct, tp_err_pct, tp_nopair_err_pct, tester_code, tester_tp_codeNN_ns, tester_tp_transistor_ns |
 | controller | deck: the controller in Icarus through d_cosim loads code 5 and fires into an inverting charge preamplifier, 2.5 us | code_err, fire_edges, pulse_v, settle_mv, tp_ns |
