@@ -1043,16 +1043,16 @@ unless another run is named.
    * - P7-6
      - Rails sized for current alone drop 0.44 V over 3.2 mm, while every row is signed at 3.0 V
        at the channel's pins.
-     - vdd and vss each 22 um of TopMetal2 across the pitch, as two 11 um straps. At 31 mA for
-       sixteen channels fed from both ends, the busier strap (18.9 mA) drops 7.6 mV at the typical
-       11 mOhm per square, and 10.0 mV at the kit's highest 14.5 mOhm per square if it carried its
-       current alone, against 8.2 mV for one 22 um rail there. In every channel a TopMetal1 rail
-       ties the two vdd straps together and the Metal1 guards tie the two vss straps more weakly,
-       which shares part of the current between them. The worst path from a strap to a block, the VREF buffer's vdd, has 0.57 Ohm. The far channel
-       ran at 2.979 V, 3.0 V less 8.5 mV (at 15 mOhm per square) and 2 mV on each rail, at
-       ss_cold and ss_hot, and every row that applies at every corner is met:
-       peaking time after trim 179.1 to 180.5 ns, wake_supply_step 2.27 mV, test charge 1.002 to
-       1.003.
+     - vdd and vss each 22 um of TopMetal2 across the pitch, as two 11 um straps. By hand, at 31 mA
+       for sixteen channels fed from both ends, the busier strap (18.9 mA) drops 7.6 mV at the
+       typical 11 mOhm per square, and 10.0 mV at the kit's highest 14.5 mOhm per square if it
+       carried its current alone, against 8.2 mV for one 22 um rail there. In every channel a
+       TopMetal1 rail ties the two vdd straps together and the Metal1 guards tie the two vss straps
+       more weakly, which shares part of the current between them. The worst path from a strap to a
+       block, the VREF buffer's vdd, has 0.57 Ohm. The far channel ran at 2.979 V, 3.0 V less 8.5
+       mV (at 15 mOhm per square) and 2 mV on each rail, at ss_cold and ss_hot, and every row that
+       applies at every corner is met: peaking time after trim 179.1 to 180.5 ns, wake_supply_step
+       2.27 mV, test charge 1.002 to 1.003.
      - `make rails` on commit 8a1840e (before the channel's own wire loads)
 
 Runs repeated with every block drawn

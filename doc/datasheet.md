@@ -346,8 +346,9 @@ lines run in a band along one long edge and the node lines and the test bus alon
 behind a vss line, and qinj leaves on TopMetal1 between vss strips over a vss plate.
 
 vdd and vss cross the whole pitch on TopMetal2, each as two 11 um straps, and dvdd as one 4 um
-strap, so that an array joins them by abutment. Sixteen channels draw 31 mA. Fed from both ends
-of the 3.2 mm array, the busier strap of a pair (output_amp, the VREF buffer and bias, 18.9 mA)
+strap, so that an array joins them by abutment. Sixteen channels draw 31 mA. By hand from the
+kit's sheet and via resistances (the figures are in `layout/channel.tcl`), fed from both ends of
+the 3.2 mm array, the busier strap of a pair (output_amp, the VREF buffer and bias, 18.9 mA)
 drops 7.6 mV in the middle at the typical 11 mOhm per square of TopMetal2, and the worst path from
 a strap to a block, the VREF buffer's vdd, has 0.57 Ohm (0.3 mV at its 494 uA). The far channel
 of such an array was run at 2.979 V, 3.0 V less the drop of both rails, at ss_cold and ss_hot
