@@ -12,7 +12,8 @@ out = vref - (vref - in) k = 1.7591 V, k = Rd/(Rd + Rpz) = 1/1114
 Rpz current 0.31 uA, no bias current
 Cd at code 8 = 16.0 pF (Cb 10.81 pF + 8 Cu), tau_d = (Rd || Rpz) Cd = 44.0 ns
 Rpz Cd = 49.0 us against the 50 us preamplifier decay
-Pads: Cu = 0.649 pF, bits of 1, 2, 4 and 8 unit capacitors} -600 -850 0 0 0.25 0.25 {}
+Pads: Cu = 0.649 pF, bits of 1, 2, 4 and 8 unit capacitors
+An off pad sits at out through MSH, in sleep too} -600 -850 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=in}
 C {opin.sym} -600 -560 0 0 {name=p2 lab=out}
 C {iopin.sym} -600 -520 0 0 {name=p3 lab=vref}
@@ -246,3 +247,24 @@ C {sg13g2_pr/rppd.sym} -300 570 0 0 {name=RD w=2e-6 l=21.04e-6 model=rppd body=v
 C {lab_pin.sym} -300 540 0 0 {name=l104 lab=out}
 C {lab_pin.sym} -300 600 0 0 {name=l105 lab=vref}
 T {2.75 kOhm, tau_d with Cd} -280 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -340 0 0 {name=MSH0 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 -370 0 0 {name=l300 lab=pad0}
+C {lab_pin.sym} -120 -310 0 0 {name=l301 lab=out}
+C {lab_pin.sym} -160 -340 0 0 {name=l302 lab=t0_b}
+C {lab_pin.sym} -120 -340 0 0 {name=l303 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -340 0 0 {name=MSH1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 -370 0 0 {name=l304 lab=pad1}
+C {lab_pin.sym} 40 -310 0 0 {name=l305 lab=out}
+C {lab_pin.sym} 0 -340 0 0 {name=l306 lab=t1_b}
+C {lab_pin.sym} 40 -340 0 0 {name=l307 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -340 0 0 {name=MSH2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 -370 0 0 {name=l308 lab=pad2}
+C {lab_pin.sym} 360 -310 0 0 {name=l309 lab=out}
+C {lab_pin.sym} 320 -340 0 0 {name=l310 lab=t2_b}
+C {lab_pin.sym} 360 -340 0 0 {name=l311 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 -340 0 0 {name=MSH3 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 -370 0 0 {name=l312 lab=pad3}
+C {lab_pin.sym} 1000 -310 0 0 {name=l313 lab=out}
+C {lab_pin.sym} 960 -340 0 0 {name=l314 lab=t3_b}
+C {lab_pin.sym} 1000 -340 0 0 {name=l315 lab=vss}
+T {shorts the pad across its units while the bit is off, so that no plate floats} 1020 -365 0 0 0.2 0.2 {}

@@ -389,3 +389,45 @@ Bottom plate on vdd holds the gate to vdd in a droop} 3980 640 0 0 0.2 0.2 {}
 T {MPD, MND, MPN and the power-down switches stay on the
 unfiltered side. The filtered gates draw no DC current, so the
 switches pull them off through the resistors in about 0.1 us.} 2940 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 -330 0 0 {name=MTH0 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -360 0 1 {name=l400 lab=c1p0}
+C {lab_pin.sym} 780 -300 0 1 {name=l401 lab=mid}
+C {lab_pin.sym} 740 -330 0 1 {name=l402 lab=t0_b}
+C {lab_pin.sym} 780 -330 0 1 {name=l403 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 20 0 0 {name=MSH0 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -10 0 1 {name=l404 lab=c2p0}
+C {lab_pin.sym} 780 50 0 1 {name=l405 lab=sum}
+C {lab_pin.sym} 740 20 0 1 {name=l406 lab=t0_b}
+C {lab_pin.sym} 780 20 0 1 {name=l407 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 -330 0 0 {name=MTH1 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 -360 0 1 {name=l408 lab=c1p1}
+C {lab_pin.sym} 1760 -300 0 1 {name=l409 lab=mid}
+C {lab_pin.sym} 1720 -330 0 1 {name=l410 lab=t1_b}
+C {lab_pin.sym} 1760 -330 0 1 {name=l411 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 20 0 0 {name=MSH1 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 -10 0 1 {name=l412 lab=c2p1}
+C {lab_pin.sym} 1760 50 0 1 {name=l413 lab=sum}
+C {lab_pin.sym} 1720 20 0 1 {name=l414 lab=t1_b}
+C {lab_pin.sym} 1760 20 0 1 {name=l415 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -330 0 0 {name=MTH2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 -360 0 1 {name=l416 lab=c1p2}
+C {lab_pin.sym} 2900 -300 0 1 {name=l417 lab=mid}
+C {lab_pin.sym} 2860 -330 0 1 {name=l418 lab=t2_b}
+C {lab_pin.sym} 2900 -330 0 1 {name=l419 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 20 0 0 {name=MSH2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 -10 0 1 {name=l420 lab=c2p2}
+C {lab_pin.sym} 2900 50 0 1 {name=l421 lab=sum}
+C {lab_pin.sym} 2860 20 0 1 {name=l422 lab=t2_b}
+C {lab_pin.sym} 2900 20 0 1 {name=l423 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4340 -330 0 0 {name=MTH3 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4360 -360 0 1 {name=l424 lab=c1p3}
+C {lab_pin.sym} 4360 -300 0 1 {name=l425 lab=mid}
+C {lab_pin.sym} 4320 -330 0 1 {name=l426 lab=t3_b}
+C {lab_pin.sym} 4360 -330 0 1 {name=l427 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4340 20 0 0 {name=MSH3 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4360 -10 0 1 {name=l428 lab=c2p3}
+C {lab_pin.sym} 4360 50 0 1 {name=l429 lab=sum}
+C {lab_pin.sym} 4320 20 0 1 {name=l430 lab=t3_b}
+C {lab_pin.sym} 4360 20 0 1 {name=l431 lab=vss}
+T {holds the pad at mid while the bit is off, so that no plate floats} 860 -350 0 0 0.2 0.2 {}
+T {holds the pad at sum while the bit is off, so that no plate floats} 860 0 0 0 0.2 0.2 {}
