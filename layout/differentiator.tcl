@@ -76,8 +76,10 @@ foreach row {0} {
 rect metal5 78.5 [expr {$base_y - 3.0}] 80.5 [expr {$base_y + 3.0}]
 
 # ------------------------------------------------------------------------------
-# Pad switches beside their groups: NMOS at x 130, PMOS at x 136.5
+# Pad switches beside their groups: NMOS at x 130, PMOS at x 136.5, and the
+# hold NMOS left of the ptap at x 126.2
 # ------------------------------------------------------------------------------
+set hold_x 126.2
 set nmos_x 130.0
 set pmos_x 136.5
 set pad_x  133.0
@@ -95,11 +97,15 @@ foreach {bit w cy units} {3 32 21.0 125.0 2 16 55.5 125.0 1 8 83.5 {} 0 4 73.5 1
     device MSN$bit sg13_hv_nmos 0 $nmos_x $cy w $w l 0.6 nf 1 {*}$mos
     device MSP$bit sg13_hv_pmos 0 $pmos_x $cy w $w l 0.5 nf 1 {*}$mos
     set quarter [expr {$w / 4.0}]
+    set pad_y [expr {$cy + $quarter}]
+    set hold [expr {$w / 4}]
+    device MSH$bit sg13_hv_nmos 0 $hold_x $pad_y w $hold l 0.6 nf 1 {*}$mos
 
-    # pad: both drains up to the group's bottom plates
-    set y [expr {$cy + $quarter}]
-    strap [expr {$nmos_x - 0.7}] [expr {$pmos_x - 0.2}] $y \
-        [list [lindex [columns $nmos_x 1 0.6 d] 0] [lindex [columns $pmos_x 1 0.5 d] 0]]
+    # pad: the three drains up to the group's bottom plates
+    set y $pad_y
+    strap [expr {$hold_x - 0.7}] [expr {$pmos_x - 0.2}] $y \
+        [list [lindex [columns $hold_x 1 0.6 d] 0] [lindex [columns $nmos_x 1 0.6 d] 0] \
+            [lindex [columns $pmos_x 1 0.5 d] 0]]
     tower $pad_x $y 2 5
     if {$units ne ""} {
         rect metal5 [expr {$units - 0.5}] [expr {$y - 1.0}] [expr {$pad_x + 0.6}] [expr {$y + 1.0}]
@@ -111,12 +117,21 @@ foreach {bit w cy units} {3 32 21.0 125.0 2 16 55.5 125.0 1 8 83.5 {} 0 4 73.5 1
         [list [lindex [columns $nmos_x 1 0.6 s] 0] [lindex [columns $pmos_x 1 0.5 s] 0]]
     via via2 $in_x $y
 
+    # The hold source rises to the units' top plates 2 um below the pad, where its
+    # Metal5 pad clears the strap to the units.
+    set source [lindex [columns $hold_x 1 0.6 s] 0]
+    set y [expr {$pad_y - 2.0}]
+    vertical metal1 $source $y $pad_y 0.26
+    tower $source $y 1 6
+    rect metal6 124.0 [expr {$y - 1.0}] $source [expr {$y + 1.0}]
+
     # gates out to the right edge
     set top [expr {$cy + $w / 2.0}]
     gate $nmos_x $cy $w [expr {$top + 1.0}]
     gate $pmos_x $cy $w [expr {$top + 2.0}]
+    gate $hold_x $pad_y $hold [expr {$top + 2.0}]
     rect metal2 [expr {$nmos_x - 0.25}] [expr {$top + 0.75}] $edge [expr {$top + 1.25}]
-    rect metal2 [expr {$pmos_x - 0.25}] [expr {$top + 1.75}] $edge [expr {$top + 2.25}]
+    rect metal2 [expr {$hold_x - 0.25}] [expr {$top + 1.75}] $edge [expr {$top + 2.25}]
     pin t$bit     metal2 [expr {$edge - 1.0}] [expr {$top + 0.75}] $edge [expr {$top + 1.25}]
     pin t${bit}_b metal2 [expr {$edge - 1.0}] [expr {$top + 1.75}] $edge [expr {$top + 2.25}]
 }
