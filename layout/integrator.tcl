@@ -154,6 +154,67 @@ rect nwell 38.0 27.9 88.0 37.0
 tap_row hvnsd hvnsc 29.0 38.8 87.2
 
 # ------------------------------------------------------------------------------
+# Pad holds: each off pad to its bank's top plate
+# ------------------------------------------------------------------------------
+# C2 lanes for t3_b to t0_b under the bank
+set lane_hold {3 44.65 2 45.35 1 46.05 0 46.75}
+
+# C1: MTH to mid, gate contact below and down to the t_b lanes on Metal3
+# The devices sit 95 nm low, which centres their drain columns on the strap.
+# The channel lands its t_b lines on Metal3 pads over these lanes at x 55 to
+# 59.5, so no gate riser may run there.
+set hold {topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0 guard 0}
+set ysh [expr {$ysn - 0.095}]
+foreach {k orient cx drop} {3 0 60.5 46.0 2 h 63.71 68.0 1 h 73.71 79.0 0 0 84.79 86.0} {
+    device MTH$k sg13_hv_nmos $orient $cx $ysh w 0.5 l 0.6 nf 1 {*}$hold
+    set d [columns $cx 1 0.6 d $orient]
+    set s [columns $cx 1 0.6 s $orient]
+    strap [expr {min($d, $drop) - 0.2}] [expr {max($d, $drop) + 0.2}] $ysn $d
+    rect metal1 [expr {$s - 0.13}] $ysn [expr {$s + 0.13}] 44.85
+    via via1 $s 44.65
+    rect metal1 [expr {$cx - 0.18}] 39.67 [expr {$cx + 0.18}] 40.0
+    rect metal2 [expr {$cx - 0.25}] 39.67 [expr {$cx + 0.25}] 40.03
+    via via1 $cx 39.85
+    via via2 $cx 39.85
+    set lane [dict get $lane_tb $k]
+    vertical metal3 $cx $lane 39.85
+    via via2 $cx $lane
+}
+
+# mid from the C1 base drop, above the t lanes
+vertical metal3 10.0 44.45 44.75 0.6
+via via2 10.0 44.65
+horizontal metal2 44.65 10.0 85.28
+
+# t_b lanes up past the t lanes
+foreach {k y} $lane_tb {
+    set x [expr {90.2 - $k}]
+    set up [dict get $lane_hold $k]
+    horizontal metal2 $y 82.0 $x
+    vertical metal3 $x $y $up
+    via via2 $x $y
+    via via2 $x $up
+}
+
+# C2: MSH to sum, drawn as MSW
+foreach {k orient cx drop} {3 0 145.29 133.75 2 h 150.41 154.75 1 h 160.71 165.25 0 0 171.79 172.0} {
+    device MSH$k sg13_hv_nmos $orient $cx $ysn w 0.5 l 0.6 nf 1 {*}$mos
+    set d [columns $cx 1 0.6 d $orient]
+    set s [columns $cx 1 0.6 s $orient]
+    rect metal1 [expr {$d - 0.15}] [expr {$ysw - 0.16}] [expr {$d + 0.15}] [expr {$ysw + 0.16}]
+    strap [expr {min($d, $drop) - 0.2}] [expr {max($d, $drop) + 0.2}] $ysw $d
+    rect metal1 [expr {$s - 0.13}] 38.84 [expr {$s + 0.13}] $ysn
+    via via1 $s 39.0
+    set lane [dict get $lane_hold $k]
+    gate $cx $ysn 0.5 $lane
+    horizontal metal2 $lane [expr {90.2 - $k}] $cx
+}
+
+# sum under the C2 row
+via via2 92.0 39.0
+horizontal metal2 39.0 92.0 172.28
+
+# ------------------------------------------------------------------------------
 # Plates to the core
 # ------------------------------------------------------------------------------
 # C1 base: bottom plate on out, top plate on mid
