@@ -9,18 +9,19 @@
 * The regulator holds vdd through 0.1 Ohm at DC and 3.2 Ohm above its loop
 * bandwidth (L/R = 0.5 us), with 1 nF of decoupling on the die. Fifteen
 * neighbouring channels of 2 mA wake on the same en edge, so the rail droops
-* by about 100 mV and recovers with 0.5 us.
+* by about 100 mV and recovers with 0.5 us. The reference starts from its
+* operating point with the inductor carrying the load. The discharged run
+* starts with the decoupling charged to vdd and no current in the inductor.
 vreg    vreg    0     {vdd}
 rreg_dc vreg    vreg1 0.1
 rreg_hf vreg1   vdd   3.1
 lreg    vreg1   vdd   1.55u
-cdec    vdd     0     1n
+cdec    vdd     0     1n    ic={vdd}
 ineigh  vdd     0     pwl(0 {ineighbours * awake} {ten} {ineighbours * awake} {ten + 50n} {ineighbours})
 vdvdd   dvdd    0     {dvdd}
 
 .include dut.sp
 .include preamp_step.sp
-.ic v(vdd)={vdd}
 
 .control
 save v(out) v(xdut.xch.vref) v(vdd) v(xdut.xch.xbias.bypass)
