@@ -444,3 +444,40 @@ corner is named.
 - Cause: the command's own connectivity check is the lvs item that the isolbox stops.
 - Fix: `make channel-lvs` matches Magic's flat extraction of the channel with its schematic in
   netgen, isolbox aside. CI runs it, and the fault is caught by it ('channel lvs FAILED').
+
+## 42 Floating pad plates after a long sleep at 85 C
+
+- Symptom: woken from the operating point with en low, which is where a sleep of seconds leaves the
+  channel at 85 C, the amplitude 2 us after en missed 1%. The drawn channel gave 1.19% at tt, 85 C
+  and code 7 (wake_sleep bench of `signoff/channel.toml`), and the schematic channel 1.47% with a
+  3.8 mV baseline error at ss_hot and code 3, where the channel with its leaves extracted gave
+  0.86%. The wake bench, which starts from discharged nodes, read 0.014% at most.
+- Cause: the lower plate of an off padding capacitor floated behind its off switch. Junction
+  leakage, mostly that of the PMOS switch's drain in its n-well at vdd, took the differentiator's
+  bit-3 plate to 2.27 V in the sleeping operating point at ss_hot. At en, node3 rises by 1.29 V
+  with VREF, which drove the plate to 3.3 to 3.4 V, above the 3.0 V rail. The PMOS drain junction
+  then conducted and loaded node3 while the plate discharged. The integrators' off C2 plates sat at
+  vss and were driven 0.10 to 0.21 V below it at wake at ff_cold and ff_hot (schematic, code 0).
+- Fix: each pad has a hold NMOS on the bit's complement that ties its plate to the units' other
+  plate while the bit is off (to out in the differentiator, to mid and sum in the integrator). At
+  code 0 every off plate then stays within 0.08 to 1.97 V at wake at the five corners, and the
+  drawn channel woken from its sleeping operating point is within 0.019% and 0.71 mV at each
+  corner's picked code and at tt, 85 C with code 7. The peaking time at code 8 of the drawn channel
+  rose by 0.6% (180.58 to 181.64 ns at tt), within the trim.
+- Note: in the drawn channel at ss_hot the sleeping operating point converges only through
+  ngspice's transient fallback, which does not give leakage the seconds it needs to set a floating
+  plate, so that case read 0.005% before the fix. Longer fallback transients (`optran` of 1 s and
+  30 s) either left the plates unsettled or failed. With no floating plate left, the fallback gives
+  the settled state.
+
+## 43 wake_supply reference not settled
+
+- Symptom: the wake_supply row read 2.1 to 4.4 mV, while the same regulator with the reference run
+  on the settled supply gave about 11 mV at tt.
+- Cause: the `.ic` on vdd that starts the discharged run also held vdd during the reference's
+  operating point, so the regulator's inductor started without the load current and the reference
+  itself drooped by about 100 mV at t = 0. Its baseline at 2.2 us was still 7 mV below its final
+  value.
+- Fix: the initial condition sits on the decoupling capacitor, where ngspice uses it with uic
+  alone, so the reference starts from its own operating point. The row now misses (9.3 to
+  11.6 mV with the leaves extracted) and stands unmet in `signoff/pending`.
