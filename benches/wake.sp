@@ -1,5 +1,5 @@
 * wake: pulse 1 us and 2 us after enable from a discharged sleep
-.param code=8 amp=0.25 tstep=2.2u awake=1 ten=100n tsel=0 tfire=1 thold=1
+.param code=8 amp=0.25 tstep=300n awake=1 ten=100n tsel=0 tfire=1 thold=1
 .include ../spice/ilmara.sp
 .include fixture.sp
 .include preamp_step.sp
@@ -8,7 +8,7 @@
 save v(out) v(xdut.xch.vref)
 
 * steady state, enabled at the operating point
-tran 2n 2.6u
+tran 2n 650n
 wrdata wake_ref.txt v(out) v(xdut.xch.vref)
 destroy all
 
@@ -16,13 +16,13 @@ destroy all
 alterparam awake=0
 alterparam tstep=2.1u
 reset
-tran 2n 2.6u uic
+tran 2n 2.45u uic
 wrdata wake_2us.txt v(out) v(xdut.xch.vref)
 destroy all
 
 alterparam tstep=1.1u
 reset
-tran 2n 1.6u uic
+tran 2n 1.45u uic
 wrdata wake_1us.txt v(out) v(xdut.xch.vref)
 .endc
 .end

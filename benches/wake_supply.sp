@@ -1,5 +1,5 @@
 * wake_supply: pulse 2 us after enable while vdd recovers from the wake-up step
-.param code=8 amp=0.25 tstep=2.2u awake=1 ten=100n tsel=0 tfire=1 thold=1
+.param code=8 amp=0.25 tstep=300n awake=1 ten=100n tsel=0 tfire=1 thold=1
 .param ineighbours=30m
 .include ../spice/ilmara.sp
 
@@ -27,7 +27,7 @@ vdvdd   dvdd    0     {dvdd}
 save v(out) v(xdut.xch.vref) v(vdd) v(xdut.xch.xbias.bypass)
 
 * steady state, enabled at the operating point
-tran 2n 2.6u
+tran 2n 650n
 wrdata wake_ref.txt v(out) v(xdut.xch.vref)
 destroy all
 
@@ -35,7 +35,7 @@ destroy all
 alterparam awake=0
 alterparam tstep=2.1u
 reset
-tran 2n 2.6u uic
+tran 2n 2.45u uic
 wrdata wake_2us.txt v(out) v(xdut.xch.vref)
 meas tran vdd_min_v min v(vdd) from=100n to=1u
 meas tran bypass_end when v(xdut.xch.xbias.bypass)=1.5 fall=1

@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] shaper.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set enable_time 100e-9
+set reference_step 300e-9
 set edge 2.5e-9
 
 # baseline just before the step, since it may still be settling
@@ -14,8 +15,8 @@ proc pulse_figures {wave step_time} {
 
 set reference [shaper::read_wave [file join $folder wake_ref.txt]]
 set reference_vref [shaper::read_wave [file join $folder wake_ref.txt] 2]
-lassign [pulse_figures $reference [expr {2.2e-6 + $edge}]] base_final amplitude_final
-set vref_final [shaper::value_at $reference_vref 2.0e-6]
+lassign [pulse_figures $reference [expr {$reference_step + $edge}]] base_final amplitude_final
+set vref_final [shaper::value_at $reference_vref $reference_step]
 
 # the records to read, 1us and 2us unless the command line names them
 set delays {1us {_1us 1e-6} 2us {"" 2e-6}}
