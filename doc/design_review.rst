@@ -1129,3 +1129,28 @@ on commit 8a1840e counts the same device states as on commit 2ea8e34 (README, se
 with more than 3.3 V across the gate oxide at ff_hot (129 enabled, 171 in sleep), none with only
 drain to source above it, 2 with only a junction above it, and none shorter than its rated
 length.
+
+15 Wake after a long sleep and on a recovering supply
+-----------------------------------------------------
+
+The findings below were met after the channel was drawn. Each is covered by the CI run of commit
+fe6b817.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Failing case
+     - What was done
+     - Run that covers it
+   * - W-1
+     - After seconds of sleep at 85 C, off pad plates float to 2.3 V, and node3's rise at en drives
+       them above vdd: amplitude 1.19% off at tt, 85 C, code 7.
+     - Hold NMOS on each pad ties an off plate to its units' other plate.
+     - wake_sleep rows of `signoff/channel.toml`, each corner at its picked code and tt at 85 C
+   * - W-2
+     - wake_supply's reference drooped 100 mV at t = 0, so the row read 2.1 to 4.4 mV instead of
+       9.3 to 11.6 mV.
+     - Reference from its settled operating point. The row stands unmet in `signoff/pending`.
+     - wake_supply_step and wake_supply_amplitude of `signoff/ilmara.toml`

@@ -28,11 +28,11 @@ set rows {
     integrator_overshoot  "Integrator step overshoot"                  %        "1 max"         C
     phase_margin          "Output amplifier phase margin, 10 pF"       deg      "60 min"        E
     loops_phase_margin    "Other loops, phase margin"                  deg      "60 min"        C
-    wake_baseline         "Baseline error 2 us after enable"           mV       "5 max"         C
-    wake_amplitude        "Amplitude error 2 us after enable"          %        "1 max"         C
-    wake_1us_baseline     "Baseline error 1 us after enable"           mV       "5 (stretch)"   C
-    wake_1us_amplitude    "Amplitude error 1 us after enable"          %        "1 (stretch)"   C
-    wake_supply_step      "Baseline error 2 us after enable, supply recovering" mV "5 max"      C
+    wake_baseline         "Baseline error 2 us after enable, discharged" mV       "5 max"         C
+    wake_amplitude        "Amplitude error 2 us after enable, discharged" %        "1 max"         C
+    wake_1us_baseline     "Baseline error 1 us after enable, discharged" mV       "5 (stretch)"   C
+    wake_1us_amplitude    "Amplitude error 1 us after enable, discharged" %        "1 (stretch)"   C
+    wake_supply_step      "Baseline error 2 us after enable, supply recovering" mV "5 max, missed"      C
     wake_supply_amplitude "Amplitude error 2 us after enable, supply recovering" % "1 max"      C
     sleep_current         "Sleep current at 85 C"                      uA       "2 max"         C
     active_power          "Active power"                               mW       "8 max"         C

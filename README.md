@@ -106,67 +106,68 @@ The ports lie on the two short edges, as given below (y from the long edge with 
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ilmara.toml` in the CI run of commit 2c11d2f
+The figures below come from `signoff run signoff/ilmara.toml` in the CI run of commit fe6b817
 (`.ci/run` on a fresh clone). Every block is simulated from its extracted layout (capacitance
 only), with the wire loads of `spice/channel.sp` taken from the drawn channel's wiring between the
 blocks. They are the worst case over the five corners (tt, ss_cold and ss_hot at 3.0 V, ff_cold
 and ff_hot at 3.6 V, -20 and 85 C) unless a range is given. Each run writes the full table to
 `build/signoff/ilmara/spec/table.md`. The model rows compare the model with the same transistor
 channel, and the logic and flow rows are judged once, with no analog corner. The verdict is
-SIGNOFF PASS.
+SIGNOFF OPEN, because the project's own row wake_supply_step is missed and listed in
+`signoff/pending` (section 6). Every other row is met.
 
 The rows are listed in the following table.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| Peaking time at code 8, tt (function_peaking_tt) | 171 to 189 ns | 180.6 ns | tt |
-| Conversion gain at code 8, tt (function_gain_tt) | 1.9 to 2.1 V/V | 1.993 V/V | tt |
-| Conversion gain at code 8 (function_gain) | 1.8 to 2.2 V/V | 1.958 to 2.016 V/V | ff_hot |
-| Peaking time after trim (peaking_trimmed) | 172.8 to 187.2 ns | 178.7 to 180.7 ns | ff_cold |
-| Peaking time at code 8, untrimmed spread (reported) | 135 to 225 ns | 146.3 to 220.6 ns | ss_hot |
-| Tail from 500 ns after the peak on (tail) | below 1% | 0.0983% | ff_hot |
-| Tail under mismatch, ten samples (tail_mismatch) | below 1% | 0.0852% | tt |
-| Single-integrator overshoot (integrator_overshoot) | below 1% | 0.0452% | ff_hot |
+| Peaking time at code 8, tt (function_peaking_tt) | 171 to 189 ns | 181.7 ns | tt |
+| Conversion gain at code 8, tt (function_gain_tt) | 1.9 to 2.1 V/V | 1.978 V/V | tt |
+| Conversion gain at code 8 (function_gain) | 1.8 to 2.2 V/V | 1.941 to 2.002 V/V | ff_hot |
+| Peaking time after trim (peaking_trimmed) | 172.8 to 187.2 ns | 179.5 to 181.8 ns | ss_cold |
+| Peaking time at code 8, untrimmed spread (reported) | 135 to 225 ns | 147.2 to 221.7 ns | ss_hot |
+| Tail from 500 ns after the peak on (tail) | below 1% | 0.0962% | ff_hot |
+| Tail under mismatch, ten samples (tail_mismatch) | below 1% | 0.0806% | tt |
+| Single-integrator overshoot (integrator_overshoot) | below 1% | 0.0411% | ss_hot |
 | Output amplifier phase margin, extracted (phase_margin) | at least 60 deg | 65.04 deg | ff_cold |
 | Other loops: boosters, compound follower, VREF (loops_phase_margin) | at least 60 deg | 70.32 deg | ff_hot |
-| Baseline 2 us after enable (wake_baseline) | below 5 mV | 0.668 mV | ff_hot |
-| Amplitude 2 us after enable (wake_amplitude) | below 1% | 0.014% | ff_hot |
-| Sleep current at 85 C (sleep_current) | below 2 uA | 1.258 uA | ff_cold and ff_hot, 85 C |
+| Baseline 2 us after enable from discharged nodes (wake_baseline) | below 5 mV | 0.669 mV | ff_hot |
+| Amplitude 2 us after enable from discharged nodes (wake_amplitude) | below 1% | 0.018% | ff_hot |
+| Sleep current at 85 C (sleep_current) | below 2 uA | 1.259 uA | ff_cold and ff_hot, 85 C |
 | Active power at tt (active_power) | below 8 mW | 6.426 mW | tt |
-| Peak nonlinearity over 0 to 1 V (nonlinearity) | below 0.5% | 0.105% | ff_hot |
-| Output noise from .noise (stretch) | below 1 mV rms | 0.915 mV rms | ss_hot |
-| Baseline 1 us after enable (stretch) | below 5 mV | 1.31 mV | ss_cold |
-| Amplitude 1 us after enable (stretch) | below 1% | 0.134% | ss_cold |
-| Undershoot of the whole pulse (undershoot, own) | below 0.2% | 0.0822 to 0.168% | ss_hot |
+| Peak nonlinearity over 0 to 1 V (nonlinearity) | below 0.5% | 0.103% | ff_hot |
+| Output noise from .noise (stretch) | below 1 mV rms | 0.913 mV rms | ss_hot |
+| Baseline 1 us after enable from discharged nodes (stretch) | below 5 mV | 1.42 mV | ss_cold |
+| Amplitude 1 us after enable from discharged nodes (stretch) | below 1% | 0.168% | ss_cold |
+| Undershoot of the whole pulse (undershoot, own) | below 0.2% | 0.0782 to 0.165% | ss_hot |
 | Test charge against Cinj VREF (injection_charge, own) | 0.95 to 1.05 | 1.002 to 1.006 | ff_hot |
-| Test pulse at the output (injection_pulse, own) | at least 0.3 V | 0.689 V | ff_hot |
-| Charge on qinj at wake-up (injection_wake, own) | below 3 fC | 0.653 fC | ss_hot |
+| Test pulse at the output (injection_pulse, own) | at least 0.3 V | 0.683 V | ff_hot |
+| Charge on qinj at wake-up (injection_wake, own) | below 3 fC | 0.179 fC | ss_hot |
 | Charge on qinj at sleep entry (injection_sleep, own) | below 3 fC | 0 fC | every corner |
 | Charge on qinj at sleep entry, fire held high (injection_sleep_fire, own) | below 3 fC | 0.0071 fC | every corner |
-| Charge on qinj at wake-up, fire held high (injection_wake_fire, own) | below 3 fC | 0.0119 fC | ss_hot |
-| Charge on qinj at a reset that clears a held fire, against the test charge (injection_reset, own) | -1.05 to -0.95 | -1.002 to -0.996 | ss_hot |
+| Charge on qinj at wake-up, fire held high (injection_wake_fire, own) | below 3 fC | 0.0153 fC | ss_hot |
+| Charge on qinj at a reset that clears a held fire, against the test charge (injection_reset, own) | -1.05 to -0.95 | -1.002 to -0.995 | ss_hot |
 | Hold levels back within 0.1% after sixteen plates return to one divider (rest_recovery, own) | below 200 us | 113.4 to 162.8 us | ss_hot |
 | Charge on a resting channel's qinj within 500 ns of either edge of fire in another (rest_crosstalk, own) | below 0.1% | 0.0036% | ff_cold |
 | Test bus against the differentiator node (test_bus, own) | below 10 mV | 6.979 mV | ss_hot |
 | Rpz Cd at code 8, tt (pole_zero, own) | 47.5 to 52.5 us | 49.10 us | tt |
-| Baseline 2 us after enable on a recovering vdd (wake_supply_step, own) | below 5 mV | 4.368 mV | ff_hot |
-| Amplitude 2 us after enable on a recovering vdd (wake_supply_amplitude, own) | below 1% | 0.105% | ff_cold |
-| Start-up under mismatch, baseline at 2 us (wake_mismatch, own) | below 5 mV | 0.542 mV | tt |
-| Nonlinearity under mismatch, ten samples (linearity_mismatch, own) | below 0.5% | 0.0668% | tt |
-| Output baseline against VREF, 3 sigma of ten samples (baseline_offset, own) | -120 to 120 mV | -68.48 to 45.54 mV | tt |
-| Peaking time at code 8 over -20 to 85 C, tt (drift_temperature, stretch) | 171 to 189 ns | 177.8 to 184.8 ns | tt, 85 C |
-| Peaking time at code 8 over 3.0 to 3.6 V, tt (drift_supply, stretch) | 171 to 189 ns | 180.4 to 180.9 ns | tt, 3.0 V |
+| Baseline 2 us after enable on a recovering vdd (wake_supply_step, own) | below 5 mV | 9.29 to 11.58 mV, missed (pending) | ff_hot |
+| Amplitude 2 us after enable on a recovering vdd (wake_supply_amplitude, own) | below 1% | 0.268% | ff_hot |
+| Start-up under mismatch, baseline at 2 us (wake_mismatch, own) | below 5 mV | 0.543 mV | tt |
+| Nonlinearity under mismatch, ten samples (linearity_mismatch, own) | below 0.5% | 0.0673% | tt |
+| Output baseline against VREF, 3 sigma of ten samples (baseline_offset, own) | -120 to 120 mV | -56.78 to 44.95 mV | tt |
+| Peaking time at code 8 over -20 to 85 C, tt (drift_temperature, stretch) | 171 to 189 ns | 178.9 to 185.9 ns | tt, 85 C |
+| Peaking time at code 8 over 3.0 to 3.6 V, tt (drift_supply, stretch) | 171 to 189 ns | 181.5 to 182.0 ns | tt, 3.0 V |
 | Output amplifier gain deviation over its swing, extracted (output_amp_dc_gain, own) | below 0.1% | 0.0544% | ss_cold |
 | VREF impedance at 5 MHz (vref_impedance, own) | below 20 Ohm | 2.231 Ohm | ss_hot |
-| Model against transistors, amplitude (model_amplitude) | below 2% | 0.489 to 0.617% | ff_hot |
-| Model against transistors, peaking time (model_peaking) | below 2% | 0.0272 to 0.148% | ss_hot |
-| Model peaking time at code 8, tt (model_peaking_tt, own) | 171 to 189 ns | 180.5 ns | tt |
-| Transistor peaking time at the code picked on the model (peaking_trimmed_model, own) | 172.8 to 187.2 ns | 178.7 to 180.7 ns | ff_cold |
+| Model against transistors, amplitude (model_amplitude) | below 2% | 0.490 to 0.614% | ff_hot |
+| Model against transistors, peaking time (model_peaking) | below 2% | 0.016 to 0.153% | ss_hot |
+| Model peaking time at code 8, tt (model_peaking_tt, own) | 171 to 189 ns | 181.6 ns | tt |
+| Transistor peaking time at the code picked on the model (peaking_trimmed_model, own) | 172.8 to 187.2 ns | 179.5 to 181.8 ns | ss_cold |
 | Controller bench: code at the channel against the loaded one (controller_code, own) | 0 | 0 | every corner |
 | Controller bench: rising edges of fire inside the channel (controller_fire, own) | exactly 1 | 1 | every corner |
-| Controller bench: test pulse at the output (controller_pulse, own) | at least 0.3 V | 0.688 V | ff_hot |
-| Controller bench: output against its baseline before fire (controller_settle, own) | below 1 mV | 0.0514 mV | ss_cold |
-| Controller bench: peaking time of the loaded code 5, one row per corner (controller_peaking_*, own) | between codes 4 and 6 at each corner | 130.9 to 197.9 ns | every corner |
+| Controller bench: test pulse at the output (controller_pulse, own) | at least 0.3 V | 0.681 V | ff_hot |
+| Controller bench: output against its baseline before fire (controller_settle, own) | below 1 mV | 0.107 mV | ss_hot |
+| Controller bench: peaking time of the loaded code 5, one row per corner (controller_peaking_*, own) | between codes 4 and 6 at each corner | 131.8 to 199.0 ns | every corner |
 | Controller testbench around the model (logic_bench) | 0 failures | 0 of 4134 checks | Icarus |
 | Controller outputs unknown after reset (logic_reset) | 0 | 0 | Icarus |
 | Routing, antenna and local DRC violations of the controller (flow_violations) | 0 | 0 | stock flow |
@@ -175,26 +176,43 @@ The rows are listed in the following table.
 
 The wake_supply bench wakes the channel while vdd recovers from its own wake-up step and that of
 fifteen neighbouring channels (30 mA) through a regulator of 0.1 Ohm at DC and 3.2 Ohm above its
-loop bandwidth (L/R = 0.5 us) with 1 nF of decoupling: vdd droops by 90 mV and is still 17 to
-34 mV low when the VREF filter's bypass ends, 0.58 to 0.91 us after en. The baseline 2 us after en
-is then about 0.15 times the vdd error left at the end of the bypass, so vdd must be within 30 mV
-of its final value by then.
+loop bandwidth (L/R = 0.5 us) with 1 nF of decoupling. vdd droops by 90 mV and is still 20 to
+38 mV low when the VREF filter's bypass ends, 0.58 to 0.93 us after en, and the baseline 2 us
+after en misses 5 mV (wake_supply_step, unmet and listed in `signoff/pending`). A vdd step that
+has settled before the bypass ends reaches the baseline about 0.15 times, but a vdd that is still
+recovering reaches it through the VREF filter, which lags it further. The wake rows hold for a
+vdd that has settled when en rises.
+
+The wake_sleep bench of `signoff/channel.toml` wakes the drawn channel from its operating point
+with en low, where a sleep of any length leaves it, with every plate and well set by leakage. Each
+corner runs at the code that the tester procedure picks there, and tt also at 85 C with code 7.
+Each off padding capacitor is held across its units while its bit is off, so no plate floats in
+sleep. The figures below come from the CI run of commit fe6b817.
+
+| Corner and code | Amplitude at 2 us (below 1%) | Baseline at 2 us (below 5 mV) | Amplitude at 1 us (stretch, below 1%) | Baseline at 1 us (stretch, below 5 mV) |
+|---|---|---|---|---|
+| tt, code 8 | 0.013% | 0.535 mV | 0.034% | 1.012 mV |
+| ss_cold, code 4 | 0.006% | 0.335 mV | 0.264% | 0.726 mV |
+| ss_hot, code 3 | 0.009% | 0.366 mV | 0.282% | 0.678 mV |
+| ff_cold, code 14 | 0.019% | 0.636 mV | 0.073% | 1.588 mV |
+| ff_hot, code 13 | 0.016% | 0.710 mV | 0.047% | 1.615 mV |
+| tt at 85 C, code 7 | 0.014% | 0.578 mV | 0.043% | 1.145 mV |
 
 Each drawn block has a configuration of its own, whose rows fail when the layout moves the block,
-and so has the drawn channel. The table below gives their results in the CI run of commit 2c11d2f.
+and so has the drawn channel. The table below gives their results in the CI run of commit fe6b817.
 Each block bench loads the block with its real next stage, drawn and extracted too.
 
 | Configuration | Area | Extracted wiring | Block rows | Verdict |
 |---|---|---|---|---|
 | `signoff/output_amp.toml` | 14786 um2 | 497 fF | phase margin at gain 10 into 10 pF, 65.0 to 70.0 deg (at least 60) | SIGNOFF PASS |
-| `signoff/integrator.toml` | 15500 um2 | 543 fF | d of the pole pair from its step into a second integrator, 1.930 to 1.937, each corner within 2% of its schematic value (1.921 to 1.924) | SIGNOFF OPEN: lvs on a 'tool:' row |
-| `signoff/differentiator.toml` | 26733 um2 | 995 fF | tau_d at code 8, tt, 42.66 ns against 42.69 ns on the schematic (within 2%) | SIGNOFF PASS |
+| `signoff/integrator.toml` | 15500 um2 | 625 fF | d of the pole pair from its step into a second integrator, 1.934 to 1.943, each corner within 2% of the schematic value in its row (1.921 to 1.924, before the pad hold devices) | SIGNOFF OPEN: lvs on a 'tool:' row |
+| `signoff/differentiator.toml` | 26733 um2 | 1011 fF | tau_d at code 8, tt, 42.57 ns against 42.69 ns on the schematic before the pad hold devices (within 2%) | SIGNOFF PASS |
 | `signoff/bias.toml` | 12796 um2 | 645 fF | vref_raw 2 us after en at ff_hot, 1.916487 V against 1.916647 V on the schematic (within 0.2 mV); planted fault: a bypass line beside vref_raw | SIGNOFF PASS |
 | `signoff/vref_buffer.toml` | 4816 um2 | 238 fF | phase margin of the buffer's loop into its channel load, 70.3 to 75.0 deg, each corner within 3 deg of its schematic value (71.3 to 76.0 deg) | SIGNOFF PASS |
 | `signoff/test_access.toml` | 8964 um2 | 838 fF | test charge over Cinj times the hold level, tt, 1.0026 against 0.99849 on the schematic (within 1%) | SIGNOFF PASS |
 | `signoff/rest_divider.toml` | 15402 um2 | 852 fF | every hold level within 0.1% after sixteen plates return, tt, 136.65 us against 134.26 us on the schematic (within 5%) | SIGNOFF PASS |
 | `signoff/level_shifter.toml` | 194 um2 | 15 fF | delay from a dvdd edge to out at ss_cold, rising 2.222 ns and falling 5.004 ns against 2.142 and 4.522 ns on the schematic (within 20%) | SIGNOFF PASS |
-| `signoff/channel.toml` | 134800 um2 | 7427 fF, leaves included | peaking time at code 8 of the drawn channel, 146.3 to 220.5 ns, each corner within 2% of the leaves-extracted channel's (0.2 ns above it at every corner); planted fault: a dropped via between the differentiator and output_amp, caught by `make channel-lvs` | SIGNOFF OPEN: lvs on a 'tool:' row |
+| `signoff/channel.toml` | 134800 um2 | 7606 fF, leaves included | peaking time at code 8 of the drawn channel, 147.3 to 221.6 ns, each corner within 2% of the leaves-extracted channel's of commit ccb83b7 (within 0.08 ns of the leaves-extracted channel of the same run); the wake from the settled sleep at each corner's picked code, 0.019% and 0.71 mV at most at 2 us; planted fault: a dropped via between the differentiator and output_amp, caught by `make channel-lvs` | SIGNOFF OPEN: lvs on a 'tool:' row |
 
 The verdicts of the integrator and of the channel are OPEN because the sign-off command's LVS stops
 at the kit's isolbox in the integrator's schematic (section 6). Its extraction is compared with the schematic device by device (pex),
@@ -203,8 +221,8 @@ vref_buffer are simulated from the project's own extractions (`layout/extracted.
 devices and capacitance with each MOS's fingers merged, and the isolbox added to the integrator at
 its drawn size (17.5 by 17.5 um). The other blocks are simulated from the sign-off command's own
 extractions. The channel's own configuration simulates its flat extraction by Magic with one
-isolbox for each integrator. With the drawn wiring as wire loads, code 8 at tt peaks at 180.6 ns,
-and the drawn channel as a whole at 180.6 ns. The bias row's drawn figure sits 0.16 mV below the schematic's, most of it because the
+isolbox for each integrator. With the drawn wiring as wire loads, code 8 at tt peaks at 181.7 ns,
+and the drawn channel as a whole at 181.6 ns. The bias row's drawn figure sits 0.16 mV below the schematic's, most of it because the
 schematic simulates the two bypass switches in the kit's pre-layout mode, which adds overlap and
 fringe capacitance that the extraction carries as wiring instead.
 
@@ -272,7 +290,8 @@ and the undershoot is the largest deviation after the pulse first returns throug
 | loop | output_amp loop gain by Tian's method at gain 10 into 10 pF | pm_deg, ugf_mhz, dc_gain_db |
 | stability | both gain boosters (two-point current injection) and the VREF buffer (Tian) | pm_deg, one per loop |
 | wake | power-up from discharged nodes, step 1 and 2 us after en, against a run enabled at the operating point | baseline_err_mv, amp_err_pct, the 1 us figures, vref residuals |
-| wake_supply | as wake at 2 us, with vdd through a regulator impedance and fifteen neighbours waking | baseline_err_mv, amp_err_pct, bypass_end_us, vdd_at_bypass_end |
+| wake_supply | as wake at 2 us, with vdd through a regulator impedance and fifteen neighbours waking, against the channel awake on the settled supply | baseline_err_mv, amp_err_pct, bypass_end_us, vdd_at_bypass_end |
+| wake_sleep | `signoff/channel.toml`: step 2 us after en from the operating point with en low, the end of a sleep of any length, against the channel awake, at each corner's picked code | baseline_err_mv, amp_err_pct |
 | supply | transient, enabled and then 30 us asleep | active_mw, sleep_ua |
 | linearity | six steps for 0.1 to 1.0 V out | inl_pct (best line, % of 1 V), dc_shift1_mv, dc_shift2_mv |
 | noise | .noise, 1 kHz to 1 GHz | out_rms_mv |
@@ -306,58 +325,62 @@ psrr and vref_wake carry no row, so `signoff run` does not run them; `make psrr`
 do. The operating point uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the
 operating point at ss_cold often ends on singular matrices at the inner nodes of the rppd model.
 
-The CI run of commit 2c11d2f (`.ci/run` on a fresh clone, 8 cores, nothing else running) took
-17.1 minutes of wall time, and its processes used 101.9 minutes of user and 2.0 minutes of system
+The CI run of commit fe6b817 (`.ci/run` on a fresh clone, 8 cores, nothing else running) took
+25.1 minutes of wall time, and its processes used 171.1 minutes of user and 1.8 minutes of system
 CPU time in all. The block configurations and the channel's run side by side while
 `signoff/ilmara.toml` runs, so their wall times overlap it. The netlists, the layouts, their
-extractions, the netgen match and the tests take the rest.
+extractions, the netgen match and the tests take the rest. Each planted layout fault rebuilds only
+its own block.
 
 | Configuration | Wall (s) | CPU, user and system (s) |
 |---|---|---|
-| `signoff/ilmara.toml` | 869 | 5134 and 50 |
-| `signoff/channel.toml` | 274 | 257 and 16 |
-| `signoff/bias.toml` | 179 | 150 and 8 |
-| `signoff/vref_buffer.toml` | 57 | 31 and 3 |
-| `signoff/test_access.toml` | 54 | 24 and 3 |
-| `signoff/rest_divider.toml` | 176 | 97 and 3 |
-| `signoff/level_shifter.toml` | 55 | 21 and 2 |
-| `signoff/integrator.toml` | 161 | 117 and 7 |
-| `signoff/differentiator.toml` | 150 | 66 and 6 |
-| `signoff/output_amp.toml` | 152 | 72 and 6 |
+| `signoff/ilmara.toml` | 1407 | 8507 and 59 |
+| `signoff/channel.toml` | 482 | 921 and 16 |
+| `signoff/bias.toml` | 198 | 198 and 5 |
+| `signoff/vref_buffer.toml` | 88 | 48 and 3 |
+| `signoff/test_access.toml` | 85 | 38 and 2 |
+| `signoff/rest_divider.toml` | 326 | 171 and 3 |
+| `signoff/level_shifter.toml` | 83 | 33 and 2 |
+| `signoff/integrator.toml` | 184 | 164 and 5 |
+| `signoff/differentiator.toml` | 118 | 43 and 3 |
+| `signoff/output_amp.toml` | 121 | 50 and 3 |
 
 Every channel transient runs at a 2 ns step limit. One pulse transient of 2 us at tt with every
-block extracted and the drawn wire loads, run alone, takes 9.3 s of CPU, against 41 s at the
-0.5 ns limit that ngspice takes from `tran 0.5n` (Design failures, entry 35). The benches below
-took the wall times given, each the sum of its runs' own times in the same CI run, side by side
-with the other runs and the other configurations on 8 cores, which stretches each run: the pulse
-bench's transients took 8 to 52 s each there, the longest early in the run. `make times` was not
-run for this work.
+block extracted and the drawn wire loads, run alone, takes 19.4 s of CPU on the machine of that
+run, with or without the pad hold devices, against 9.3 s for the same run on the machine of the
+CI run of commit 2c11d2f. The benches below took the wall times given, each the sum of its runs'
+own times in the same CI run, side by side with the other runs and the other configurations on
+8 cores, which stretches each run. `make times` was not run for this work.
 
 | Bench | Runs | Wall, sum of runs (s) |
 |---|---|---|
-| pulse | 20 (5 corners, 10 samples, 5 drift points) | 414 |
-| trim | 15 (5 corners, 10 samples), 16 codes on 0.7 us and the picked code on 1.4 us each | 2068 |
-| int_step | 5 | 166 |
-| loop | 5 | 3 |
-| stability | 5 | 26 |
-| wake | 15 (5 corners, 10 samples), 3 transients each | 662 |
-| wake_supply | 5, 2 transients each | 159 |
-| supply | 5 at 85 C and 1 at tt | 178 |
-| linearity | 15 (5 corners, 10 samples) | 682 |
-| noise | 1 | 2 |
-| injection | 5, the test pulse and the cases with fire held | 431 |
-| rest_share | 5, one divider and sixteen test_access cells | 325 |
-| diff_ac, ota_dc, vref_zout | 1, 5, 5 | 6 |
-| model | 5, fits, the tester procedure on the model, and transistor pulses at code 8 and at the code picked on the model | 377 |
-| controller | 5, one 2.5 us transient each | 126 |
-| logic | 1 | 15 |
-| flow | 1 | 67 |
+| pulse | 20 (5 corners, 10 samples, 5 drift points) | 701 |
+| trim | 15 (5 corners, 10 samples), 16 codes on 0.7 us and the picked code on 1.4 us each | 3751 |
+| int_step | 5 | 389 |
+| loop | 5 | 5 |
+| stability | 5 | 43 |
+| wake | 15 (5 corners, 10 samples), 3 transients each | 817 |
+| wake_supply | 5, 2 transients each | 172 |
+| supply | 5 at 85 C and 1 at tt | 259 |
+| linearity | 15 (5 corners, 10 samples) | 1080 |
+| noise | 1 | 6 |
+| injection | 5, the test pulse and the cases with fire held | 890 |
+| rest_share | 5, one divider and sixteen test_access cells | 559 |
+| diff_ac, ota_dc, vref_zout | 1, 5, 5 | 7 |
+| model | 5, fits, the tester procedure on the model, and transistor pulses at code 8 and at the code picked on the model | 812 |
+| controller | 5, one 2.5 us transient each | 209 |
+| logic | 1 | 34 |
+| flow | 1 | 117 |
+| channel_pulse (`signoff/channel.toml`) | 5 | 452 |
+| wake_sleep (`signoff/channel.toml`) | 6, 4 transients each | 1217 |
 
 ## 6 Open items
 
 `signoff/pending` lists every row that is not met and every part not built yet, each with its
 reason. Every binding row and every stretch row of the specification is met at the five corners.
-The list holds the controller block's global density rules, three items that the sign-off
+The project's own row wake_supply_step is not met: with the channel and fifteen neighbours waking
+on the wake_supply bench's regulator, the baseline 2 us after en is 9.3 to 11.6 mV from its final
+value (section 3). The list also holds the controller block's global density rules, three items that the sign-off
 command cannot check on the drawn integrator and channel, each with a reason that starts with
 'tool:', and the parts of the specification not built yet: the multi-channel floorplan with its
 crosstalk after extraction, and on-chip storage of the trim code. The command's LVS stops at the
@@ -394,8 +417,8 @@ the output noise below 1 mV, add about 4 dB of it near 3 MHz. A reference that i
 signal band goes with the next architecture round.
 
 Because VREF is a ratio of vdd, the baseline follows a supply that is still settling after the
-chip wakes (0.525 V/V at 1 kHz at tt, psrr bench on commit ccb83b7), so vdd must be within 30 mV of its final value when the
-VREF filter's bypass ends (section 3). The test charge is taken from the shared rest level, 16/30
+chip wakes (0.525 V/V at 1 kHz at tt, psrr bench on commit ccb83b7), so the wake rows hold for a
+vdd that has settled when en rises (section 3). The test charge is taken from the shared rest level, 16/30
 of vdd, so a slow vdd change of 28 mV moves the next test charge by 0.85%. At 3.6 V the devices see
 more than the 3.3 V that the process specification rates: `make voltages` on commit 2ea8e34 counts
 300 device states with more than 3.3 V across the gate oxide at ff_hot (129 enabled, 171 in sleep),

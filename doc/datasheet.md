@@ -8,7 +8,7 @@ a charge-sensitive preamplifier into a quasi-Gaussian CR-(RC)^4 pulse that peaks
 step, with a conversion gain of 2.0 V/V on a baseline at 16/30 of vdd. A 4-bit code pads every
 capacitor of the shaper, so a production tester can trim the peaking time to within 4% at any
 process corner, supply and temperature. Between beam spills the channel sleeps at 0.8 to 1.3 uA
-at 85 C, its rest divider included, and it is ready 2 us after enable. A test-mode controller in the 1.2 V logic domain holds the trim code,
+at 85 C, its rest divider included, and it is ready 2 us after enable from a sleep of any length. A test-mode controller in the 1.2 V logic domain holds the trim code,
 selects a node for the test bus and fires a test charge into the preamplifier's input.
 
 The signal passes two complex-pole Sallen-Key integrators, a pole-zero-cancelled CR differentiator
@@ -80,15 +80,16 @@ with the process and the spread of the passives.
 | Load on out | | 10 | | pF |
 | Preamplifier source resistance | | 1 | | kOhm |
 | Preamplifier decay | | 50 | | us |
-| vdd settled before the VREF bypass ends, 0.6 to 0.9 us after en | | | 30 | mV |
 
 VREF is a ratio of vdd, so the baseline follows the supply (0.52 V/V at 1 kHz, section 9). The
-VREF filter is bypassed for about 0.7 us after en, and a vdd error still present at the end of the
-bypass reaches the baseline about 0.15 times and decays with 1.25 us. With vdd within 30 mV of its
-final value at that moment, the baseline 2 us after en stays within 5 mV. The wake_supply bench
-of the sign-off run (C) shows this with the channel and fifteen neighbours waking on a regulator of 0.1 Ohm at DC and
-3.2 Ohm above its loop bandwidth with 1 nF of decoupling: vdd droops by 90 mV and the baseline is
-within 2.4 to 4.6 mV at 2 us.
+wake-up figures of section 4 hold for a vdd that has settled when en rises. The VREF filter is
+bypassed for about 0.7 us after en. A vdd step that has settled before the bypass ends reaches
+the baseline about 0.15 times and decays with 1.25 us, while a vdd that is still recovering after
+the bypass reaches it through the filter, which lags it further. The wake_supply bench of the
+sign-off run (C) wakes the channel and fifteen neighbours on a regulator of 0.1 Ohm at DC and
+3.2 Ohm above its loop bandwidth with 1 nF of decoupling. vdd droops by 90 mV and recovers with
+0.5 us, and the baseline 2 us after en is 9.3 to 11.6 mV from its final value, which fails the
+5 mV of the wake-up row. A supply of that kind must settle before en rises.
 
 At 3.6 V the thick-oxide devices see more than the 3.3 V that the process specification rates for
 their lengths. At ff_hot, `make voltages` (operating points of the schematics) counts 270 device states with more than 3.3 V across the
@@ -107,58 +108,74 @@ figure: C is the channel with every block from its extracted layout and the draw
 wiring between blocks as wire loads, E is output_amp from its extracted layout in the loop bench, and M is the
 real-number model against C. The rest-level rows come from one rest_divider and sixteen extracted
 test_access cells (rest_share bench). The figures come from `signoff run signoff/ilmara.toml` in
-the CI run of commit 2c11d2f, and the
+the CI run of commit fe6b817, and the
 table was generated from that run's values by `scripts/characteristics.tcl`.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Min | Typ | Max | Limit | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Conversion gain, code 8 | V/V | 1.993 | 2.016 | 1.991 | 1.984 | 1.958 | 1.958 | 1.993 | 2.016 | 1.8 to 2.2 | C |
-| Peaking time, code 8 | ns | 180.6 | 212.5 | 220.6 | 146.3 | 152.2 | 146.3 | 180.6 | 220.6 | reported | C |
-| Peaking time, picked code | ns | 180.6 | 180.7 | 179.3 | 178.7 | 179.9 | 178.7 | 180.6 | 180.7 | 172.8 to 187.2 | C |
-| Peaking time on transistors, code picked on the model | ns | 180.6 | 180.7 | 179.3 | 178.7 | 179.9 | 178.7 | 180.6 | 180.7 | 172.8 to 187.2 | C |
-| Tail from 500 ns after the peak | % of peak | 0.0822 | 0.0708 | 0.0702 | 0.0842 | 0.0983 | 0.0702 | 0.0822 | 0.0983 | 1 max | C |
-| Undershoot after the baseline crossing | % of peak | 0.0822 | 0.143 | 0.168 | 0.0879 | 0.0822 | 0.0822 | 0.0822 | 0.168 | 0.2 max | C |
-| Integral nonlinearity, 0 to 1 V out | % of 1 V | 0.0637 | 0.0348 | 0.0541 | 0.074 | 0.105 | 0.0348 | 0.0637 | 0.105 | 0.5 max | C |
-| Integrator step overshoot | % | 0.0415 | 0.0373 | 0.045 | 0.0378 | 0.0452 | 0.0373 | 0.0415 | 0.0452 | 1 max | C |
+| Conversion gain, code 8 | V/V | 1.978 | 2.002 | 1.977 | 1.967 | 1.941 | 1.941 | 1.978 | 2.002 | 1.8 to 2.2 | C |
+| Peaking time, code 8 | ns | 181.7 | 213.7 | 221.7 | 147.2 | 153.2 | 147.2 | 181.7 | 221.7 | reported | C |
+| Peaking time, picked code | ns | 181.7 | 181.8 | 180.4 | 179.5 | 180.6 | 179.5 | 181.7 | 181.8 | 172.8 to 187.2 | C |
+| Peaking time on transistors, code picked on the model | ns | 181.7 | 181.8 | 180.4 | 179.5 | 180.6 | 179.5 | 181.7 | 181.8 | 172.8 to 187.2 | C |
+| Tail from 500 ns after the peak | % of peak | 0.0782 | 0.0676 | 0.0667 | 0.0813 | 0.0962 | 0.0667 | 0.0782 | 0.0962 | 1 max | C |
+| Undershoot after the baseline crossing | % of peak | 0.0782 | 0.141 | 0.165 | 0.0887 | 0.0829 | 0.0782 | 0.0782 | 0.165 | 0.2 max | C |
+| Integral nonlinearity, 0 to 1 V out | % of 1 V | 0.0628 | 0.0347 | 0.0539 | 0.0726 | 0.103 | 0.0347 | 0.0628 | 0.103 | 0.5 max | C |
+| Integrator step overshoot | % | 0.0376 | 0.0337 | 0.0411 | 0.0343 | 0.0408 | 0.0337 | 0.0376 | 0.0411 | 1 max | C |
 | Output amplifier phase margin, 10 pF | deg | 67.68 | 69.38 | 70.03 | 65.04 | 65.81 | 65.04 | 67.68 | 70.03 | 60 min | E |
 | Other loops, phase margin | deg | 71.76 | 73.57 | 75.06 | 70.40 | 70.32 | 70.32 | 71.76 | 87.63 | 60 min | C |
-| Baseline error 2 us after enable | mV | 0.532 | 0.344 | 0.435 | 0.595 | 0.668 | 0.344 | 0.532 | 0.668 | 5 max | C |
-| Amplitude error 2 us after enable | % | 0.005 | 0.005 | 0.001 | 0.01 | 0.014 | 0.001 | 0.005 | 0.014 | 1 max | C |
-| Baseline error 1 us after enable | mV | 0.966 | 1.306 | 1.125 | 1.184 | 1.283 | 0.966 | 0.966 | 1.306 | 5 (stretch) | C |
-| Amplitude error 1 us after enable | % | 0.018 | 0.134 | 0.076 | 0 | 0.005 | 0 | 0.018 | 0.134 | 1 (stretch) | C |
-| Baseline error 2 us after enable, supply recovering | mV | 3.571 | 2.139 | 2.202 | 4.367 | 4.368 | 2.139 | 3.571 | 4.368 | 5 max | C |
-| Amplitude error 2 us after enable, supply recovering | % | 0.083 | 0.04 | 0.038 | 0.105 | 0.096 | 0.038 | 0.083 | 0.105 | 1 max | C |
-| Sleep current at 85 C | uA | 0.996 | 0.819 | 0.819 | 1.258 | 1.258 | 0.819 | 0.996 | 1.258 | 2 max | C |
+| Baseline error 2 us after enable, discharged | mV | 0.532 | 0.344 | 0.434 | 0.594 | 0.669 | 0.344 | 0.532 | 0.669 | 5 max | C |
+| Amplitude error 2 us after enable, discharged | % | 0.013 | 0.006 | 0.007 | 0.014 | 0.018 | 0.006 | 0.013 | 0.018 | 1 max | C |
+| Baseline error 1 us after enable, discharged | mV | 0.987 | 1.422 | 1.277 | 1.185 | 1.288 | 0.987 | 0.987 | 1.422 | 5 (stretch) | C |
+| Amplitude error 1 us after enable, discharged | % | 0.03 | 0.168 | 0.113 | 0.005 | 0 | 0 | 0.03 | 0.168 | 1 (stretch) | C |
+| Baseline error 2 us after enable, supply recovering | mV | 10.97 | 9.361 | 9.291 | 11.55 | 11.58 | 9.291 | 10.97 | 11.58 | 5 max, missed | C |
+| Amplitude error 2 us after enable, supply recovering | % | 0.233 | 0.18 | 0.179 | 0.259 | 0.268 | 0.179 | 0.233 | 0.268 | 1 max | C |
+| Sleep current at 85 C | uA | 0.996 | 0.807 | 0.807 | 1.259 | 1.259 | 0.807 | 0.996 | 1.259 | 2 max | C |
 | Active power | mW | 6.426 | - | - | - | - | 6.426 | 6.426 | 6.426 | 8 max | C |
-| Output noise (.noise estimate) | mV rms | - | - | 0.915 | - | - | 0.915 |  | 0.915 | 1 (stretch) | C |
+| Output noise (.noise estimate) | mV rms | - | - | 0.913 | - | - | 0.913 |  | 0.913 | 1 (stretch) | C |
 | Test charge against -Cinj vref |  | 1.005 | 1.003 | 1.002 | 1.006 | 1.006 | 1.002 | 1.005 | 1.006 | 0.95 to 1.05 | C |
-| Output pulse from the test charge | V | 0.713 | 0.719 | 0.711 | 0.698 | 0.689 | 0.689 | 0.713 | 0.719 | 0.3 min | C |
-| Charge on qinj at wake, fire low | fC | 0.00346 | 0.00346 | 0.653 | 0.00346 | 0.00346 | 0.00346 | 0.00346 | 0.653 | 3 max | C |
+| Output pulse from the test charge | V | 0.707 | 0.714 | 0.706 | 0.691 | 0.683 | 0.683 | 0.707 | 0.714 | 0.3 min | C |
+| Charge on qinj at wake, fire low | fC | 0.00346 | 0.00346 | 0.179 | 0.00346 | 0.00346 | 0.00346 | 0.00346 | 0.179 | 3 max | C |
 | Charge on qinj at sleep entry, fire low | fC | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 max | C |
 | Charge on qinj at sleep entry, fire high | fC | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 3 max | C |
-| Charge on qinj at wake, fire high | fC | 0.00728 | 0.00728 | 0.0119 | 0.00728 | 0.00728 | 0.00728 | 0.00728 | 0.0119 | 3 max | C |
-| Charge on qinj at a reset with fire high, against the test charge |  | -1 | -0.997 | -0.996 | -1.002 | -1.002 | -1.002 | -1 | -0.996 | -1.05 to -0.95 | C |
+| Charge on qinj at wake, fire high | fC | 0.00728 | 0.00728 | 0.0154 | 0.00728 | 0.00728 | 0.00728 | 0.00728 | 0.0154 | 3 max | C |
+| Charge on qinj at a reset with fire high, against the test charge |  | -1 | -0.996 | -0.995 | -1.002 | -1.002 | -1.002 | -1 | -0.995 | -1.05 to -0.95 | C |
 | Hold levels within 0.1% after sixteen plates return | us | 136.6 | 159.8 | 162.8 | 113.4 | 115.5 | 113.4 | 136.6 | 162.8 | 200 max | C |
 | Charge on a resting channel's qinj within 500 ns | % of test charge | 0.00219 | 0.00146 | 0.00137 | 0.00365 | 0.00341 | 0.00137 | 0.00219 | 0.00365 | 0.1 max | C |
 | Test bus error, tsel = 3, 1 MOhm | mV | 4.189 | 4.700 | 6.979 | 2.711 | 4.172 | 2.711 | 4.189 | 6.979 | 10 max | C |
 | output_amp gain deviation over the swing | % | 0.0227 | 0.0544 | 0.0436 | 0.0231 | 0.0327 | 0.0227 | 0.0227 | 0.0544 | 0.1 max | C |
 | VREF output impedance at 5 MHz | Ohm | 1.338 | 1.342 | 2.231 | 0.975 | 1.547 | 0.975 | 1.338 | 2.231 | 20 max | C |
-| Model against transistors, amplitude | % | 0.532 | 0.489 | 0.606 | 0.515 | 0.617 | 0.489 | 0.532 | 0.617 | 2 max | M |
-| Model against transistors, peaking time | % | 0.0555 | 0.0778 | 0.148 | 0.0644 | 0.0272 | 0.0272 | 0.0555 | 0.148 | 2 max | M |
+| Model against transistors, amplitude | % | 0.532 | 0.489 | 0.607 | 0.513 | 0.614 | 0.489 | 0.532 | 0.614 | 2 max | M |
+| Model against transistors, peaking time | % | 0.0607 | 0.0821 | 0.153 | 0.0598 | 0.016 | 0.016 | 0.0607 | 0.153 | 2 max | M |
 
 Mismatch is run at tt with ten fixed seeds, each device drawn on its own. The samples give the
 figures below.
 
 | Parameter | Limit | Ten samples |
 |---|---|---|
-| Tail at the picked code | 1% max | 0.078 to 0.085% |
-| Integral nonlinearity | 0.5% of 1 V max | 0.059 to 0.067% |
+| Tail at the picked code | 1% max | 0.076 to 0.081% |
+| Integral nonlinearity | 0.5% of 1 V max | 0.060 to 0.067% |
 | Baseline error 2 us after a power-up | 5 mV max | 0.52 to 0.54 mV |
-| Output baseline against VREF, 3 sigma about the mean | -120 to 120 mV | -68.5 to 45.5 mV |
+| Output baseline against VREF, 3 sigma about the mean | -120 to 120 mV | -56.8 to 45.0 mV |
 
-At a fixed code 8 and tt process, the peaking time moves from 177.8 ns at -20 C to 184.8 ns at
-85 C, and from 180.9 ns at 3.0 V to 180.4 ns at 3.6 V. The output noise, estimated from .noise at
-ss_hot, is 0.915 mV rms, within the stretch goal of 1 mV rms.
+The wake-up rows of the table above start from discharged nodes. The wake_sleep bench of
+`signoff/channel.toml` wakes the drawn channel from its operating point with en low,
+where a sleep of any length leaves it, with every plate and well set by leakage. Each
+corner runs at the code that the tester procedure picks there, and tt also at 85 C with code 7.
+Each off padding capacitor is held across its units while its bit is off, so no plate floats in
+sleep. The figures below come from the CI run of commit fe6b817.
+
+| Corner and code | Amplitude at 2 us (below 1%) | Baseline at 2 us (below 5 mV) | Amplitude at 1 us (stretch, below 1%) | Baseline at 1 us (stretch, below 5 mV) |
+|---|---|---|---|---|
+| tt, code 8 | 0.013% | 0.535 mV | 0.034% | 1.012 mV |
+| ss_cold, code 4 | 0.006% | 0.335 mV | 0.264% | 0.726 mV |
+| ss_hot, code 3 | 0.009% | 0.366 mV | 0.282% | 0.678 mV |
+| ff_cold, code 14 | 0.019% | 0.636 mV | 0.073% | 1.588 mV |
+| ff_hot, code 13 | 0.016% | 0.710 mV | 0.047% | 1.615 mV |
+| tt at 85 C, code 7 | 0.014% | 0.578 mV | 0.043% | 1.145 mV |
+
+At a fixed code 8 and tt process, the peaking time moves from 178.9 ns at -20 C to 185.9 ns at
+85 C, and from 182.0 ns at 3.0 V to 181.5 ns at 3.6 V. The output noise, estimated from .noise at
+ss_hot, is 0.913 mV rms, within the stretch goal of 1 mV rms.
 
 A full-scale step (1 V at the output) returns within 5 mV of the baseline 0.46 to 0.66 us after
 the step. A second full-scale step 10 us after the first reaches 0.27% below to 0.51% above the
@@ -174,7 +191,7 @@ The tester trims each part at its own operating conditions. It pulses every code
 measures each pulse's peaking time from the 50% point of the input edge to the peak, and loads the
 code whose peaking time lies nearest 180 ns (on a tie, the lower code). Each code step moves the
 capacitance by 6% of the base value, so the picked code is within 2.6% of 180 ns, and the
-procedure gives 178.7 to 180.7 ns over the five corners on transistors (trim bench, C). The pulses can come from
+procedure gives 179.5 to 181.8 ns over the five corners on transistors (trim bench, C). The pulses can come from
 the preamplifier or from the test charge.
 
 A test pulse is made through the serial register in the sequence below. The test charge is
@@ -183,9 +200,9 @@ A test pulse is made through the serial register in the sequence below. The test
 1 pF of feedback.
 
 1. Load the word with override = 1, the code, tsel and fire = 0.
-2. Wait at least 1 us. The charge of the pad switches moves the output by up to 1.3 V, and it
-   returns within 1 mV of the baseline 0.36 to 0.62 us after a load of code 5 (controller
-   bench, C), and at most 0.64 us over codes 4 to 6 at every corner.
+2. Wait at least 1 us. The charge of the pad switches moves the output by up to 1.0 V, and it
+   returns within 1 mV of the baseline 0.43 to 0.64 us after a load of code 5 (controller
+   bench, C).
 3. Load the same word with fire = 1. The rising edge of fire puts the test charge on qinj.
 4. Hold fire for at least 2 us while the pulse is read.
 5. Load the word with fire = 0. The falling edge of fire puts the opposite charge on qinj.
@@ -194,9 +211,9 @@ A test pulse is made through the serial register in the sequence below. The test
 
 Only the two edges of fire put a charge on qinj. The plate drive is break-before-make, so the plate
 never connects the hold node to vss. Waking the channel and putting it to sleep move at most
-0.65 fC with fire low and 0.012 fC with fire held high (injection bench, C, ss_hot), because the
+0.18 fC with fire low and 0.015 fC with fire held high (injection bench, C, ss_hot), because the
 rest level is always on and a plate held at vss does not move. A reset of the controller clears
-fire, so a reset while fire is high puts the opposite charge on qinj as step 5 does (0.996 to
+fire, so a reset while fire is high puts the opposite charge on qinj as step 5 does (0.995 to
 1.002 of the test charge, injection bench, C). A slow change of vdd moves the rest level, and so
 the next test charge, by 16/30 of the change.
 
@@ -261,11 +278,11 @@ views. The agreement is given below (model bench, C against M).
 
 | Corner | Peaking time, M / C (ns) | Gain, M / C (V/V) | Amplitude error | Peaking-time error | Without the amplifier's pole pair |
 |---|---|---|---|---|---|
-| tt | 180.51 / 180.61 | 1.983 / 1.993 | 0.53% | 0.06% | -7.04% |
-| ss_cold | 212.37 / 212.53 | 2.006 / 2.016 | 0.49% | 0.08% | -6.31% |
-| ss_hot | 220.23 / 220.56 | 1.979 / 1.991 | 0.61% | 0.15% | -7.49% |
-| ff_cold | 146.37 / 146.28 | 1.974 / 1.984 | 0.51% | 0.06% | -6.78% |
-| ff_hot | 152.22 / 152.18 | 1.946 / 1.958 | 0.62% | 0.03% | -8.07% |
+| tt | 181.56 / 181.67 | 1.967 / 1.978 | 0.53% | 0.06% | -7.01% |
+| ss_cold | 213.49 / 213.67 | 1.992 / 2.002 | 0.49% | 0.08% | -6.28% |
+| ss_hot | 221.39 / 221.73 | 1.965 / 1.977 | 0.61% | 0.15% | -7.45% |
+| ff_cold | 147.33 / 147.24 | 1.957 / 1.967 | 0.51% | 0.06% | -6.74% |
+| ff_hot | 153.20 / 153.17 | 1.929 / 1.941 | 0.61% | 0.02% | -8.03% |
 
 The amplifier's closed-loop pole pair moves the peaking time by 6 to 8%, so a model that treats
 output_amp as a pure gain would miss the 2% row. A 5 ns pole added to the model moves its peaking
@@ -277,24 +294,24 @@ model's pick, and the trim bench prints every code on transistors).
 
 | Corner | Code, C | tp on C / M (ns) | Code, M | tp on M / C (ns) |
 |---|---|---|---|---|
-| tt | 8 | 180.6 / 180.5 | 8 | 180.5 / 180.6 |
-| ss_cold | 4 | 180.7 / 180.7 | 4 | 180.7 / 180.7 |
-| ss_hot | 3 | 179.3 / 179.7 | 3 | 179.7 / 179.3 |
-| ff_cold | 14 | 178.7 / 178.7 | 14 | 178.7 / 178.7 |
-| ff_hot | 13 | 179.9 / 179.8 | 13 | 179.8 / 179.9 |
+| tt | 8 | 181.7 / 181.6 | 8 | 181.6 / 181.7 |
+| ss_cold | 4 | 181.8 / 181.8 | 4 | 181.8 / 181.8 |
+| ss_hot | 3 | 180.4 / 180.9 | 3 | 180.9 / 180.4 |
+| ff_cold | 14 | 179.5 / 179.5 | 14 | 179.5 / 179.5 |
+| ff_hot | 13 | 180.6 / 180.7 | 13 | 180.7 / 180.6 |
 
 Both views pick the same code at every corner, and the two peaking times of each picked code
-differ by 0.4 ns at most. In the CI run of commit ef9767b, with the signal path alone drawn, the
+differ by 0.5 ns at most. In the CI run of commit ef9767b, with the signal path alone drawn, the
 model picked code 15 at ff_cold, where its codes 14 and 15 lay 2.8 and 2.4 ns either side of
-180 ns, and the transistors picked code 14. With every block drawn, code 14 lies at 178.7 ns on both
-views, and code 15 at 184.1 ns on the model and 183.9 ns on transistors, so both views pick code 14.
+180 ns, and the transistors picked code 14. With every block drawn, code 14 lies at 179.5 ns on both
+views, and code 15 at 184.9 ns on the model and 184.6 ns on transistors, so both views pick code 14.
 
 Records too long for CI run on the model. `make model-linearity` on commit ccb83b7 gives an
 integral nonlinearity over 50 points from 0.02 to 1 V of output of 0.019 to 0.063% of 1 V (tt
 0.034%), against 0.035 to 0.106% from the six-point transistor bench at the same corners. The
 model's static transfers come from DC sweeps, so it reads 0.015 to 0.043 points low. Overload and
 pile-up are run on transistors only (section 4). The model holds the output at 0 V for the wake
-latency (0.68 to 0.91 us in the fits of the CI run of commit 2c11d2f, the time until the transistor
+latency (0.68 to 0.91 us in the fits of the CI run of commit fe6b817, the time until the transistor
 output is within 10 mV of its final value) and does not follow the transistors' ramp during that
 time.
 
@@ -375,13 +392,13 @@ edge with the logic band.
 ![Channel layout](channel_layout.png)
 
 The drawn blocks are shown below (`make layout-png`), and their areas are given in the following
-table (CI run of commit 2c11d2f). The blocks of one channel, without the rest divider, cover
+table (CI run of commit fe6b817). The blocks of one channel, without the rest divider, cover
 100,644 um2, 75% of the channel's area.
 
 | Block | Width by height | Area | Extracted wiring |
 |---|---|---|---|
-| integrator (two per channel) | 175.9 by 88.1 um | 15500 um2 | 543 fF |
-| differentiator | 147.5 by 181.3 um | 26733 um2 | 995 fF |
+| integrator (two per channel) | 175.9 by 88.1 um | 15500 um2 | 625 fF |
+| differentiator | 147.5 by 181.3 um | 26733 um2 | 1011 fF |
 | output_amp with Rf and Rg | 111.3 by 132.9 um | 14786 um2 | 497 fF |
 | bias | 121.4 by 105.4 um | 12796 um2 | 645 fF |
 | vref_buffer | 68.9 by 69.9 um | 4816 um2 | 238 fF |
@@ -419,7 +436,8 @@ block (`signoff/CELL.toml`) checks its DRC, LVS and one row that fails when the 
 block: d of the integrator's pole pair, tau_d of the differentiator, output_amp's phase margin,
 vref_raw 2 us after en at ff_hot, the VREF buffer's phase margin, the test charge over Cinj times
 the hold level, the recovery of the shared rest level after sixteen plates return, the level
-shifter's delay at ss_cold, and the peaking time at code 8 of the drawn channel at every corner.
+shifter's delay at ss_cold, and the peaking time at code 8 of the drawn channel at every corner
+with its wake from the sleeping operating point at each corner's picked code.
 Eight planted faults are run: the integrator's C1 and C2 bases exchanged in both views (caught by
 function_gain_tt and by the integrator's d row), one unit of R1 shorted in both views (caught on
 the model by model_peaking_tt), two of the differentiator's pad groups joined in its layout and a
@@ -430,6 +448,10 @@ reversed (caught by logic_bench).
 
 Every binding row of the specification and every stretch row is met at the five corners. The
 open items are listed below.
+
+- The project's own row wake_supply_step is not met. On the wake_supply bench's regulator the
+  baseline 2 us after en is 9.3 to 11.6 mV from its final value against 5 mV, so the wake figures
+  hold for a vdd that has settled when en rises (section 3).
 
 - The sign-off command's LVS cannot read the kit's isolbox in the integrator's schematic, so the
   configurations of the integrator and of the channel end SIGNOFF OPEN. The integrator's
@@ -447,9 +469,11 @@ open items are listed below.
 - Operation at 3.6 V stresses gate oxide rated for 3.3 V (section 3).
 - The controller block does not meet the global density rules of the KLayout deck on its own. Fill
   is left to the chip.
-- The operating point of the supply bench at 85 C and of the sleeping channel in the injection
-  bench at ss_hot converges only through ngspice's transient fallback. Their figures are taken
-  after the circuit has settled in a transient (20 us of sleep before a wake-up).
+- The operating point of the supply bench at 85 C, of the sleeping channel in the injection
+  bench at ss_hot and of the sleeping drawn channel in the wake_sleep bench at ss_hot converges
+  only through ngspice's transient fallback. The supply and injection figures are taken after the
+  circuit has settled in a transient (20 us of sleep before a wake-up). The fallback gives no
+  floating node the seconds that leakage needs to set it, and with the pads held no plate floats.
 - The model does not follow the output during the wake latency, and its static transfers are DC
   curves. It returns the whole opposite charge at the falling edge of fire at once, where the
   transistors return 88 to 89% of it within 0.5 us (section 5).

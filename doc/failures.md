@@ -463,7 +463,9 @@ corner is named.
   code 0 every off plate then stays within 0.08 to 1.97 V at wake at the five corners, and the
   drawn channel woken from its sleeping operating point is within 0.019% and 0.71 mV at each
   corner's picked code and at tt, 85 C with code 7. The peaking time at code 8 of the drawn channel
-  rose by 0.6% (180.58 to 181.64 ns at tt), within the trim.
+  rose by 0.6% (180.58 to 181.64 ns at tt) and the conversion gain at tt fell from 1.993 to
+  1.978 V/V, while the integrator's drawn wiring rose from 543 to 625 fF and d of its pole pair
+  from 1.930 to 1.937 to 1.934 to 1.943. The trim picks the same codes.
 - Note: in the drawn channel at ss_hot the sleeping operating point converges only through
   ngspice's transient fallback, which does not give leakage the seconds it needs to set a floating
   plate, so that case read 0.005% before the fix. Longer fallback transients (`optran` of 1 s and
