@@ -330,7 +330,10 @@ The CI run of commit fe6b817 (`.ci/run` on a fresh clone, 8 cores, nothing else 
 CPU time in all. The block configurations and the channel's run side by side while
 `signoff/ilmara.toml` runs, so their wall times overlap it. The netlists, the layouts, their
 extractions, the netgen match and the tests take the rest. Each planted layout fault rebuilds only
-its own block.
+its own block. The CI run of commit 617a219, whose files CI reads are the
+same, gave the same figures but took 33.6 minutes of wall time and 224.0 and 2.1 minutes of user
+and system CPU (`signoff/ilmara.toml` 11,814 s), so the CPU time of one run varies by a third on
+this machine and then exceeds the 180 CPU-minutes that CI is meant to stay under.
 
 | Configuration | Wall (s) | CPU, user and system (s) |
 |---|---|---|
