@@ -32,7 +32,7 @@ set rows {
     wake_amplitude        "Amplitude error 2 us after enable, discharged" %        "1 max"         C
     wake_1us_baseline     "Baseline error 1 us after enable, discharged" mV       "5 (stretch)"   C
     wake_1us_amplitude    "Amplitude error 1 us after enable, discharged" %        "1 (stretch)"   C
-    wake_supply_step      "Baseline error 2 us after enable, supply recovering" mV "5 max, missed"      C
+    wake_supply_step      "Baseline error 2 us after enable, supply recovering" mV "5 max"      C
     wake_supply_amplitude "Amplitude error 2 us after enable, supply recovering" % "1 max"      C
     sleep_current         "Sleep current at 85 C"                      uA       "2 max"         C
     active_power          "Active power"                               mW       "8 max"         C
@@ -84,6 +84,22 @@ proc format_value {value} {
     return [format %.3g $value]
 }
 
+# whether the values from low to high leave a limit of the form "X max",
+# "X min" or "X to Y"; other limits (reported, stretch) are not judged here
+proc missed {limit low high} {
+    if {[regexp {^(\S+) max$} $limit -> bound] && [string is double -strict $bound]} {
+        return [expr {$high > $bound}]
+    }
+    if {[regexp {^(\S+) min$} $limit -> bound] && [string is double -strict $bound]} {
+        return [expr {$low < $bound}]
+    }
+    if {[regexp {^(\S+) to (\S+)$} $limit -> lower upper]
+            && [string is double -strict $lower] && [string is double -strict $upper]} {
+        return [expr {$low < $lower || $high > $upper}]
+    }
+    return 0
+}
+
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
@@ -114,6 +130,9 @@ foreach {row label unit limit source} $rows {
         exit 1
     }
     set sorted [lsort -real $all]
-    puts "| $label | $unit | [join $cells { | }] | [format_value [lindex $sorted 0]] | $typical\
-          | [format_value [lindex $sorted end]] | $limit | $source |"
+    set low [lindex $sorted 0]
+    set high [lindex $sorted end]
+    if {[missed $limit $low $high]} { append limit ", missed" }
+    puts "| $label | $unit | [join $cells { | }] | [format_value $low] | $typical\
+          | [format_value $high] | $limit | $source |"
 }
