@@ -464,7 +464,9 @@ pad 6 top
 tower [filter_x 6] [filter_head top] 1 4
 
 # CPF: bottom plate on vdd, top plate on ibias_f
-device CPF cap_cmim 0 137.7 20.41 w 31.62 l 31.62 wmax 40 lmax 40
+# x leaves 0.64 um of Metal5 to CNF's plate: both plates are wider than 10 um
+# and run side by side for 21 um, where M5.f asks 0.6 um.
+device CPF cap_cmim 0 137.55 20.41 w 31.62 l 31.62 wmax 40 lmax 40
 rect metal6 117.0 31.4 124.0 33.4
 rect via5 117.69 32.09 118.31 32.71
 rect metal5 116.8 31.2 119.2 33.6

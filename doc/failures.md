@@ -483,3 +483,15 @@ corner is named.
 - Fix: the initial condition sits on the decoupling capacitor, where ngspice uses it with uic
   alone, so the reference starts from its own operating point. The row now misses (9.3 to
   11.6 mV with the leaves extracted) and stands unmet in `signoff/pending`.
+
+## 44 Integrator filter plates 0.49 um apart on Metal5
+
+- Symptom: a run of the kit's wide-line rules over the drawn cells found one M5.f error in the
+  integrator, and one in each of its two instances in the channel: CPF's and CNF's bottom plates,
+  both wider than 10 um, faced each other 0.49 um apart over a run of 21 um, where M5.f asks
+  0.6 um. The sign-off command's DRC, which runs the kit's KLayout deck, reported nothing.
+- Cause: the plates were placed by their centres with only M5.b (0.21 um) in mind. The kit's deck
+  checks Metal5 against its own wide part with shielding on, and the wide plate's own Metal5 edge
+  lies on that part's edge and shields the pair, so the deck misses two wide plates side by side.
+- Fix: CPF moved 0.15 um to the left, which leaves 0.64 um. The kit's Mn.e and Mn.f rules on
+  Metal1 to Metal5, run with shielding off on every drawn cell, now find nothing.
