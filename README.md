@@ -106,7 +106,7 @@ The ports lie on the two short edges, as given below (y from the long edge with 
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ilmara.toml` in the CI run of commit fe6b817
+The figures below come from `signoff run signoff/ilmara.toml` in the CI run of commit 6fdfc58
 (`.ci/run` on a fresh clone). Every block is simulated from its extracted layout (capacitance
 only), with the wire loads of `spice/channel.sp` taken from the drawn channel's wiring between the
 blocks. They are the worst case over the five corners (tt, ss_cold and ss_hot at 3.0 V, ff_cold
@@ -131,7 +131,7 @@ The rows are listed in the following table.
 | Output amplifier phase margin, extracted (phase_margin) | at least 60 deg | 65.04 deg | ff_cold |
 | Other loops: boosters, compound follower, VREF (loops_phase_margin) | at least 60 deg | 70.32 deg | ff_hot |
 | Baseline 2 us after enable from discharged nodes (wake_baseline) | below 5 mV | 0.669 mV | ff_hot |
-| Amplitude 2 us after enable from discharged nodes (wake_amplitude) | below 1% | 0.018% | ff_hot |
+| Amplitude 2 us after enable from discharged nodes (wake_amplitude) | below 1% | 0.025% | ff_hot |
 | Sleep current at 85 C (sleep_current) | below 2 uA | 1.259 uA | ff_cold and ff_hot, 85 C |
 | Active power at tt (active_power) | below 8 mW | 6.426 mW | tt |
 | Peak nonlinearity over 0 to 1 V (nonlinearity) | below 0.5% | 0.103% | ff_hot |
@@ -141,10 +141,10 @@ The rows are listed in the following table.
 | Undershoot of the whole pulse (undershoot, own) | below 0.2% | 0.0782 to 0.165% | ss_hot |
 | Test charge against Cinj VREF (injection_charge, own) | 0.95 to 1.05 | 1.002 to 1.006 | ff_hot |
 | Test pulse at the output (injection_pulse, own) | at least 0.3 V | 0.683 V | ff_hot |
-| Charge on qinj at wake-up (injection_wake, own) | below 3 fC | 0.179 fC | ss_hot |
+| Charge on qinj at wake-up (injection_wake, own) | below 3 fC | 0.598 fC | ss_hot |
 | Charge on qinj at sleep entry (injection_sleep, own) | below 3 fC | 0 fC | every corner |
 | Charge on qinj at sleep entry, fire held high (injection_sleep_fire, own) | below 3 fC | 0.0071 fC | every corner |
-| Charge on qinj at wake-up, fire held high (injection_wake_fire, own) | below 3 fC | 0.0153 fC | ss_hot |
+| Charge on qinj at wake-up, fire held high (injection_wake_fire, own) | below 3 fC | 0.0109 fC | ss_hot |
 | Charge on qinj at a reset that clears a held fire, against the test charge (injection_reset, own) | -1.05 to -0.95 | -1.002 to -0.995 | ss_hot |
 | Hold levels back within 0.1% after sixteen plates return to one divider (rest_recovery, own) | below 200 us | 113.4 to 162.8 us | ss_hot |
 | Charge on a resting channel's qinj within 500 ns of either edge of fire in another (rest_crosstalk, own) | below 0.1% | 0.0036% | ff_cold |
@@ -187,7 +187,7 @@ The wake_sleep bench of `signoff/channel.toml` wakes the drawn channel from its 
 with en low, where a sleep of any length leaves it, with every plate and well set by leakage. Each
 corner runs at the code that the tester procedure picks there, and tt also at 85 C with code 7.
 Each off padding capacitor is held across its units while its bit is off, so no plate floats in
-sleep. The figures below come from the CI run of commit fe6b817.
+sleep. The figures below come from the CI run of commit 6fdfc58.
 
 | Corner and code | Amplitude at 2 us (below 1%) | Baseline at 2 us (below 5 mV) | Amplitude at 1 us (stretch, below 1%) | Baseline at 1 us (stretch, below 5 mV) |
 |---|---|---|---|---|
@@ -199,20 +199,20 @@ sleep. The figures below come from the CI run of commit fe6b817.
 | tt at 85 C, code 7 | 0.014% | 0.578 mV | 0.043% | 1.145 mV |
 
 Each drawn block has a configuration of its own, whose rows fail when the layout moves the block,
-and so has the drawn channel. The table below gives their results in the CI run of commit fe6b817.
+and so has the drawn channel. The table below gives their results in the CI run of commit 6fdfc58.
 Each block bench loads the block with its real next stage, drawn and extracted too.
 
 | Configuration | Area | Extracted wiring | Block rows | Verdict |
 |---|---|---|---|---|
 | `signoff/output_amp.toml` | 14786 um2 | 497 fF | phase margin at gain 10 into 10 pF, 65.0 to 70.0 deg (at least 60) | SIGNOFF PASS |
-| `signoff/integrator.toml` | 15500 um2 | 625 fF | d of the pole pair from its step into a second integrator, 1.934 to 1.943, each corner within 2% of the schematic value in its row (1.921 to 1.924, before the pad hold devices) | SIGNOFF OPEN: lvs on a 'tool:' row |
+| `signoff/integrator.toml` | 15500 um2 | 624 fF | d of the pole pair from its step into a second integrator, 1.934 to 1.943, each corner within 2% of the schematic value in its row (1.921 to 1.924, before the pad hold devices) | SIGNOFF OPEN: lvs on a 'tool:' row |
 | `signoff/differentiator.toml` | 26733 um2 | 1011 fF | tau_d at code 8, tt, 42.57 ns against 42.69 ns on the schematic before the pad hold devices (within 2%) | SIGNOFF PASS |
 | `signoff/bias.toml` | 12796 um2 | 645 fF | vref_raw 2 us after en at ff_hot, 1.916487 V against 1.916647 V on the schematic (within 0.2 mV); planted fault: a bypass line beside vref_raw | SIGNOFF PASS |
 | `signoff/vref_buffer.toml` | 4816 um2 | 238 fF | phase margin of the buffer's loop into its channel load, 70.3 to 75.0 deg, each corner within 3 deg of its schematic value (71.3 to 76.0 deg) | SIGNOFF PASS |
 | `signoff/test_access.toml` | 8964 um2 | 838 fF | test charge over Cinj times the hold level, tt, 1.0026 against 0.99849 on the schematic (within 1%) | SIGNOFF PASS |
 | `signoff/rest_divider.toml` | 15402 um2 | 852 fF | every hold level within 0.1% after sixteen plates return, tt, 136.65 us against 134.26 us on the schematic (within 5%) | SIGNOFF PASS |
 | `signoff/level_shifter.toml` | 194 um2 | 15 fF | delay from a dvdd edge to out at ss_cold, rising 2.222 ns and falling 5.004 ns against 2.142 and 4.522 ns on the schematic (within 20%) | SIGNOFF PASS |
-| `signoff/channel.toml` | 134800 um2 | 7606 fF, leaves included | peaking time at code 8 of the drawn channel, 147.3 to 221.6 ns, each corner within 2% of the leaves-extracted channel's of commit ccb83b7 (within 0.08 ns of the leaves-extracted channel of the same run); the wake from the settled sleep at each corner's picked code, 0.019% and 0.71 mV at most at 2 us; planted fault: a dropped via between the differentiator and output_amp, caught by `make channel-lvs` | SIGNOFF OPEN: lvs on a 'tool:' row |
+| `signoff/channel.toml` | 134800 um2 | 7605 fF, leaves included | peaking time at code 8 of the drawn channel, 147.3 to 221.6 ns, each corner within 2% of the leaves-extracted channel's of commit ccb83b7 (within 0.08 ns of the leaves-extracted channel of the same run); the wake from the settled sleep at each corner's picked code, 0.019% and 0.71 mV at most at 2 us; planted fault: a dropped via between the differentiator and output_amp, caught by `make channel-lvs` | SIGNOFF OPEN: lvs on a 'tool:' row |
 
 The verdicts of the integrator and of the channel are OPEN because the sign-off command's LVS stops
 at the kit's isolbox in the integrator's schematic (section 6). Its extraction is compared with the schematic device by device (pex),
@@ -397,6 +397,11 @@ in netgen, the isolbox aside. The junction of the PMOS follower's own n-well to 
 (97 um2 and 42 um of edge, about 21 fF on the node between the followers) is in neither view,
 because the command reads none of the kit's models for it. The int_step deck run by hand at tt
 with the kit's ddnwpsub added moved d of the pole pair by -0.13% and f0 by -0.2%.
+
+The kit's KLayout deck, which the sign-off command's DRC runs, checks the wide-line spacings M1.e,
+M1.f, Mn.e and Mn.f with shielding on, so it misses two wide lines side by side (design failure
+44). These rules, run with shielding off on every drawn cell of commit 6fdfc58, found nothing; CI
+does not run them.
 
 The channel is drawn, but its benches in `signoff/ilmara.toml` simulate the leaves from their own
 extractions with the drawn wiring between them as a capacitance on each net, taken from the

@@ -108,7 +108,7 @@ figure: C is the channel with every block from its extracted layout and the draw
 wiring between blocks as wire loads, E is output_amp from its extracted layout in the loop bench, and M is the
 real-number model against C. The rest-level rows come from one rest_divider and sixteen extracted
 test_access cells (rest_share bench). The figures come from `signoff run signoff/ilmara.toml` in
-the CI run of commit fe6b817, and the
+the CI run of commit 6fdfc58, and the
 table was generated from that run's values by `scripts/characteristics.tcl`.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Min | Typ | Max | Limit | Run |
@@ -123,21 +123,21 @@ table was generated from that run's values by `scripts/characteristics.tcl`.
 | Integrator step overshoot | % | 0.0376 | 0.0337 | 0.0411 | 0.0343 | 0.0408 | 0.0337 | 0.0376 | 0.0411 | 1 max | C |
 | Output amplifier phase margin, 10 pF | deg | 67.68 | 69.38 | 70.03 | 65.04 | 65.81 | 65.04 | 67.68 | 70.03 | 60 min | E |
 | Other loops, phase margin | deg | 71.76 | 73.57 | 75.06 | 70.40 | 70.32 | 70.32 | 71.76 | 87.63 | 60 min | C |
-| Baseline error 2 us after enable, discharged | mV | 0.532 | 0.344 | 0.434 | 0.594 | 0.669 | 0.344 | 0.532 | 0.669 | 5 max | C |
-| Amplitude error 2 us after enable, discharged | % | 0.013 | 0.006 | 0.007 | 0.014 | 0.018 | 0.006 | 0.013 | 0.018 | 1 max | C |
-| Baseline error 1 us after enable, discharged | mV | 0.987 | 1.422 | 1.277 | 1.185 | 1.288 | 0.987 | 0.987 | 1.422 | 5 (stretch) | C |
-| Amplitude error 1 us after enable, discharged | % | 0.03 | 0.168 | 0.113 | 0.005 | 0 | 0 | 0.03 | 0.168 | 1 (stretch) | C |
+| Baseline error 2 us after enable, discharged | mV | 0.532 | 0.344 | 0.434 | 0.595 | 0.669 | 0.344 | 0.532 | 0.669 | 5 max | C |
+| Amplitude error 2 us after enable, discharged | % | 0.013 | 0.007 | 0.007 | 0.014 | 0.025 | 0.007 | 0.013 | 0.025 | 1 max | C |
+| Baseline error 1 us after enable, discharged | mV | 0.987 | 1.417 | 1.275 | 1.185 | 1.288 | 0.987 | 0.987 | 1.417 | 5 (stretch) | C |
+| Amplitude error 1 us after enable, discharged | % | 0.03 | 0.168 | 0.113 | 0.005 | 0.007 | 0.005 | 0.03 | 0.168 | 1 (stretch) | C |
 | Baseline error 2 us after enable, supply recovering | mV | 10.97 | 9.361 | 9.291 | 11.55 | 11.58 | 9.291 | 10.97 | 11.58 | 5 max, missed | C |
 | Amplitude error 2 us after enable, supply recovering | % | 0.233 | 0.18 | 0.179 | 0.259 | 0.268 | 0.179 | 0.233 | 0.268 | 1 max | C |
-| Sleep current at 85 C | uA | 0.996 | 0.807 | 0.807 | 1.259 | 1.259 | 0.807 | 0.996 | 1.259 | 2 max | C |
+| Sleep current at 85 C | uA | 0.996 | 0.811 | 0.811 | 1.259 | 1.259 | 0.811 | 0.996 | 1.259 | 2 max | C |
 | Active power | mW | 6.426 | - | - | - | - | 6.426 | 6.426 | 6.426 | 8 max | C |
 | Output noise (.noise estimate) | mV rms | - | - | 0.913 | - | - | 0.913 |  | 0.913 | 1 (stretch) | C |
 | Test charge against -Cinj vref |  | 1.005 | 1.003 | 1.002 | 1.006 | 1.006 | 1.002 | 1.005 | 1.006 | 0.95 to 1.05 | C |
 | Output pulse from the test charge | V | 0.707 | 0.714 | 0.706 | 0.691 | 0.683 | 0.683 | 0.707 | 0.714 | 0.3 min | C |
-| Charge on qinj at wake, fire low | fC | 0.00346 | 0.00346 | 0.179 | 0.00346 | 0.00346 | 0.00346 | 0.00346 | 0.179 | 3 max | C |
+| Charge on qinj at wake, fire low | fC | 0.00346 | 0.00346 | 0.598 | 0.00346 | 0.00346 | 0.00346 | 0.00346 | 0.598 | 3 max | C |
 | Charge on qinj at sleep entry, fire low | fC | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 max | C |
 | Charge on qinj at sleep entry, fire high | fC | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 0.00714 | 3 max | C |
-| Charge on qinj at wake, fire high | fC | 0.00728 | 0.00728 | 0.0154 | 0.00728 | 0.00728 | 0.00728 | 0.00728 | 0.0154 | 3 max | C |
+| Charge on qinj at wake, fire high | fC | 0.00728 | 0.00728 | 0.0109 | 0.00728 | 0.00728 | 0.00728 | 0.00728 | 0.0109 | 3 max | C |
 | Charge on qinj at a reset with fire high, against the test charge |  | -1 | -0.996 | -0.995 | -1.002 | -1.002 | -1.002 | -1 | -0.995 | -1.05 to -0.95 | C |
 | Hold levels within 0.1% after sixteen plates return | us | 136.6 | 159.8 | 162.8 | 113.4 | 115.5 | 113.4 | 136.6 | 162.8 | 200 max | C |
 | Charge on a resting channel's qinj within 500 ns | % of test charge | 0.00219 | 0.00146 | 0.00137 | 0.00365 | 0.00341 | 0.00137 | 0.00219 | 0.00365 | 0.1 max | C |
@@ -162,7 +162,7 @@ The wake-up rows of the table above start from discharged nodes. The wake_sleep 
 where a sleep of any length leaves it, with every plate and well set by leakage. Each
 corner runs at the code that the tester procedure picks there, and tt also at 85 C with code 7.
 Each off padding capacitor is held across its units while its bit is off, so no plate floats in
-sleep. The figures below come from the CI run of commit fe6b817.
+sleep. The figures below come from the CI run of commit 6fdfc58.
 
 | Corner and code | Amplitude at 2 us (below 1%) | Baseline at 2 us (below 5 mV) | Amplitude at 1 us (stretch, below 1%) | Baseline at 1 us (stretch, below 5 mV) |
 |---|---|---|---|---|
@@ -211,8 +211,10 @@ A test pulse is made through the serial register in the sequence below. The test
 
 Only the two edges of fire put a charge on qinj. The plate drive is break-before-make, so the plate
 never connects the hold node to vss. Waking the channel and putting it to sleep move at most
-0.18 fC with fire low and 0.015 fC with fire held high (injection bench, C, ss_hot), because the
-rest level is always on and a plate held at vss does not move. A reset of the controller clears
+0.60 fC with fire low and 0.011 fC with fire held high (injection bench, C, ss_hot), because the
+rest level is always on and a plate held at vss does not move. At the other corners a wake moves
+0.0035 fC; the ss_hot figure follows the sleeping operating point that ngspice's transient
+fallback finds (section 11). A reset of the controller clears
 fire, so a reset while fire is high puts the opposite charge on qinj as step 5 does (0.995 to
 1.002 of the test charge, injection bench, C). A slow change of vdd moves the rest level, and so
 the next test charge, by 16/30 of the change.
@@ -311,7 +313,7 @@ integral nonlinearity over 50 points from 0.02 to 1 V of output of 0.019 to 0.06
 0.034%), against 0.035 to 0.106% from the six-point transistor bench at the same corners. The
 model's static transfers come from DC sweeps, so it reads 0.015 to 0.043 points low. Overload and
 pile-up are run on transistors only (section 4). The model holds the output at 0 V for the wake
-latency (0.68 to 0.91 us in the fits of the CI run of commit fe6b817, the time until the transistor
+latency (0.68 to 0.91 us in the fits of the CI run of commit 6fdfc58, the time until the transistor
 output is within 10 mV of its final value) and does not follow the transistors' ramp during that
 time.
 
@@ -392,12 +394,12 @@ edge with the logic band.
 ![Channel layout](channel_layout.png)
 
 The drawn blocks are shown below (`make layout-png`), and their areas are given in the following
-table (CI run of commit fe6b817). The blocks of one channel, without the rest divider, cover
+table (CI run of commit 6fdfc58). The blocks of one channel, without the rest divider, cover
 100,644 um2, 75% of the channel's area.
 
 | Block | Width by height | Area | Extracted wiring |
 |---|---|---|---|
-| integrator (two per channel) | 175.9 by 88.1 um | 15500 um2 | 625 fF |
+| integrator (two per channel) | 175.9 by 88.1 um | 15500 um2 | 624 fF |
 | differentiator | 147.5 by 181.3 um | 26733 um2 | 1011 fF |
 | output_amp with Rf and Rg | 111.3 by 132.9 um | 14786 um2 | 497 fF |
 | bias | 121.4 by 105.4 um | 12796 um2 | 645 fF |
@@ -469,6 +471,10 @@ open items are listed below.
 - Operation at 3.6 V stresses gate oxide rated for 3.3 V (section 3).
 - The controller block does not meet the global density rules of the KLayout deck on its own. Fill
   is left to the chip.
+- The kit's KLayout deck, which the sign-off command's DRC runs, checks the wide-line spacings
+  M1.e, M1.f, Mn.e and Mn.f with shielding on, so it misses two wide lines side by side. These
+  rules, run with shielding off on every drawn cell of commit 6fdfc58, found nothing; CI does not
+  run them.
 - The operating point of the supply bench at 85 C, of the sleeping channel in the injection
   bench at ss_hot and of the sleeping drawn channel in the wake_sleep bench at ss_hot converges
   only through ngspice's transient fallback. The supply and injection figures are taken after the

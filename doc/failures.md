@@ -494,4 +494,7 @@ corner is named.
   checks Metal5 against its own wide part with shielding on, and the wide plate's own Metal5 edge
   lies on that part's edge and shields the pair, so the deck misses two wide plates side by side.
 - Fix: CPF moved 0.15 um to the left, which leaves 0.64 um. The kit's Mn.e and Mn.f rules on
-  Metal1 to Metal5, run with shielding off on every drawn cell, now find nothing.
+  Metal1 to Metal5, run with shielding off on every drawn cell, now find nothing. The integrator's
+  drawn wiring fell from 625 to 624 fF and d of its pole pair is unchanged (1.934 to 1.943). The
+  injection bench's charge at wake at ss_hot moved from 0.18 to 0.60 fC, against 3 fC: there the
+  sleeping operating point comes from ngspice's transient fallback.
